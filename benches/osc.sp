@@ -1,0 +1,32 @@
+* lawsaw osc: the whole oscillator from a 10 ns supply ramp (the architecture, benches: osc).
+* The IP with the resonator closing the loop XOUT -> resonator -> XIN, 20 fF of wiring at each,
+* CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
+* Nothing else starts it: the supply ramp is the only kick.
+* 800 ns transient; writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin
+* voltage); the post script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
+
+.include cells/lawsaw_core.sp
+.include cells/lawsaw.sp
+.include resonator/saw_zno.sp
+
+vdd     vdd 0 pwl(0 0 10n {vdd})
+* bias: 50 uA into the pin from a supply of its own (so i(vdd) is the IP's supply current
+* alone); vib (0 V) reads the pin current, v(ibias) the pin voltage
+vbs     vbs 0 pwl(0 0 10n {vdd})
+ib      vbs ibx 50u
+vib     ibx ibias 0
+xdut    vdd 0 vdd ibias xin xout clk lawsaw
+ccl     clk 0 50f
+cwo     xout 0 20f
+xres    xout xin 0 saw_zno
+cwi     xin 0 20f
+
+.control
+set num_threads=1
+save xout clk ibias i(vdd) i(vib)
+tran 5p 800n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata osc.dat v(xout) v(clk) i(vdd) i(vib) v(ibias)
+.endc
+.end

@@ -1,0 +1,58 @@
+"""osc post script: start-up, frequency, duty, amplitude and power from osc.dat.
+
+osc.dat (the osc deck, wrdata with wr_singlescale and wr_vecnames): time, v(xout), v(clk),
+i(vdd), i(vib), v(ibias). The supply ramp starts at t = 0. Set LAWSAW_PLOT for startup.png.
+"""
+import os
+
+from measure import (MeasureError, column, crossings, duty, final_amplitude, frequency,
+                     load_wrdata, mean_over, report, startup_time)
+
+F0, WINDOW = 1.402e9, 100e-9
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run, "osc.dat")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = load_wrdata(path)
+    t, xout, clk = (column(d, n, path) for n in ("time", "v(xout)", "v(clk)"))
+
+    mid = xout[t >= t[-1] - WINDOW].mean()        # XOUT's centre over the last 100 ns
+    f = frequency(t, clk, vdd / 2, WINDOW)
+    r = crossings(t, clk, vdd / 2, "rise")
+    r = r[r >= t[-1] - WINDOW]                    # whole CLK cycles of the last 100 ns
+    i_supply = -mean_over(t, column(d, "i(vdd)", path), r[0], r[-1])
+    if not i_supply > 0:
+        raise MeasureError("the supply source vdd delivers no current")
+    # the bench's bias source delivers v(ibias) * i(vib) into the pin; its sign follows the
+    # deck's orientation of vib, so the magnitude is taken
+    p_bias = abs(mean_over(t, column(d, "v(ibias)", path) * column(d, "i(vib)", path), r[0], r[-1]))
+
+    print(f"startup_ns = {startup_time(t, xout, mid, 0.0, 0.10, WINDOW) * 1e9:.2f}")
+    print(f"freq_ghz = {f / 1e9:.6f}")
+    print(f"freq_err_pct = {abs(f - F0) / F0 * 100:.4f}")
+    print(f"duty_pct = {duty(t, clk, vdd / 2, WINDOW) * 100:.2f}")
+    print(f"amp_vpp = {final_amplitude(t, xout, mid, WINDOW):.4f}")
+    print(f"power_mw = {(vdd * i_supply + p_bias) * 1e3:.4f}")
+
+    if os.environ.get("LAWSAW_PLOT"):
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, (whole, end) = plt.subplots(2, 1, figsize=(8, 5))
+        whole.plot(t * 1e9, xout, lw=0.3, label="XOUT")
+        whole.set_xlabel("time (ns)")
+        last = t >= t[-1] - 5e-9                      # the last 5 ns: a few cycles
+        end.plot(t[last] * 1e9, xout[last], label="XOUT")
+        end.plot(t[last] * 1e9, clk[last], label="CLK")
+        end.set_xlabel("time (ns)")
+        for ax in (whole, end):
+            ax.set_ylabel("V")
+            ax.legend(loc="upper left")
+        fig.tight_layout()
+        fig.savefig(os.path.join(run, "startup.png"), dpi=120)
+
+
+if __name__ == "__main__":
+    report(main)

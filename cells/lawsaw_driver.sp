@@ -1,0 +1,99 @@
+* lawsaw_driver: regulated-cascode output stage of the sustaining amplifier
+*
+* IN   drain of the last gain stage (AC-coupled here); XOUT drives the resonator's IN port.
+* ENA/ENAB analog enable and its complement; VBN, VBP, VREF from the bias block (VSS, VDD, VSS
+* when disabled). Figures below are tt, 1.2 V, 27 C, into 518 ohm + 2.58 pF in series plus 20 fF.
+*
+* Signal path: IN -> Cc -> M1 (common source) -> M2 (cascode, gate regulated) -> XOUT.
+*   M1: 110 um at the density of the VBN diode (2 um for 50 uA); its drain is held at VREF (about
+*       0.2 V), where it carries 73% of its saturated copy: 110/2 x 50 uA x 0.73 = 2.0 mA (2.08 mA
+*       simulated with the bench's VREF of 0.24 V). gm = gm/Id x Id = 10 /V x 2.08 mA = 20.9 mS.
+*   Input: Cg of M1 (1.7 fF/um with its cascoded Cgd, at Vds = 0.2 V) is about 190 fF;
+*       Cc = 0.86 pF in series gives 156 fF, plus the MIM bottom plate (5% of Cc, 43 fF) on the IN
+*       side: 200 fF at IN (206 fF simulated; over the 150 fF target, see below).
+*       Gate divider Cc/(Cc + Cg) = 0.82 (-1.7 dB).
+*   XOUT, simulated at 1.402 GHz with IN grounded and no load: 2.59 mS and 140 fF (RL 1.07 kohm
+*       is 0.94 mS of it; the rest is the PMOS source's gds and Cgd, and the cascode). With the
+*       resonator (1.93 mS, -j44 ohm) and 20 fF of wiring: 4.5 + j1.6 mS, |Z| = 210 ohm at -19 deg;
+*       output pole 4.5 mS / (2 pi x 160 fF) = 4.5 GHz.
+*   Gain = gm x 0.82 x |Z| x 0.91 (M1's current lost to the D1 node's capacitance against
+*       gm2 = 21 mS) = 20.9 mS x 0.82 x 210 ohm x 0.91 = 3.3: 10.3 dB simulated, lag 24 deg
+*       (output node 19 deg, D1 node and M1's Cgd the rest).
+*   Why not 15 dB: at |Z| of about 250 ohm it takes gm x divider of 23 mS, that is gm near 28 mS and
+*       about 280 fF at IN; a higher-impedance load (longer PMOS source, larger RL) adds capacitance:
+*       PMOS 200/0.2 um with RL 2.6 kohm gave 11.1 dB with 33 deg of lag; RL alone (no PMOS
+*       source) gave 7.5 dB with 14 deg.
+.subckt lawsaw_driver VDD VSS ENA ENAB VBN VBP VREF IN XOUT
+* The local loop closed: the auxiliary amplifier's output drives the cascode gate.
+xopen VDD VSS ENA ENAB VBN VBP VREF IN XOUT vg2 vg2 lawsaw_driver_open
+.ends lawsaw_driver
+*
+* The same circuit with its local loop open at the cascode gate, for the auxloop bench only:
+* AUXO is the auxiliary amplifier's output (with its compensation capacitor), G2 the cascode gate.
+.subckt lawsaw_driver_open VDD VSS ENA ENAB VBN VBP VREF IN XOUT AUXO G2
+*
+* --- input coupling and gate bias of M1 ---
+* MIM terminal order is (top, bottom): the second terminal is taken as the bottom plate.
+* Cc 24 x 24 um MIM = 0.86 pF, 4.5 x Cg: the divider loses 1.7 dB. Bottom plate on IN (low
+* impedance, the previous stage's drain): its 5% (43 fF) is modelled by ccbp.
+xcc g1 IN cap_cmim w=24u l=24u
+ccbp IN VSS 43f
+* VBN reaches the gate through two rhigh resistors with a MIM to VSS between them: M1's gate carries
+* about 0.1 V of 1.4 GHz (XOUT's swing over the gain); the filter node (232 ohm at 1.4 GHz behind
+* 10k) passes 1/44 of it, and the 6.3k into VBN divides it again.
+* Gate bias time constant: 10.0k x (0.86 pF + 0.19 pF) = 10.5 ns (high-pass corner 15 MHz);
+* filter node 6.3k x 0.49 pF = 3 ns.
+xrf VBN f VSS rhigh w=0.5u l=1.85u
+xcf f VSS cap_cmim w=18u l=18u
+xrg f g1 VSS rhigh w=0.5u l=3.0u
+*
+* --- input device and cascode ---
+* M1: 55 x the VBN diode (1 um fingers like the diode), 2.0 mA at Vds = VREF.
+xm1 d1 g1 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=110
+* M2: 100 um, 21 uA/um: Vgs about 0.64 V (with Vsb = 0.23 V), its gate at 0.87 V at tt and
+* 0.94 V at ss 1.08 V -40 C; wider would load XOUT and D1 with more capacitance.
+xm2 XOUT G2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=50
+*
+* --- load ---
+* PMOS source from VBP, 124 um (12.5 uA/um): 1.54 mA of the 2.08 mA at tt. Its gate is filtered
+* locally (4.2k rhigh, 1.2 pF MIM to VDD; 4.2k x 1.4 pF = 6 ns with the gates): in a first cut
+* without it, XOUT reached VBP through Cgd, VBP moved 6 dB below IN, and the gain at 1.402 GHz was
+* 5.8 dB against 17 dB at 20 MHz.
+* Bottom plate on VDD (an AC ground), so its parasitic needs no model here.
+xrp VBP gp VSS rhigh w=0.5u l=1.2u
+xcp gp VDD cap_cmim w=28u l=28u
+xpl XOUT gp VDD VDD sg13_lv_pmos w=124u l=0.13u ng=124
+* RL: rppd 2 x 8 um (about 1.1 kohm) carries the remaining 0.55 mA so XOUT sits at 0.62 V at tt
+* (0.46 V at ss 1.08 V -40 C, 0.75 V at ff 1.32 V -40 C).
+xrl VDD XOUT VSS rppd w=2u l=8u
+*
+* --- auxiliary amplifier: PMOS input pair, currents folded through NMOS mirrors to the output ---
+* Its output is the drain of the mirror pair xno/xpo, not of the input devices, so it reaches
+* VDD minus one saturation voltage (DR6). Tail 100 uA from the filtered VBP (8 um).
+xmt t gp VDD VDD sg13_lv_pmos w=8u l=0.13u ng=8
+* Input pair: xmpa gate VREF, xmpb gate D1. 10/0.26 um at 50 uA each (weak inversion).
+xmpa na VREF t VDD sg13_lv_pmos w=10u l=0.26u ng=5
+xmpb nb d1 t VDD sg13_lv_pmos w=10u l=0.26u ng=5
+* NMOS diodes 10/0.5 um at 50 uA sit near threshold (0.38 V), so the pair's drains stay below
+* VREF + |Vtp| and the pair stays saturated.
+xna na na VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
+xnb nb nb VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
+* D1 up -> more current in xmpa -> xno sinks more, and less in xmpb -> xpo sources less: vg2 falls.
+xno AUXO na VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
+xnx pd nb VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
+* PMOS mirror 40/0.5 um: low saturation voltage so the output holds the cascode gate at 0.94 V
+* at ss 1.08 V -40 C with 15 dB of loop gain left.
+xpd pd pd VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20
+xpo AUXO pd VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20
+* Compensation and RF ground of the cascode gate: 26 x 26 um MIM = 1.0 pF, bottom plate on VSS.
+* It sets the local loop's dominant pole: unity gain at 42 MHz at tt, phase margin 88 to 98 deg at
+* the four corners (auxloop bench), no second crossing up to 100 GHz.
+xcl AUXO VSS cap_cmim w=26u l=26u
+*
+* --- enable: small switches hold every internal node at a rail when ENA is low ---
+xs1 AUXO ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs2 d1 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs3 na ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs4 nb ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs5 pd ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends lawsaw_driver_open

@@ -1,0 +1,74 @@
+* lawsaw_gain: three common-source NMOS stages with PMOS current-source loads and resistor gate bias.
+*
+* Ports: VDD VSS ENAB VBP IN OUT
+*   ENAB  complement of the analog enable, from lawsaw_bias (low = on).
+*   VBP   PMOS mirror gate from lawsaw_bias (VDD when disabled: the PMOS sources turn off).
+*   IN    the preamp's output (DC about VDD/2), AC-coupled here.
+*   OUT   third stage's drain; the driver AC-couples it.
+*
+* Each stage: an NMOS gm device; a PMOS current source from VBP carrying part of its DC; a load
+* resistor RL to VDD through a triode PMOS header, which sets the output pole at 3 GHz or above
+* (the architecture, Budgets, Phase: a PMOS source alone would make the stage an integrator);
+* and a drain-to-gate resistor RF, the resistor gate bias: the gate sits at the drain's DC, so
+* the output rests at the NMOS's VGS (about 0.65 V at tt) whatever the process.
+* RF also gives shunt feedback. In stages 1 and 2 it is 5 kohm: the stage's input resistance
+* (about RF/(1+A), 1.3 kohm) and the 300 fF coupling capacitor before it make a high-pass near
+* 0.4 GHz, about 16 deg of lead at 1.402 GHz, a counted lead network (the architecture, Budgets,
+* Phase). Stage 3's RF is 10 kohm: the preamp's and stage 2's outputs need less load there.
+*
+* Operating point at tt (operating-point run of the top, 1.2 V, 27 C):
+*   stage 1 and 2: NMOS 1.04 mA (PMOS source 0.46 mA, RL 0.58 mA), drain 0.68 V
+*   stage 3:       NMOS 1.47 mA (PMOS source 0.47 mA, RL 1.0 mA); DR3 asks 1 to 1.5 mA for the
+*                  stage that drives the driver's 0.2 pF input
+* Stage figures at tt, 1.402 GHz: the loopgain bench's table (stage4..stage6).
+*
+* Enable: ENAB high turns each header off, VBP at VDD turns the PMOS sources off, and a small
+* NMOS pulls each drain (and through RF its gate) to VSS: no current, no floating node.
+* MIM capacitors: 300 fF (14.14 um square, 1.5 fF/um2) with an explicit 5% bottom-plate
+* capacitor to VSS (the kit's model has none), to be replaced by extraction once drawn.
+
+.subckt lawsaw_gain VDD VSS ENAB VBP IN OUT
+
+* --- stage 1 ---
+xc1     IN g1 cap_cmim w=14.14u l=14.14u
+cc1b    g1 VSS 15f
+* NMOS 20 um, 20 fingers of 1 um: gm about 10 mS at 1 mA; its drain and the next gate set the pole
+xn1     o1 g1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
+* PMOS source 40 um at VBP (12.5 uA/um in the bias diode, more at this VSD): adds current, and so
+* gm, without lowering RL
+xp1     o1 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
+* RL: rppd 2 x 5.9 um, about 800 ohm with its contacts; pole with about 0.12 pF near 1.6 GHz,
+* pulled higher by the shunt feedback of RF
+xrl1    o1 h1 VSS rppd w=2u l=5.9u
+* header: 40 um PMOS in triode at VSG = VDD, about 30 ohm, 20 mV at 0.6 mA (never a limiter)
+xh1     h1 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+* RF: rppd 1 x 19.2 um, 5 kohm
+xrf1    o1 g1 VSS rppd w=1u l=19.2u
+* off-state pull-down, minimum size
+xpd1    o1 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* --- stage 2 (as stage 1) ---
+xc2     o1 g2 cap_cmim w=14.14u l=14.14u
+cc2b    g2 VSS 15f
+xn2     o2 g2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
+xp2     o2 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
+xrl2    o2 h2 VSS rppd w=2u l=5.9u
+xh2     h2 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+xrf2    o2 g2 VSS rppd w=1u l=19.2u
+xpd2    o2 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* --- stage 3: drives the driver (DR3) ---
+xc3     o2 g3 cap_cmim w=14.14u l=14.14u
+cc3b    g3 VSS 15f
+* NMOS 32 um, 32 fingers: 1.5 mA, gm about 14 mS
+xn3     OUT g3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
+xp3     OUT VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
+* RL: rppd 2 x 3.2 um, about 450 ohm: with the driver's 0.2 pF input and its 0.86 pF coupling
+* capacitor's bottom plate the pole stays near 2.5 GHz
+xrl3    OUT h3 VSS rppd w=2u l=3.2u
+xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+* RF: rppd 1 x 38.5 um, 10 kohm
+xrf3    OUT g3 VSS rppd w=1u l=38.46u
+xpd3    OUT ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends lawsaw_gain

@@ -1,0 +1,453 @@
+"""benches/measure.py on synthetic data with known answers, and the post scripts on small
+synthetic .dat files. Run from the project root: python3 -m pytest tests"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure as m  # noqa: E402
+
+F = 1.4e9          # test frequency
+P = 1 / F          # its period
+
+
+def sine(t_end=200e-9, per_period=200, phase=0.3, amp=0.4, mid=0.6, f=F):
+    """A sine sampled unevenly (fixed seed), its samples off the crossings."""
+    rng = np.random.default_rng(1)
+    n = int(t_end * f * per_period)
+    t = np.sort(rng.uniform(0, t_end, n))
+    return t, mid + amp * np.sin(2 * np.pi * f * t + phase)
+
+
+# --- crossings, frequency, duty ---------------------------------------------------------------
+
+def test_crossings_of_a_ramp_are_exact():
+    t = np.arange(10.0)
+    assert m.crossings(t, t, 3.25) == pytest.approx([3.25])
+    assert m.crossings(t, 9 - t, 3.25, "fall") == pytest.approx([5.75])
+    assert len(m.crossings(t, t, 3.25, "fall")) == 0
+
+
+def test_crossings_of_a_sine():
+    t = (np.arange(20 * 28) + 0.37) * P / 20   # 20 even samples a period, none on a crossing
+    v = 0.6 + 0.4 * np.sin(2 * np.pi * F * t + 0.3)
+    # sin(2 pi F t + 0.3) rises through zero at t = (k - 0.3 / 2 pi) / F
+    want = (np.arange(1, 30) - 0.3 / (2 * np.pi)) * P
+    want = want[want < t[-1]]
+    got = m.crossings(t, v, 0.6, "rise")
+    assert len(got) == len(want) == 28
+    assert got == pytest.approx(want, abs=1e-4 * P)
+    both = m.crossings(t, v, 0.6, "both")
+    assert len(both) == 2 * len(got) or len(both) == 2 * len(got) + 1
+    assert np.all(np.diff(both) == pytest.approx(P / 2, rel=1e-3))
+
+
+def test_frequency_of_a_sine():
+    t, v = sine()
+    assert m.frequency(t, v, 0.6) == pytest.approx(F, rel=1e-6)
+    assert m.frequency(t, v, 0.6, window=20e-9) == pytest.approx(F, rel=2e-6)
+
+
+def test_duty_of_a_sine_is_half():
+    t, v = sine()
+    assert m.duty(t, v, 0.6) == pytest.approx(0.5, abs=1e-5)
+
+
+def test_duty_of_a_squarish_wave_45pct():
+    # high while sin > c, c = sin(0.05 pi): high for 0.45 of each period, whatever the shaping
+    t, s = sine(amp=1.0, mid=0.0)
+    v = 0.6 + 0.6 * np.tanh(8 * (s - np.sin(0.05 * np.pi)))
+    assert m.duty(t, v, 0.6) == pytest.approx(0.45, abs=1e-4)
+    assert m.frequency(t, v, 0.6) == pytest.approx(F, rel=1e-5)
+
+
+def test_flat_line_raises():
+    t = np.linspace(0, 200e-9, 2001)
+    v = np.full_like(t, 0.6)
+    for fn in (m.frequency, m.duty, m.final_amplitude, m.startup_time):
+        with pytest.raises(m.MeasureError):
+            fn(t, v, 0.6)
+
+
+def test_nan_raises():
+    t, v = sine()
+    v[100] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.frequency(t, v, 0.6)
+
+
+# --- amplitude and start-up -------------------------------------------------------------------
+
+def test_cycle_pp_and_final_amplitude_of_a_sine():
+    t, v = sine(per_period=200)
+    t_end, pp = m.cycle_pp(t, v, 0.6)
+    assert pp == pytest.approx(0.8, abs=2e-3)
+    assert np.diff(t_end) == pytest.approx(P, rel=1e-3)
+    assert m.final_amplitude(t, v, 0.6) == pytest.approx(0.8, abs=1e-3)
+
+
+def test_startup_of_a_growing_envelope():
+    # envelope 0.4 (1 - exp(-t / tau)): peak-to-peak within 10% of final from tau ln 10 on
+    tau, t0 = 50e-9, 20e-9
+    t = np.linspace(0, 600e-9, 600 * 200)
+    env = 0.4 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    v = 0.6 + env * np.sin(2 * np.pi * F * t)
+    got = m.startup_time(t, v, 0.6, t0=t0)
+    assert got == pytest.approx(tau * np.log(10), abs=1.5 * P)
+    assert m.final_amplitude(t, v, 0.6) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_startup_not_finished_raises():
+    # still growing 28-fold over the last 100 ns
+    t = np.linspace(0, 300e-9, 300 * 200)
+    v = 0.6 + 1e-3 * np.exp(t / 30e-9) * np.sin(2 * np.pi * F * t)
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.startup_time(t, v, 0.6)
+
+
+def test_startup_not_seen_raises():
+    t, v = sine()
+    with pytest.raises(m.MeasureError, match="not seen"):
+        m.startup_time(t, v, 0.6)
+
+
+# --- settling ---------------------------------------------------------------------------------
+
+def test_settle_of_an_exponential():
+    tau = 12e-9
+    t = np.linspace(0, 400e-9, 40001)
+    v = 0.75 * (1 - np.exp(-t / tau))
+    assert m.settle_time(t, v) == pytest.approx(tau * np.log(100), rel=1e-3)
+    # falling onto a non-zero value: 1.2 V to 0.2 V, settles at tau ln(1.0 / 0.002)
+    v = 0.2 + 1.0 * np.exp(-t / tau)
+    assert m.settle_time(t, v) == pytest.approx(tau * np.log(1.0 / 0.002), rel=1e-3)
+
+
+def test_settle_with_t0():
+    tau, t0 = 10e-9, 30e-9
+    t = np.linspace(0, 300e-9, 30001)
+    v = 0.5 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    assert m.settle_time(t, v, t0=t0) == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_settle_to_zero_raises():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(m.MeasureError, match="final value"):
+        m.settle_time(t, 0.5 * np.exp(-t / 5e-9))
+
+
+def test_settle_already_settled_raises():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, np.full_like(t, 0.5))
+
+
+def test_mean_over():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 3.0, 4.0])          # y = t
+    assert m.mean_over(t, y, 0.5, 3.5) == pytest.approx(2.0)
+
+
+# --- loop gain and spurious crossings ---------------------------------------------------------
+
+F0 = 1.402e9
+Q = 33
+
+
+def grid():
+    """10 MHz to 20 GHz at 2000 points a decade, and 1.2 to 1.6 GHz at 10 kHz."""
+    return np.union1d(np.logspace(7, np.log10(20e9), int(2000 * np.log10(2000)) + 1),
+                      np.linspace(1.2e9, 1.6e9, 40001))
+
+
+def H(f, f0=F0, q=Q):
+    """A resonance of zero phase at f0: 1 / (1 + j Q (f/f0 - f0/f))."""
+    return 1 / (1 + 1j * q * (f / f0 - f0 / f))
+
+
+def test_loop_gain_of_a_resonance_with_phase_error():
+    # T = A H e^{j theta}: zero phase where Q (x - 1/x) = tan theta, |T| = A cos theta there
+    f, A, theta = grid(), 2.0, np.radians(20)
+    b = np.tan(theta) / Q
+    x = (b + np.sqrt(b * b + 4)) / 2
+    gain_db, fc = m.loop_gain(f, A * H(f) * np.exp(1j * theta))
+    assert fc == pytest.approx(x * F0, rel=1e-6)
+    assert gain_db == pytest.approx(20 * np.log10(A * np.cos(theta)), abs=1e-3)
+
+
+def test_zero_phase_crossing_interpolates_in_log_f():
+    # Im T linear in log f through zero at 2 GHz; |T| linear in log f
+    f = np.array([1e9, 4e9])
+    T = np.array([1 + 1j, 3 - 1j])
+    fc, mag = m.zero_phase_crossings(f, T)
+    assert fc == pytest.approx([2e9])
+    assert mag == pytest.approx([(np.sqrt(2) + np.sqrt(10)) / 2])
+
+
+def test_crossing_with_negative_real_part_is_not_one():
+    f = np.array([1e9, 2e9])
+    assert len(m.zero_phase_crossings(f, np.array([-1 + 1j, -1 - 1j]))[0]) == 0
+
+
+def test_loop_gain_without_crossing_near_f0_raises():
+    f = grid()
+    with pytest.raises(m.MeasureError):
+        m.loop_gain(f, 2 * H(f, f0=1.7e9))       # its only crossing is 21% off 1.402 GHz
+    with pytest.raises(m.MeasureError):
+        m.loop_gain(f, 2 * np.exp(-1j * np.pi / 2) * np.ones_like(f))   # no crossing at all
+
+
+def imag_root(fn, lo, hi):
+    """Bisection on Im fn(f) between lo and hi (the reference answer for a spurious crossing)."""
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        if np.sign(fn(mid).imag) == np.sign(fn(lo).imag):
+            lo = mid
+        else:
+            hi = mid
+    return (lo + hi) / 2
+
+
+def test_spur_loss_at_a_known_spurious_crossing():
+    # a second, weaker resonance at 300 MHz: a zero-phase crossing near it with |T| near 0.1
+    def T(f):
+        return 2 * H(f) + 0.1 * H(f, 300e6, 20)
+    f = grid()
+    gain_db, fc = m.loop_gain(f, T(f))
+    fs = imag_root(T, 290e6, 310e6)
+    loss, rule = m.spur_loss(f, T(f), fc)
+    assert rule == "crossings"
+    assert loss == pytest.approx(-20 * np.log10(abs(T(fs))), abs=0.05)
+
+
+def test_spur_loss_without_spurious_crossing_bound_from_re_t():
+    # T = A H has one crossing; Re T = A / (1 + y^2) falls away from f0, largest just past +10%
+    f, A = grid(), 2.0
+    fc = m.loop_gain(f, A * H(f))[1]
+    loss, rule = m.spur_loss(f, A * H(f), fc)
+    y = Q * (1.1 - 1 / 1.1)
+    assert rule == "re_bound"
+    assert loss == pytest.approx(-20 * np.log10(A / (1 + y * y)), abs=0.01)
+
+
+def test_spur_loss_bound_from_magnitude_where_re_t_is_negative():
+    # T = A H^3: Re T < 0 wherever |y| > tan 30 deg, so everywhere outside +-10%; |T| there
+    # is largest just past +10%: A / (1 + y^2)^1.5
+    f, A = grid(), 8.0
+    T = A * H(f) ** 3
+    gain_db, fc = m.loop_gain(f, T)
+    assert fc == pytest.approx(F0, rel=1e-6)
+    assert gain_db == pytest.approx(20 * np.log10(A), abs=1e-3)
+    loss, rule = m.spur_loss(f, T, fc)
+    y = Q * (1.1 - 1 / 1.1)
+    assert rule == "mag_bound"
+    assert loss == pytest.approx(-20 * np.log10(A / (1 + y * y) ** 1.5), abs=0.01)
+
+
+def test_spur_loss_needs_the_main_crossing():
+    f = grid()
+    with pytest.raises(m.MeasureError):
+        m.spur_loss(f, 2 * H(f), 1.3e9)
+
+
+# --- pushing, phase margin --------------------------------------------------------------------
+
+def test_pushing():
+    assert m.pushing([1.400e9, 1.402e9, 1.410e9]) == pytest.approx(0.01 / 1.402 * 100)
+    with pytest.raises(m.MeasureError):
+        m.pushing([1.4e9, 0.0, 1.41e9])
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    A0, p1, p2 = 100.0, 1e6, 100e6
+    f = np.logspace(4, 11, 7001)
+    L = A0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    # reference: |L(fu)| = 1 by bisection, PM = 180 - atan(fu/p1) - atan(fu/p2)
+    lo, hi = 1e6, 1e9
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(A0 / ((1 + 1j * mid / p1) * (1 + 1j * mid / p2))) > 1 else (lo, mid)
+    want = 180 - np.degrees(np.arctan(lo / p1) + np.arctan(lo / p2))
+    pm, fu = m.pm_deg(f, L)
+    assert fu == pytest.approx(lo, rel=1e-3)
+    assert pm == pytest.approx(want, abs=0.05)
+    assert 50 < pm < 55                        # about 51.8 deg for these poles
+
+
+def test_phase_margin_without_unity_crossing_raises():
+    f = np.logspace(4, 11, 701)
+    with pytest.raises(m.MeasureError):
+        m.pm_deg(f, 0.5 / (1 + 1j * f / 1e6))
+
+
+# --- wrdata files -----------------------------------------------------------------------------
+
+def test_load_wrdata_complex_and_real(tmp_path):
+    p = tmp_path / "x.dat"
+    p.write_text(" frequency t t v(a) \n 1e9 1.0 -2.0 0.5 \n 2e9 3.0 4.0 0.25 \n")
+    d = m.load_wrdata(p)
+    assert d["frequency"] == pytest.approx([1e9, 2e9])
+    assert d["t"] == pytest.approx([1 - 2j, 3 + 4j])
+    assert d["v(a)"] == pytest.approx([0.5, 0.25])
+
+
+def test_load_wrdata_bad_files_raise(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.load_wrdata(tmp_path / "missing.dat")
+    p = tmp_path / "short.dat"
+    p.write_text(" time v(a) \n 0 1 \n 1 \n")
+    with pytest.raises(m.MeasureError):
+        m.load_wrdata(p)
+    p.write_text(" time v(a) \n 0 nan \n")
+    with pytest.raises(m.MeasureError):
+        m.load_wrdata(p)
+
+
+def test_load_wrdata_reads_what_ngspice_writes(tmp_path):
+    # an RC divider: the AC ratio is complex, the transient real
+    (tmp_path / "rc.cir").write_text("""* wrdata format
+vin in 0 dc 0 ac 1 pulse(0 1 0 1n 1n 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1meg 10g
+let t = v(out) / v(in)
+wrdata ac.dat t v(out)
+tran 0.1n 5n
+wrdata tran.dat v(out) i(vin)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", "rc.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    ac = m.load_wrdata(tmp_path / "ac.dat")
+    f = ac["frequency"]
+    assert np.iscomplexobj(ac["t"]) and not np.iscomplexobj(f)
+    assert ac["t"] == pytest.approx(1 / (1 + 2j * np.pi * f * 1e-9), rel=1e-6)
+    tr = m.load_wrdata(tmp_path / "tran.dat")
+    assert set(tr) == {"time", "v(out)", "i(vin)"} and not np.iscomplexobj(tr["v(out)"])
+
+
+# --- post scripts on synthetic run folders ----------------------------------------------------
+
+def write_dat(path, columns):
+    """A wrdata-style file: {name: array}, complex arrays as two columns of the same name."""
+    names, cols = [], []
+    for name, a in columns.items():
+        a = np.asarray(a)
+        if np.iscomplexobj(a):
+            names += [name, name]
+            cols += [a.real, a.imag]
+        else:
+            names.append(name)
+            cols.append(a)
+    np.savetxt(path, np.column_stack(cols), header=" ".join(names), comments="")
+
+
+def post(script, folder, vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    env.pop("LAWSAW_PLOT", None)
+    run = subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=env,
+                         capture_output=True, text=True)
+    figures = {}
+    for line in run.stdout.splitlines():
+        if "=" in line and not line.startswith("#"):
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return run, figures
+
+
+def test_osc_post(tmp_path):
+    tau, t0 = 40e-9, 10e-9
+    t = np.linspace(0, 800e-9, 800 * 100)
+    env = 0.35 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    xout = 0.6 + env * np.sin(2 * np.pi * F * t)
+    clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
+    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk,
+                                     "i(vdd)": np.full_like(t, -5e-3),
+                                     "i(vib)": np.full_like(t, 50e-6),
+                                     "v(ibias)": np.full_like(t, 0.5)})
+    run, fig = post("osc_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["startup_ns"] == pytest.approx(t0 * 1e9 + tau * 1e9 * np.log(10), abs=1.5)
+    assert fig["freq_ghz"] == pytest.approx(1.4, rel=1e-5)
+    assert fig["freq_err_pct"] == pytest.approx(0.002 / 1.402 * 100, rel=1e-3)
+    assert fig["duty_pct"] == pytest.approx(50, abs=0.1)
+    assert fig["amp_vpp"] == pytest.approx(0.7, rel=1e-3)
+    assert fig["power_mw"] == pytest.approx(1.2 * 5 + 0.5 * 0.05, rel=1e-4)
+
+
+def test_osc_post_without_oscillation_fails(tmp_path):
+    t = np.linspace(0, 800e-9, 8001)
+    flat = np.full_like(t, 0.6)
+    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": flat, "v(clk)": 0 * t,
+                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
+                                     "v(ibias)": 0.5 + 0 * t})
+    run, fig = post("osc_post.py", tmp_path)
+    assert run.returncode != 0 and "measure error" in run.stderr
+
+
+def test_post_without_its_file_fails(tmp_path):
+    for script in ("osc_post.py", "loopgain_post.py", "pushing_post.py", "settle_post.py",
+                   "auxloop_post.py"):
+        run, _ = post(script, tmp_path)
+        assert run.returncode != 0 and "measure error" in run.stderr, script
+
+
+def test_loopgain_post(tmp_path):
+    f = grid()
+    stage = -2.0 * np.exp(-1j * np.radians(10))        # inverting, gain 2, 10 deg of lag
+    write_dat(tmp_path / "loopgain.dat",
+              {"frequency": f, "t": 8.0 * H(f) ** 3,
+               **{f"s{n}": stage * np.ones_like(f) for n in range(1, 8)}})
+    run, fig = post("loopgain_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["gain_db"] == pytest.approx(20 * np.log10(8), abs=1e-3)
+    assert fig["f0_ghz"] == pytest.approx(1.402, rel=1e-6)
+    assert "# spur_loss_db rule: mag_bound" in run.stdout
+    assert fig["stage3_gain_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
+    assert fig["stage3_lag_deg"] == pytest.approx(10, abs=1e-3)
+    assert fig["stage3_phase_deg"] == pytest.approx(-190, abs=1e-3)
+    assert fig["amp_gain_db"] == pytest.approx(7 * 20 * np.log10(2), abs=1e-3)
+    assert fig["amp_lag_deg"] == pytest.approx(70, abs=1e-2)
+
+
+def test_pushing_post(tmp_path):
+    t = np.linspace(0, 300e-9, 300 * 50)
+    for tag, vdd, f in (("108", 1.08, 1.400e9), ("120", 1.2, 1.402e9), ("132", 1.32, 1.405e9)):
+        clk = vdd / 2 * (1 + np.tanh(3 * np.sin(2 * np.pi * f * t)))
+        write_dat(tmp_path / f"push_{tag}.dat", {"time": t, "v(clk)": clk})
+    run, fig = post("pushing_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["f108_ghz"] == pytest.approx(1.400, rel=1e-5)
+    assert fig["f132_ghz"] == pytest.approx(1.405, rel=1e-5)
+    assert fig["pushing_pct"] == pytest.approx(0.005 / 1.402 * 100, rel=1e-3)
+
+
+def test_settle_post(tmp_path):
+    t = np.linspace(0, 300e-9, 30001)
+    write_dat(tmp_path / "settle.dat", {"time": t,
+                                        "v(vbn)": 0.5 * (1 - np.exp(-t / 8e-9)),
+                                        "v(vref)": 0.2 * (1 - np.exp(-t / 15e-9))})
+    run, fig = post("settle_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["settle_ns"] == pytest.approx(15 * np.log(100), rel=1e-3)
+    assert "# slowest_node v(vref)" in run.stdout
+
+
+def test_auxloop_post(tmp_path):
+    f = np.logspace(5, 11, 6001)
+    L = 100.0 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 100e6))
+    write_dat(tmp_path / "auxloop.dat", {"frequency": f, "l": L})
+    run, fig = post("auxloop_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert 50 < fig["aux_pm_deg"] < 55
+    assert 0.07 < fig["aux_ugf_ghz"] < 0.08

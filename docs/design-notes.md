@@ -1,0 +1,52 @@
+# lawsaw design notes
+
+Each design failure met on the way: what failed, its cause, the fix. Figures name the run that
+showed them (scratch runs are named by what they ran; `signoff sim` runs by bench and corner).
+
+## First cut (the whole loop at typical)
+
+**Inverters with high-value feedback resistors lagged 57 deg each.** A first chain at tt (three
+inverters N 16 / P 24 um with about 90 kohm of rhigh feedback, three common-source stages, a
+placeholder driver; scratch AC run of the cut with the resonator and a replica) gave 246 deg of
+excess lag against the architecture's 70 deg, and the loop phase sat at +177 deg at 1.402 GHz: no
+oscillation near resonance. Cause: a self-biased inverter sits at VDD/2, where its devices reach an
+fT of about 20 GHz; loaded by the next stage it has 6 to 8 GHz of gain-bandwidth, so an open
+feedback resistor leaves its pole near 1 GHz. Fix: 3 kohm of rppd feedback (shunt feedback lowers
+the output resistance and moves the pole to about 2.5 GHz), and the stage's low input resistance
+with the 300 fF coupling capacitor before it makes a high-pass near 0.75 GHz whose lead (about
+20 deg) cancels much of the lag: per inverter about 9 dB at 13 deg net instead of 14 dB at 57 deg.
+
+**A resistive load to VSS starved the common-source stages.** With RL from the drain to VSS (so
+that EN needed no switch in the stage), lowering RL from 1.5 to 0.8 kohm dropped each stage from
+6.7 to -4.6 dB (scratch chain run at tt). Cause: the RL current comes out of the PMOS source, so the
+NMOS is left with less current and gm as RL falls. Fix: RL to VDD through a triode PMOS header
+(its current then flows through the NMOS and adds gm); the header and a small drain pull-down
+handle the enable.
+
+**IBIAS was not connected to the VBN line.** The first bias netlist put the diode on VBN and left
+the IBIAS port on no device: VBN sat at 10 mV and every mirror was off (scratch operating point of
+the top at tt). Fix: the diode sits on the IBIAS pin, and VBN follows through a 2 kohm / 1 pF
+low-pass that also keeps RF picked up on the line off the pin.
+
+**The driver's VBP gate coupled XOUT back into the shared line.** (Driver first cut, scratch AC run
+at tt.) Gain at 1.4 GHz was 5.8 dB against 17 dB at 20 MHz: the PMOS load's gate-drain capacitance
+moved VBP only 6 dB below the input. Fix: a local rhigh + 1.2 pF filter on that gate.
+
+**The driver's input device carried 73% of its mirror ratio.** At VDS = 0.2 V (its drain held at
+VREF) the short-channel copy of the VBN diode runs below its ratio (driver scratch operating point
+at tt). Fix: 110 um instead of 80 um.
+
+**XOUT's DC collapsed when the driver's load resistor was raised.** XOUT is set by the difference of
+two mirrored currents flowing through RL; with RL about 1.9 kohm it fell to 0.16 V (driver scratch
+operating point at tt). Fix: RL about 1.1 kohm carrying about 25% of the current.
+
+**The auxiliary amplifier's output hit its ceiling at slow_cold.** Its input device's drain sat
+33 mV under VREF with 11 dB of local loop gain (auxloop at slow_cold, scratch). Fix: a wider PMOS
+output mirror, 40/0.5 um.
+
+**Too much lag in the stage before the driver (48 deg at tt).** The loopgain bench at tt gave
+5.9 dB at 1.3834 GHz (-1.3%), stage 6 (the third common-source stage, 20 um, 0.8 kohm) lagging
+48 deg into the driver's 0.2 pF input and its coupling capacitor. Fix: that stage at 32 um and
+1.5 mA with a 450 ohm load (DR3 asks 1 to 1.5 mA there), 5 kohm feedback in the first two
+common-source stages for more lead, wider PMOS sources (40 um) for more gm, inverters 2 and 3
+wider: 8.2 dB at 1.3947 GHz (-0.52%) at tt (`signoff sim ... loopgain --corner tt`).
