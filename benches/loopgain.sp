@@ -38,7 +38,7 @@ set num_threads=1
 save xin xr xout xdut.xcore.xpre.g1 xdut.xcore.xpre.o1 xdut.xcore.xpre.g2 xdut.xcore.xpre.o2
 + xdut.xcore.xpre.g3 xdut.xcore.pre_out xdut.xcore.xgain.g1 xdut.xcore.xgain.o1
 + xdut.xcore.xgain.g2 xdut.xcore.xgain.o2 xdut.xcore.xgain.g3 xdut.xcore.gain_out
-+ xdut.xcore.xdrv.xopen.g1
++ xdut.xcore.xdrv.g1
 ac dec 2500 10e6 20e9
 let t  = v(xr) / v(xin)
 let s1 = v(xdut.xcore.xpre.o1) / v(xdut.xcore.xpre.g1)
@@ -47,7 +47,7 @@ let s3 = v(xdut.xcore.pre_out) / v(xdut.xcore.xpre.g3)
 let s4 = v(xdut.xcore.xgain.o1) / v(xdut.xcore.xgain.g1)
 let s5 = v(xdut.xcore.xgain.o2) / v(xdut.xcore.xgain.g2)
 let s6 = v(xdut.xcore.gain_out) / v(xdut.xcore.xgain.g3)
-let s7 = v(xout) / v(xdut.xcore.xdrv.xopen.g1)
+let s7 = v(xout) / v(xdut.xcore.xdrv.g1)
 set wr_singlescale
 set wr_vecnames
 wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7

@@ -15,7 +15,7 @@
 * bias generator is off with EN in the product; the off-current figure says so), VBP to VDD and
 * lets VREF fall to VSS through its resistor: every mirror in every block is off.
 * Settling (the architecture, Bias and start-up: every bias time constant at most 12 ns at tt):
-* VBN (2 kohm + 1/gm, about 1.7 kohm) x 1 pF = 3.7 ns; VBP about 1.7 kohm x 1 pF; VREF 4 kohm x 1 pF = 4 ns.
+* VBN (0.5 kohm + 1/gm, about 1.7 kohm) x 1 pF = 2.2 ns; VBP about 1.7 kohm x 1 pF; VREF 4 kohm x 1 pF = 4 ns.
 
 .subckt lawsaw_bias VDD VSS EN IBIAS ENA ENAB VBN VBP VREF
 
@@ -32,9 +32,9 @@ xne2    ENA ENAB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xn0     IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * off: the IBIAS pin (and through RBN, VBN) to VSS; 2 um triode, about 0.3 kohm, 15 mV at 50 uA
 xns0    IBIAS ENAB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-* RBN + CBN: rppd 1 x 7.4 um (2 kohm) and 1 pF (MIM 25.8 um square), a 2 ns low-pass that keeps
+* RBN + CBN: rppd 1 x 1.7 um (0.5 kohm) and 1 pF (MIM 25.8 um square), a 0.5 ns low-pass that keeps
 * RF picked up on the VBN line (mirror gates under signal) off the diode and the pin
-xrbn    IBIAS VBN VSS rppd w=1u l=7.4u
+xrbn    IBIAS VBN VSS rppd w=1u l=1.7u
 xcbn    VBN VSS cap_cmim w=25.8u l=25.8u
 
 * --- PMOS reference: a 50 uA copy into the PMOS diode ---

@@ -24,13 +24,6 @@
 *       PMOS 200/0.2 um with RL 2.6 kohm gave 11.1 dB with 33 deg of lag; RL alone (no PMOS
 *       source) gave 7.5 dB with 14 deg.
 .subckt lawsaw_driver VDD VSS ENA ENAB VBN VBP VREF IN XOUT
-* The local loop closed: the auxiliary amplifier's output drives the cascode gate.
-xopen VDD VSS ENA ENAB VBN VBP VREF IN XOUT vg2 vg2 lawsaw_driver_open
-.ends lawsaw_driver
-*
-* The same circuit with its local loop open at the cascode gate, for the auxloop bench only:
-* AUXO is the auxiliary amplifier's output (with its compensation capacitor), G2 the cascode gate.
-.subckt lawsaw_driver_open VDD VSS ENA ENAB VBN VBP VREF IN XOUT AUXO G2
 *
 * --- input coupling and gate bias of M1 ---
 * MIM terminal order is (top, bottom): the second terminal is taken as the bottom plate.
@@ -40,19 +33,21 @@ xcc g1 IN cap_cmim w=24u l=24u
 ccbp IN VSS 43f
 * VBN reaches the gate through two rhigh resistors with a MIM to VSS between them: M1's gate carries
 * about 0.1 V of 1.4 GHz (XOUT's swing over the gain); the filter node (232 ohm at 1.4 GHz behind
-* 10k) passes 1/44 of it, and the 6.3k into VBN divides it again.
-* Gate bias time constant: 10.0k x (0.86 pF + 0.19 pF) = 10.5 ns (high-pass corner 15 MHz);
-* filter node 6.3k x 0.49 pF = 3 ns.
-xrf VBN f VSS rhigh w=0.5u l=1.85u
+* about 2.1k) passes 1/9 of it, and the 1.2k into VBN (1 pF there) divides it again.
+* Gate bias time constant: 3.3k x (0.86 pF + 0.19 pF) = 3.5 ns (high-pass corner 46 MHz), short
+* because the previous stage's output kicks this gate by about 0.5 V as the supply ramps, and the
+* kick drains into VBN (design notes: settling); filter node 1.2k x 0.49 pF = 0.6 ns.
+* rhigh 0.5 um wide: 0.3 um long about 1.2 kohm, 0.6 um long about 2.1 kohm (with the heads).
+xrf VBN f VSS rhigh w=0.5u l=0.3u
 xcf f VSS cap_cmim w=18u l=18u
-xrg f g1 VSS rhigh w=0.5u l=3.0u
+xrg f g1 VSS rhigh w=0.5u l=0.6u
 *
 * --- input device and cascode ---
 * M1: 55 x the VBN diode (1 um fingers like the diode), 2.0 mA at Vds = VREF.
 xm1 d1 g1 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=110
 * M2: 100 um, 21 uA/um: Vgs about 0.64 V (with Vsb = 0.23 V), its gate at 0.87 V at tt and
 * 0.94 V at ss 1.08 V -40 C; wider would load XOUT and D1 with more capacitance.
-xm2 XOUT G2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=50
 *
 * --- load ---
 * PMOS source from VBP, 124 um (12.5 uA/um): 1.54 mA of the 2.08 mA at tt. Its gate is filtered
@@ -79,21 +74,22 @@ xmpb nb d1 t VDD sg13_lv_pmos w=10u l=0.26u ng=5
 xna na na VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 xnb nb nb VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 * D1 up -> more current in xmpa -> xno sinks more, and less in xmpb -> xpo sources less: vg2 falls.
-xno AUXO na VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
+xno vg2 na VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 xnx pd nb VSS VSS sg13_lv_nmos w=10u l=0.5u ng=5
 * PMOS mirror 40/0.5 um: low saturation voltage so the output holds the cascode gate at 0.94 V
 * at ss 1.08 V -40 C with 15 dB of loop gain left.
 xpd pd pd VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20
-xpo AUXO pd VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20
-* Compensation and RF ground of the cascode gate: 26 x 26 um MIM = 1.0 pF, bottom plate on VSS.
-* It sets the local loop's dominant pole: unity gain at 42 MHz at tt, phase margin 88 to 98 deg at
-* the four corners (auxloop bench), no second crossing up to 100 GHz.
-xcl AUXO VSS cap_cmim w=26u l=26u
+xpo vg2 pd VDD VDD sg13_lv_pmos w=40u l=0.5u ng=20
+* Compensation and RF ground of the cascode gate (vg2, the auxiliary amplifier's output): 18 x 18 um
+* MIM = 0.49 pF, bottom plate on VSS. It sets the local loop's dominant pole (the auxloop bench
+* prints its phase margin and unity-gain frequency at each corner); 0.49 pF rather than 1 pF so the
+* amplifier slews the cascode gate up within the bias-settling row after the supply edge.
+xcl vg2 VSS cap_cmim w=18u l=18u
 *
 * --- enable: small switches hold every internal node at a rail when ENA is low ---
-xs1 AUXO ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xs1 vg2 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xs2 d1 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xs3 na ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xs4 nb ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xs5 pd ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends lawsaw_driver_open
+.ends lawsaw_driver
