@@ -8,7 +8,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test deps pytest signoff loopgain clean
+.PHONY: sim test deps pytest signoff loopgain results clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -34,6 +34,10 @@ signoff: deps
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# The README's table of results, from the last sign-off run's logs (tools/results.py).
+results:
+	python3 tools/results.py README.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,10 @@
 * lawsaw_squarer block bench: duty, swing and current at 0.5 Vpp, then off current with ENA low
-* The sign-off run supplies the models, the temperature and {vdd}.
+* The sign-off run supplies the models, the temperature and {vdd}. XOUT is modelled as a 1.402 GHz sine
+* of 0.5 Vpp around 0.65 V from 400 ohm; ENA at VDD; CLK loaded by 50 fF (counter input and wire).
+* Run 1, 60 ns: duty_pct (time above VDD/2 over 20 whole cycles after 40 ns), clk_swing_v (min to max
+* of CLK, 40 to 60 ns), idd_ma (mean supply current, 40 to 60 ns).
+* Run 2, 20 ns, ENA low and the sine at rest: off_ua (mean supply current, 10 to 20 ns), clk_off_v
+* (highest CLK level, 10 to 20 ns). Every measure is checked: a missing one ends the run with exit 1.
 .param vin_pp=0.5
 .csparam vh={vdd/2}
 vdd vdd 0 {vdd}

@@ -1,0 +1,95 @@
+"""Writes the README's table of results from the last sign-off run (generator of the table between
+the README's "results" markers; run by `make results` after `signoff run signoff/lawsaw.toml`).
+
+For each row of signoff/lawsaw.toml and its included limits it reads the figures that each run of
+the row's bench printed (run.log, post.log or command.log under build/signoff/lawsaw/spec/BENCH/RUN/), and
+gives per corner the worst over that corner's runs (mismatch samples too): the least for a row
+with a lower limit, the greatest for one with an upper limit. A run that printed no value for the
+figure is shown as "no value" with the first error line of its logs. Nothing here judges a row:
+the verdicts are signoff's.
+"""
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def rows():
+    cfg = {}
+    for name in ("lawsaw.limits.toml", "lawsaw.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
+            part = tomllib.load(fh)
+        for key, value in part.items():
+            cfg[key] = cfg.get(key, []) + value if isinstance(value, list) else value
+    return cfg["spec"]
+
+
+def figures(folder):
+    found, error = {}, None
+    for log in ("run.log", "post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if not os.path.exists(path):
+            continue
+        for line in open(path, errors="replace"):
+            m = FIGURE.match(line)
+            if m:
+                found[m.group(1)] = float(m.group(2))
+            elif error is None and re.search(r"error", line, re.I):
+                error = line.strip()[:80]
+    return found, error
+
+
+def cell(row, corner):
+    bench, name = row["figure"].split(".", 1)
+    folder = os.path.join(RUNS, bench)
+    if not os.path.isdir(folder):
+        return "not run"
+    runs = [d for d in os.listdir(folder) if d == corner or d.startswith(corner + "_sample_")]
+    if not runs:
+        return "-"
+    values, errors = [], []
+    for run in runs:
+        found, error = figures(os.path.join(folder, run))
+        if name in found:
+            values.append(found[name])
+        else:
+            errors.append(error or "no value printed")
+    worst = (min if "min" in row else max)(values) if values else None
+    text = f"{worst:.4g}" if worst is not None else ""
+    if len(runs) > 1 and values:
+        text += f" (worst of {len(values)})"
+    if errors:
+        text += f" no value in {len(errors)} of {len(runs)} runs: {errors[0]}"
+    return text.strip()
+
+
+def main():
+    out = ["| row | limit | unit | " + " | ".join(CORNERS) + " |",
+           "|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows():
+        limit = " and ".join(f"{k} {row[k]}" for k in ("min", "max") if k in row)
+        if row.get("stretch"):
+            limit += " (stretch)"
+        out.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | "
+                   + " | ".join(cell(row, c).replace("|", "/") for c in CORNERS) + " |")
+    table = "\n".join(out)
+    if len(sys.argv) > 1:                      # write into the README between the markers
+        path = sys.argv[1]
+        text = open(path).read()
+        begin, end = "<!-- results: begin -->", "<!-- results: end -->"
+        if begin not in text or end not in text:
+            sys.exit(f"{path} has no results markers")
+        head, rest = text.split(begin, 1)
+        tail = rest.split(end, 1)[1]
+        open(path, "w").write(f"{head}{begin}\n{table}\n{end}{tail}")
+    else:
+        print(table)
+
+
+if __name__ == "__main__":
+    main()
