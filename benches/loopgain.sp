@@ -35,15 +35,15 @@ cwrr    xrr 0 20f
 
 .control
 set num_threads=1
-save xin xr xout xdut.xcore.xpre.g1 xdut.xcore.xpre.o1 xdut.xcore.xpre.g2 xdut.xcore.xpre.o2
-+ xdut.xcore.xpre.g3 xdut.xcore.pre_out xdut.xcore.xgain.g1 xdut.xcore.xgain.o1
+save xin xr xout xdut.xcore.xpre.gn1 xdut.xcore.xpre.o1 xdut.xcore.xpre.gn2 xdut.xcore.xpre.o2
++ xdut.xcore.xpre.gn3 xdut.xcore.pre_out xdut.xcore.xgain.g1 xdut.xcore.xgain.o1
 + xdut.xcore.xgain.g2 xdut.xcore.xgain.o2 xdut.xcore.xgain.g3 xdut.xcore.gain_out
 + xdut.xcore.xdrv.g1
 ac dec 2500 10e6 20e9
 let t  = v(xr) / v(xin)
-let s1 = v(xdut.xcore.xpre.o1) / v(xdut.xcore.xpre.g1)
-let s2 = v(xdut.xcore.xpre.o2) / v(xdut.xcore.xpre.g2)
-let s3 = v(xdut.xcore.pre_out) / v(xdut.xcore.xpre.g3)
+let s1 = v(xdut.xcore.xpre.o1) / v(xdut.xcore.xpre.gn1)
+let s2 = v(xdut.xcore.xpre.o2) / v(xdut.xcore.xpre.gn2)
+let s3 = v(xdut.xcore.pre_out) / v(xdut.xcore.xpre.gn3)
 let s4 = v(xdut.xcore.xgain.o1) / v(xdut.xcore.xgain.g1)
 let s5 = v(xdut.xcore.xgain.o2) / v(xdut.xcore.xgain.g2)
 let s6 = v(xdut.xcore.gain_out) / v(xdut.xcore.xgain.g3)

@@ -27,14 +27,14 @@ rout    rout 0 500
 
 .control
 set num_threads=1
-save xdut.vbn xdut.vbp xdut.vref xdut.xcore.xpre.g1 xdut.xcore.xpre.g2 xdut.xcore.xpre.g3
+save xdut.vbn xdut.vbp xdut.vref xdut.xcore.xpre.gn1 xdut.xcore.xpre.gn2 xdut.xcore.xpre.gn3
 + xdut.xcore.xgain.g1 xdut.xcore.xgain.g2 xdut.xcore.xgain.g3 xdut.xcore.xdrv.g1
 + xdut.xcore.xdrv.vg2 xdut.xcore.xdrv.d1 xdut.xsq.GN xdut.xsq.GP
 tran 20p 250n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(xdut.vbn) v(xdut.vbp) v(xdut.vref) v(xdut.xcore.xpre.g1) v(xdut.xcore.xpre.g2)
-+ v(xdut.xcore.xpre.g3) v(xdut.xcore.xgain.g1) v(xdut.xcore.xgain.g2) v(xdut.xcore.xgain.g3)
+wrdata settle.dat v(xdut.vbn) v(xdut.vbp) v(xdut.vref) v(xdut.xcore.xpre.gn1) v(xdut.xcore.xpre.gn2)
++ v(xdut.xcore.xpre.gn3) v(xdut.xcore.xgain.g1) v(xdut.xcore.xgain.g2) v(xdut.xcore.xgain.g3)
 + v(xdut.xcore.xdrv.g1) v(xdut.xcore.xdrv.vg2) v(xdut.xcore.xdrv.d1) v(xdut.xsq.GN) v(xdut.xsq.GP)
 .endc
 .end

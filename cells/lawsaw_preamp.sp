@@ -5,69 +5,96 @@
 *   ENA  analog enable from lawsaw_bias, high = on (the architecture's ENB line).
 *   XIN  resonator output; no DC path: held at VSS by RHOLD (design review DR1), so the
 *        resonator's 32.3 pF at node B is never charged through a feedback resistor.
-*   OUT  third inverter's drain, DC at the inverter's trip point (about VDD/2); the gain
+*   OUT  third inverter's drain, DC at the inverter's trip point (about 0.6 V at tt); the gain
 *        block AC-couples it.
 *
-* Bias: each inverter sits at its own trip point through RF (about 0.6 V at tt); at tt the
-* three draw 0.29, 0.36 and 0.43 mA (operating-point run of the top, 1.2 V, 27 C).
-* RF is low (3 kohm) on purpose: shunt feedback lowers each stage's output resistance, so its
-* pole moves from about 1 GHz (RF open) to about 2.5 GHz, and the stage's low input resistance
-* (about RF/(1+A), 0.7 kohm) with the 300 fF coupling capacitor before it makes a high-pass near
-* 0.75 GHz whose lead (about 20 deg at 1.402 GHz) cancels much of the stage's lag
-* (the architecture, Budgets, Phase: a counted lead network rather than more stages).
-* Stage figures at tt, 1.402 GHz: the loopgain bench's table (stage1..stage3), about 8 to 13 dB
-* and 33 to 37 deg of excess lag per inverter; each coupling high-pass gives back about 20 deg.
-* Inverters 2 and 3 are wider than the first (20/30 and 24/36 um against 16/24): more gm where
-* the stage drives a heavier load, while the first keeps XIN's load small.
+* Each inverter has split gates (design review DR2). A plain self-biased inverter sits with both
+* gates at its trip point, about VDD/2: at slow_cold (1.08 V, -40 C) the two thresholds add up to
+* about 1.0 V, both devices sit near threshold and the first cut gave -1.5 to 2 dB per inverter with
+* 51 deg of lag (loopgain at slow_cold). Here the NMOS and PMOS gates are AC-coupled from the
+* previous stage by their own capacitors and biased by their own feedback dividers from the
+* output A:
+*     GN = A + a (VDD - A)     RFN from A to GN, RUP from GN to VDD
+*     GP = (1 - a) A           RFP from A to GP, RDN from GP to the footer node (VSS when on)
+* with a = RFN / (RFN + RUP) = 8k / 20k = 0.4: each device gets about 0.24 V more overdrive than
+* at the trip point, so the stage stays in strong inversion at slow_cold (about 9 dB per
+* inverter there, loopgain bench's table) and is faster everywhere. The output is still set by
+* resistor feedback: RFN and RFP close a shunt loop from A to both gates.
+* Operating point (operating-point runs of the top): tt 0.82, 1.10, 1.38 mA for inverters 1..3
+* with A at 0.60 V, GN 0.84 V, GP 0.37 V; slow_cold 0.29, 0.38, 0.48 mA; fast_cold 1.55, 2.07, 2.59 mA.
+* The inverters' current still follows the process (self-biased): 3.3 mA at tt, 7.3 mA at fast_cold.
+*
+* Phase: RFN || RFP (4 kohm) is low on purpose: shunt feedback lowers each stage's output
+* resistance (its pole from about 1 GHz to above 2.5 GHz), and the next stage's low input
+* resistance with its coupling capacitors makes a high-pass below 1 GHz whose lead cancels part
+* of the lag (the architecture, Budgets, Phase: a counted lead network rather than more stages).
+* Stage figures: the loopgain bench's table (stage1..stage3).
 *
 * Enable (the architecture, Enable; DR2): each inverter has a wide triode NMOS footer (3x its NMOS,
-* 48 um for 0.3 mA: about 12 ohm, 4 mV at tt), never a current limiter, and a small PMOS that pulls the output
-* (and through RF the input) to VDD when ENA is low, so both devices are off and no node floats.
+* about 10 ohm, 10 mV at tt), never a current limiter, and a small PMOS that pulls the output to
+* VDD when ENA is low: GN and GP follow to VDD through their resistors, the PMOS is off, the footer
+* is off, no current flows and no node floats.
 *
 * MIM capacitors: the kit's cap_cmim (1.5 fF/um2) has no bottom-plate parasitic in its model;
-* each has an explicit 5% bottom-plate capacitor to VSS on its bottom (inverter-side) plate,
-* to be replaced by extraction once drawn.
+* each has an explicit 5% bottom-plate capacitor to VSS on its bottom (gate-side) plate, to be
+* replaced by extraction once drawn. Resistors: rppd 1 um wide, 260 ohm/sq plus about 70 ohm of
+* heads: 30.5 um is 8 kohm, 45.9 um is 12 kohm.
 
 .subckt lawsaw_preamp VDD VSS ENA XIN OUT
 
-* --- input: XIN hold and coupling ---
+* --- input: XIN hold ---
 * RHOLD: rhigh 0.5 x 100 um, about 300 kohm: holds XIN at VSS with no DC path through the
 * resonator; at 1.402 GHz it loads XIN by far less than the inverter does.
 xrhold  XIN VSS VSS rhigh w=0.5u l=100u
-* CIN: 250 fF, about 5x the first inverter's gate (about 50 fF); the high-pass with the
-* inverter's input resistance (about 0.7 kohm) sits near 0.9 GHz and gives lead (see above).
-xcin    XIN g1 cap_cmim w=12.91u l=12.91u
-ccinb   g1 VSS 12.5f
 
 * --- inverter 1 ---
-* N 16 um, P 24 um (P:N 1.5 balances the trip point near VDD/2 at tt), 16 fingers each (1 um
-* fingers: low gate resistance, small drain area).
-xn1     o1 g1 s1 VSS sg13_lv_nmos w=16u l=0.13u ng=16
-xp1     o1 g1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=24
-* footer: 48 um triode at VGS = VDD, about 12 ohm (DR2: drop at most 30 mV at slow_cold)
-xsw1    s1 ENA VSS VSS sg13_lv_nmos w=48u l=0.13u ng=48
+* coupling: 150 fF to each gate (10 um square), about 5x the gate it drives; XIN sees the two
+* in series with the gates' low input resistance
+xcn1    XIN gn1 cap_cmim w=10u l=10u
+ccn1b   gn1 VSS 7.5f
+xcp1    XIN gp1 cap_cmim w=10u l=10u
+ccp1b   gp1 VSS 7.5f
+* N 9 um (1 um fingers), P 14.4 um (1.2 um fingers, P:N 1.6 for a trip point near VDD/2): the
+* smallest pair that keeps about 10 dB at tt, so XIN's load stays small
+xn1     o1 gn1 s1 VSS sg13_lv_nmos w=9u l=0.13u ng=9
+xp1     o1 gp1 VDD VDD sg13_lv_pmos w=14.4u l=0.13u ng=12
+* footer 27 um triode at VGS = VDD (DR2: drop at most 30 mV at slow_cold)
+xsw1    s1 ENA VSS VSS sg13_lv_nmos w=27u l=0.13u ng=27
 * off-state pull-up: minimum size, it only holds the node
 xpu1    o1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* RF: rppd 1 x 11.54 um, 3 kohm (260 ohm/sq): sets the trip-point bias and the stage's pole
-xrf1    o1 g1 VSS rppd w=1u l=11.54u
-* coupling to inverter 2: 300 fF, with inverter 2's input resistance a high-pass near 0.75 GHz
-xc12    o1 g2 cap_cmim w=14.14u l=14.14u
-cc12b   g2 VSS 15f
+* split-gate bias: RFN 8k, RUP 12k (a = 0.4); RFP 8k, RDN 12k
+xrfn1   o1 gn1 VSS rppd w=1u l=30.5u
+xrup1   gn1 VDD VSS rppd w=1u l=45.9u
+xrfp1   o1 gp1 VSS rppd w=1u l=30.5u
+xrdn1   gp1 s1 VSS rppd w=1u l=45.9u
 
-* --- inverter 2 (as inverter 1, 1.25x wider) ---
-xn2     o2 g2 s2 VSS sg13_lv_nmos w=20u l=0.13u ng=20
-xp2     o2 g2 VDD VDD sg13_lv_pmos w=30u l=0.13u ng=30
-xsw2    s2 ENA VSS VSS sg13_lv_nmos w=60u l=0.13u ng=60
+* --- inverter 2 (as inverter 1, 1.33x wider: it drives a wider stage) ---
+* coupling: 200 fF to each gate (11.55 um square)
+xcn2    o1 gn2 cap_cmim w=11.55u l=11.55u
+ccn2b   gn2 VSS 10f
+xcp2    o1 gp2 cap_cmim w=11.55u l=11.55u
+ccp2b   gp2 VSS 10f
+xn2     o2 gn2 s2 VSS sg13_lv_nmos w=12u l=0.13u ng=12
+xp2     o2 gp2 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
+xsw2    s2 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
 xpu2    o2 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xrf2    o2 g2 VSS rppd w=1u l=11.54u
-xc23    o2 g3 cap_cmim w=14.14u l=14.14u
-cc23b   g3 VSS 15f
+xrfn2   o2 gn2 VSS rppd w=1u l=30.5u
+xrup2   gn2 VDD VSS rppd w=1u l=45.9u
+xrfp2   o2 gp2 VSS rppd w=1u l=30.5u
+xrdn2   gp2 s2 VSS rppd w=1u l=45.9u
 
-* --- inverter 3 (as inverter 1, 1.5x wider; drives the gain block's first stage) ---
-xn3     OUT g3 s3 VSS sg13_lv_nmos w=24u l=0.13u ng=24
-xp3     OUT g3 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=36
-xsw3    s3 ENA VSS VSS sg13_lv_nmos w=72u l=0.13u ng=72
+* --- inverter 3 (as inverter 1, 1.67x wider; drives the gain block's first stage) ---
+xcn3    o2 gn3 cap_cmim w=11.55u l=11.55u
+ccn3b   gn3 VSS 10f
+xcp3    o2 gp3 cap_cmim w=11.55u l=11.55u
+ccp3b   gp3 VSS 10f
+xn3     OUT gn3 s3 VSS sg13_lv_nmos w=15u l=0.13u ng=15
+xp3     OUT gp3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=20
+xsw3    s3 ENA VSS VSS sg13_lv_nmos w=45u l=0.13u ng=45
 xpu3    OUT ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xrf3    OUT g3 VSS rppd w=1u l=11.54u
+xrfn3   OUT gn3 VSS rppd w=1u l=30.5u
+xrup3   gn3 VDD VSS rppd w=1u l=45.9u
+xrfp3   OUT gp3 VSS rppd w=1u l=30.5u
+xrdn3   gp3 s3 VSS rppd w=1u l=45.9u
 
 .ends lawsaw_preamp

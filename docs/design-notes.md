@@ -50,3 +50,25 @@ output mirror, 40/0.5 um.
 1.5 mA with a 450 ohm load (DR3 asks 1 to 1.5 mA there), 5 kohm feedback in the first two
 common-source stages for more lead, wider PMOS sources (40 um) for more gm, inverters 2 and 3
 wider: 8.2 dB at 1.3947 GHz (-0.52%) at tt (`signoff sim ... loopgain --corner tt`).
+
+**The inverters starved at slow_cold and at 1.08 V (DR2).** With both gates at the trip point
+(first cut), the loopgain bench at slow_cold gave -20.8 dB at 1.402 GHz, each inverter -1.5 to
+2 dB with 51 deg of lag, and at tt process with 1.08 V (pushing's low supply) -3.8 dB: no
+oscillation there, so the pushing row could not be measured. Cause: at the trip point the two
+gate-source voltages add up to VDD, and at 1.08 V, -40 C, ss the thresholds add up to about 1.0 V:
+both devices sit near threshold, and so does their fT. The squarer met the same fault and fixed it
+with split gates (its file). Fix: each preamp inverter has split gates, AC-coupled by their own
+capacitors and biased by feedback dividers from the output (GN = A + 0.4 (VDD - A), GP = 0.6 A),
+which gives each device about 0.24 V more overdrive; devices narrower (9/14.4, 12/19.2,
+15/24 um) for about the same input load. Loop gain (loopgain, no mismatch): tt 15.1 dB,
+slow_cold 6.0 dB, slow_hot 3.3 dB, fast_cold 17.4 dB; inverters about 9 dB each at slow_cold.
+Preamp current at tt rose from 1.1 to 3.3 mA (total 11.5 mW at tt, under the 20 mW row).
+
+**The loop phase spreads by about 90 deg across corners (open).** Loopgain's zero-phase crossing
+sits at -1.95% at both slow corners and +1.0% at fast_cold (tt -0.17%). A scratch AC run with
+every coupling network probed (T at 1.402 GHz: tt -7 deg, slow_cold -52, fast_cold +38) splits it:
+the seven coupling high-passes lead 87 deg at slow_cold and 141 at fast_cold (tt 110), because
+each one's resistance is a stage input resistance that falls as the stage's gain rises, and R and
+C move with their corners; the stages lag 208 deg at slow_cold and 170 at fast_cold (tt 184).
+This is DR4's fault in another form: most of the lead comes from many coupling networks near
+1 GHz rather than one counted network. Not fixed in the first cut; it stands in `signoff/pending`.
