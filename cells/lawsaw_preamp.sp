@@ -16,13 +16,17 @@
 * output A:
 *     GN = A + a (VDD - A)     RFN from A to GN, RUP from GN to VDD
 *     GP = (1 - a) A           RFP from A to GP, RDN from GP to the footer node (VSS when on)
-* with a = RFN / (RFN + RUP) = 8k / 20k = 0.4: each device gets about 0.24 V more overdrive than
-* at the trip point, so the stage stays in strong inversion at slow_cold (about 9 dB per
-* inverter there, loopgain bench's table) and is faster everywhere. The output is still set by
-* resistor feedback: RFN and RFP close a shunt loop from A to both gates.
-* Operating point (operating-point runs of the top): tt 0.82, 1.10, 1.38 mA for inverters 1..3
-* with A at 0.60 V, GN 0.84 V, GP 0.37 V; slow_cold 0.29, 0.38, 0.48 mA; fast_cold 1.55, 2.07, 2.59 mA.
-* The inverters' current still follows the process (self-biased): 3.3 mA at tt, 7.3 mA at fast_cold.
+* with a = RFN / (RFN + RUP) = 8k / 14.5k = 0.55: each device gets about 0.3 V more overdrive than
+* at the trip point, so the stage stays in strong inversion at slow_cold (loopgain bench's table)
+* and is faster everywhere. The output is still set by resistor feedback: RFN and RFP close a
+* shunt loop from A to both gates.
+* a = 0.55 was chosen on the loopgain bench at the four corners (a = 0.4, 0.45, 0.5, 0.55 tried):
+* it gives the most loop gain at the slow corners and the narrowest spread of the zero-phase
+* frequency (design notes).
+* Operating point (operating-point runs of the top), inverter 1: A 0.59 V, GN 0.92 V, GP 0.28 V at
+* tt; 0.54 / 0.84 / 0.25 V at slow_cold; 0.66 / 1.02 / 0.32 V at fast_cold. Inverters 1..3 draw
+* 1.18, 1.57, 1.96 mA at tt; 0.50, 0.67, 0.84 mA at slow_cold; 2.12, 2.82, 3.53 mA at fast_cold
+* (self-biased: the current follows the process; a datasheet figure).
 *
 * Phase: RFN || RFP (4 kohm) is low on purpose: shunt feedback lowers each stage's output
 * resistance (its pole from about 1 GHz to above 2.5 GHz), and the next stage's low input
@@ -31,14 +35,14 @@
 * Stage figures: the loopgain bench's table (stage1..stage3).
 *
 * Enable (the architecture, Enable; DR2): each inverter has a wide triode NMOS footer (3x its NMOS,
-* about 10 ohm, 10 mV at tt), never a current limiter, and a small PMOS that pulls the output to
+* about 10 ohm, about 15 mV at tt), never a current limiter, and a small PMOS that pulls the output to
 * VDD when ENA is low: GN and GP follow to VDD through their resistors, the PMOS is off, the footer
 * is off, no current flows and no node floats.
 *
 * MIM capacitors: the kit's cap_cmim (1.5 fF/um2) has no bottom-plate parasitic in its model;
 * each has an explicit 5% bottom-plate capacitor to VSS on its bottom (gate-side) plate, to be
 * replaced by extraction once drawn. Resistors: rppd 1 um wide, 260 ohm/sq plus about 70 ohm of
-* heads: 30.5 um is 8 kohm, 45.9 um is 12 kohm.
+* heads: 30.5 um is 8 kohm, 24.9 um is 6.5 kohm.
 
 .subckt lawsaw_preamp VDD VSS ENA XIN OUT
 
@@ -62,11 +66,11 @@ xp1     o1 gp1 VDD VDD sg13_lv_pmos w=14.4u l=0.13u ng=12
 xsw1    s1 ENA VSS VSS sg13_lv_nmos w=27u l=0.13u ng=27
 * off-state pull-up: minimum size, it only holds the node
 xpu1    o1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* split-gate bias: RFN 8k, RUP 12k (a = 0.4); RFP 8k, RDN 12k
+* split-gate bias: RFN 8k, RUP 6.5k (a = 0.55); RFP 8k, RDN 6.5k
 xrfn1   o1 gn1 VSS rppd w=1u l=30.5u
-xrup1   gn1 VDD VSS rppd w=1u l=45.9u
+xrup1   gn1 VDD VSS rppd w=1u l=24.9u
 xrfp1   o1 gp1 VSS rppd w=1u l=30.5u
-xrdn1   gp1 s1 VSS rppd w=1u l=45.9u
+xrdn1   gp1 s1 VSS rppd w=1u l=24.9u
 
 * --- inverter 2 (as inverter 1, 1.33x wider: it drives a wider stage) ---
 * coupling: 200 fF to each gate (11.55 um square)
@@ -79,9 +83,9 @@ xp2     o2 gp2 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
 xsw2    s2 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
 xpu2    o2 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xrfn2   o2 gn2 VSS rppd w=1u l=30.5u
-xrup2   gn2 VDD VSS rppd w=1u l=45.9u
+xrup2   gn2 VDD VSS rppd w=1u l=24.9u
 xrfp2   o2 gp2 VSS rppd w=1u l=30.5u
-xrdn2   gp2 s2 VSS rppd w=1u l=45.9u
+xrdn2   gp2 s2 VSS rppd w=1u l=24.9u
 
 * --- inverter 3 (as inverter 1, 1.67x wider; drives the gain block's first stage) ---
 xcn3    o2 gn3 cap_cmim w=11.55u l=11.55u
@@ -93,8 +97,8 @@ xp3     OUT gp3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=20
 xsw3    s3 ENA VSS VSS sg13_lv_nmos w=45u l=0.13u ng=45
 xpu3    OUT ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xrfn3   OUT gn3 VSS rppd w=1u l=30.5u
-xrup3   gn3 VDD VSS rppd w=1u l=45.9u
+xrup3   gn3 VDD VSS rppd w=1u l=24.9u
 xrfp3   OUT gp3 VSS rppd w=1u l=30.5u
-xrdn3   gp3 s3 VSS rppd w=1u l=45.9u
+xrdn3   gp3 s3 VSS rppd w=1u l=24.9u
 
 .ends lawsaw_preamp

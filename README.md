@@ -28,7 +28,7 @@ State: first cut. The loop oscillates at the typical corner; the slow corners do
 
 Seven inverting stages (3 + 3 + 1) make the amplifier inverting; with the resonator's -108 deg the
 loop closes at zero phase near 1.402 GHz. The control logic (READY, clock gate) comes in a later
-issue; its description is `rtl/README.md`.
+issue; its description is "lawsaw_ctrl: what the control logic must do" (in `rtl/`).
 
 ## Results
 
@@ -43,7 +43,10 @@ signoff's; every unmet row is in `signoff/pending`.
 <!-- results: end -->
 
 The resonator check (`resonator` bench: ngspice `sp` in 50 ohm, scikit-rf) confirms the
-architecture's hand figures: RESONATOR_SENTENCE
+architecture's hand figures: peak -58.5 dB at 1.4038 GHz (hand figure about -58.5 dB at 1.404
+GHz), S21 15.3 dB under the peak at -10% and 17.9 dB under it at +10% (hand figures 15 and
+18 dB). In a 50 ohm system this model loses 6.5 dB less than the published -65 dB insertion loss
+(the stretch row records the peak against -65 dB). Run: `signoff sim signoff/lawsaw.toml resonator`.
 
 ## Set-up and use
 

@@ -64,11 +64,22 @@ which gives each device about 0.24 V more overdrive; devices narrower (9/14.4, 1
 slow_cold 6.0 dB, slow_hot 3.3 dB, fast_cold 17.4 dB; inverters about 9 dB each at slow_cold.
 Preamp current at tt rose from 1.1 to 3.3 mA (total 11.5 mW at tt, under the 20 mW row).
 
-**The loop phase spreads by about 90 deg across corners (open).** Loopgain's zero-phase crossing
-sits at -1.95% at both slow corners and +1.0% at fast_cold (tt -0.17%). A scratch AC run with
-every coupling network probed (T at 1.402 GHz: tt -7 deg, slow_cold -52, fast_cold +38) splits it:
-the seven coupling high-passes lead 87 deg at slow_cold and 141 at fast_cold (tt 110), because
-each one's resistance is a stage input resistance that falls as the stage's gain rises, and R and
-C move with their corners; the stages lag 208 deg at slow_cold and 170 at fast_cold (tt 184).
-This is DR4's fault in another form: most of the lead comes from many coupling networks near
-1 GHz rather than one counted network. Not fixed in the first cut; it stands in `signoff/pending`.
+**The loop phase spread by about 90 deg across corners.** With a = 0.4 the loopgain bench's
+zero-phase crossing sat at -1.95% at both slow corners and +1.0% at fast_cold (tt -0.17%), and the
+osc bench gave -2.05% at slow_cold and slow_hot (scratch runs of the osc deck): the frequency row
+missed there. A scratch AC run with every coupling network probed (T at 1.402 GHz: tt -7 deg,
+slow_cold -52, fast_cold +38) splits it: the seven coupling high-passes lead 87 deg at slow_cold
+and 141 at fast_cold (tt 110), because each one's resistance is a stage input resistance that
+falls as the stage's gain rises, and R and C move with their corners; the stages lag 208 deg at
+slow_cold and 170 at fast_cold (tt 184). This is DR4's fault in another form: most of the lead
+comes from several coupling networks near 1 GHz rather than one counted network.
+Attempts, each on the loopgain bench at the four corners (f0 at slow_hot / fast_cold):
+1. larger preamp coupling capacitors (350 fF, first 200 fF): less lead everywhere and more spread,
+   -3.7% / +0.3%: rejected;
+2. feedback 6 kohm in place of 8 kohm: all crossings up by about 0.4%, the same spread: rejected;
+3. more split-gate overdrive, a = 0.45, 0.5, 0.55: the inverters' gain and phase vary less with
+   the corner, and the spread narrows from 2.97% to 2.55% (-1.21% / +1.34% at a = 0.55, tt
+   +0.11%). Kept: the osc bench then gives -1.18% (slow_cold), -1.35% (slow_hot), +1.31%
+   (fast_cold) and +0.03% (tt), within the 1.5% row but with little margin. The spread itself
+   stays open in `signoff/pending` (phase_spread) for the corners issue: one counted lead
+   network in place of the coupling leads.
