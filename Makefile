@@ -4,6 +4,7 @@
 # The sign-off command `signoff`, ngspice 45 and the IHP SG13G2 kit ($PDK_ROOT) are the machine's.
 
 CONFIG  := signoff/lawsaw.toml
+PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -11,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .PHONY: sim test deps pytest signoff loopgain results clean
 
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
+	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 

@@ -1,7 +1,8 @@
 * lawsaw pushing: oscillation frequency at 1.08, 1.2 and 1.32 V, 27 C (the specification's
 * pushing row; the sign-off runs it at tt and this deck sets the three supplies itself).
 * The osc bench's circuit (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias), one
-* 700 ns transient from a 10 ns supply ramp per supply; writes push_108.dat, push_120.dat,
+* 500 ns transient from a 10 ns supply ramp per supply (start-up takes 40 to 120 ns at the
+* corners: osc bench); writes push_108.dat, push_120.dat,
 * push_132.dat (time, CLK); the post script reads each frequency over its last 100 ns.
 
 .include cells/lawsaw_core.sp
@@ -24,15 +25,15 @@ set wr_vecnames
 save clk
 alterparam vsup=1.08
 reset
-tran 5p 700n 500n 10p
+tran 5p 500n 300n 10p
 wrdata push_108.dat v(clk)
 alterparam vsup=1.2
 reset
-tran 5p 700n 500n 10p
+tran 5p 500n 300n 10p
 wrdata push_120.dat v(clk)
 alterparam vsup=1.32
 reset
-tran 5p 700n 500n 10p
+tran 5p 500n 300n 10p
 wrdata push_132.dat v(clk)
 .endc
 .end

@@ -1,6 +1,11 @@
 """Writes the README's table of results from the last sign-off run (generator of the table between
 the README's "results" markers; run by `make results` after `signoff run signoff/lawsaw.toml`).
 
+    python3 tools/results.py [--runs DIR] [README.md]
+
+DIR is the sign-off run's spec folder (default build/signoff/lawsaw/spec, or that folder in a clone
+where CI ran); without README.md the table is printed.
+
 For each row of signoff/lawsaw.toml and its included limits it reads the figures that each run of
 the row's bench printed (run.log, post.log or command.log under build/signoff/lawsaw/spec/BENCH/RUN/), and
 gives per corner the worst over that corner's runs (mismatch samples too): the least for a row
@@ -14,7 +19,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")
+RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # or --runs DIR
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -46,6 +51,10 @@ def figures(folder):
 
 def cell(row, corner):
     bench, name = row["figure"].split(".", 1)
+    if "corners" in row and corner not in row["corners"]:
+        bound = " (no limit at this corner)"
+    else:
+        bound = ""
     folder = os.path.join(RUNS, bench)
     if not os.path.isdir(folder):
         return "not run"
@@ -65,21 +74,27 @@ def cell(row, corner):
         text += f" (worst of {len(values)})"
     if errors:
         text += f" no value in {len(errors)} of {len(runs)} runs: {errors[0]}"
-    return text.strip()
+    return (text + bound).strip()
 
 
 def main():
-    out = ["| row | limit | unit | " + " | ".join(CORNERS) + " |",
-           "|---|---|---|" + "---|" * len(CORNERS)]
+    global RUNS
+    args = sys.argv[1:]
+    if args[:1] == ["--runs"]:
+        RUNS, args = args[1], args[2:]
+    if not os.path.isdir(RUNS):
+        sys.exit(f"no sign-off run in {RUNS}")
+    out = ["| row | bench.figure | limit | unit | " + " | ".join(CORNERS) + " |",
+           "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows():
         limit = " and ".join(f"{k} {row[k]}" for k in ("min", "max") if k in row)
         if row.get("stretch"):
             limit += " (stretch)"
-        out.append(f"| {row['name']} | {limit} | {row.get('unit', '')} | "
+        out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
                    + " | ".join(cell(row, c).replace("|", "/") for c in CORNERS) + " |")
     table = "\n".join(out)
-    if len(sys.argv) > 1:                      # write into the README between the markers
-        path = sys.argv[1]
+    if args:                                   # write into the README between the markers
+        path = args[0]
         text = open(path).read()
         begin, end = "<!-- results: begin -->", "<!-- results: end -->"
         if begin not in text or end not in text:

@@ -80,6 +80,8 @@ Attempts, each on the loopgain bench at the four corners (f0 at slow_hot / fast_
 3. more split-gate overdrive, a = 0.45, 0.5, 0.55: the inverters' gain and phase vary less with
    the corner, and the spread narrows from 2.97% to 2.55% (-1.21% / +1.34% at a = 0.55, tt
    +0.11%). Kept: the osc bench then gives -1.18% (slow_cold), -1.35% (slow_hot), +1.31%
-   (fast_cold) and +0.03% (tt), within the 1.5% row but with little margin. The spread itself
+   (fast_cold) and +0.03% (tt), within the 1.5% row but with little margin. Its cost is current:
+   the preamp draws 4.7 mA at tt (13.5 mW in all at tt by the osc bench, under the 20 mW row;
+   22 mW at fast_cold, which no row bounds: a datasheet figure). The spread itself
    stays open in `signoff/pending` (phase_spread) for the corners issue: one counted lead
    network in place of the coupling leads.
