@@ -17,8 +17,9 @@
 *       resonator (1.93 mS, -j44 ohm) and 20 fF of wiring: 4.5 + j1.6 mS, |Z| = 210 ohm at -19 deg;
 *       output pole 4.5 mS / (2 pi x 160 fF) = 4.5 GHz.
 *   Gain = gm x 0.82 x |Z| x 0.91 (M1's current lost to the D1 node's capacitance against
-*       gm2 = 21 mS) = 20.9 mS x 0.82 x 210 ohm x 0.91 = 3.3: 10.3 dB simulated, lag 24 deg
-*       (output node 19 deg, D1 node and M1's Cgd the rest).
+*       gm2 = 21 mS) = 20.9 mS x 0.82 x 210 ohm x 0.91 = 3.3: 10.3 dB simulated from IN with the
+*       RC stand-in, lag 24 deg (output node 19 deg, D1 node and M1's Cgd the rest); in the loop
+*       the loopgain bench's stage7 (from M1's gate into the resonator) reads 11.5 dB, 27 deg at tt.
 *   Why not 15 dB: at |Z| of about 250 ohm it takes gm x divider of 23 mS, that is gm near 28 mS and
 *       about 280 fF at IN; a higher-impedance load (longer PMOS source, larger RL) adds capacitance:
 *       PMOS 200/0.2 um with RL 2.6 kohm gave 11.1 dB with 33 deg of lag; RL alone (no PMOS
@@ -45,8 +46,8 @@ xrg f g1 VSS rhigh w=0.5u l=0.6u
 * --- input device and cascode ---
 * M1: 55 x the VBN diode (1 um fingers like the diode), 2.0 mA at Vds = VREF.
 xm1 d1 g1 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=110
-* M2: 100 um, 21 uA/um: Vgs about 0.64 V (with Vsb = 0.23 V), its gate at 0.87 V at tt and
-* 0.94 V at ss 1.08 V -40 C; wider would load XOUT and D1 with more capacitance.
+* M2: 100 um, 21 uA/um: Vgs about 0.64 V (with Vsb = 0.22 V), its gate at 0.86 V at tt and
+* 0.90 V at slow_cold (auxloop operating point); wider would load XOUT and D1 with more capacitance.
 xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=50
 *
 * --- load ---

@@ -37,8 +37,8 @@ xn1     o1 g1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
 * PMOS source 40 um at VBP (12.5 uA/um in the bias diode, more at this VSD): adds current, and so
 * gm, without lowering RL
 xp1     o1 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
-* RL: rppd 2 x 5.9 um, about 800 ohm with its contacts; pole with about 0.12 pF near 1.6 GHz,
-* pulled higher by the shunt feedback of RF
+* RL: rppd 2 x 5.9 um, about 800 ohm with its contacts; with about 0.12 pF its pole is near
+* 1.6 GHz by hand, pulled higher by the shunt feedback of RF (the bench's table gives the lag)
 xrl1    o1 h1 VSS rppd w=2u l=5.9u
 * header: 40 um PMOS in triode at VSG = VDD, about 30 ohm, 20 mV at 0.6 mA (never a limiter)
 xh1     h1 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
@@ -64,7 +64,7 @@ cc3b    g3 VSS 15f
 xn3     OUT g3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
 xp3     OUT VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
 * RL: rppd 2 x 3.2 um, about 450 ohm: with the driver's 0.2 pF input and its 0.86 pF coupling
-* capacitor's bottom plate the pole stays near 2.5 GHz
+* capacitor's bottom plate the pole sits near 2.5 GHz by hand (stage6 in the bench's table)
 xrl3    OUT h3 VSS rppd w=2u l=3.2u
 xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
 * RF: rppd 1 x 38.5 um, 10 kohm

@@ -75,7 +75,7 @@ the table above from the last sign-off run. `.ci/run` installs what CI uses (apt
 |---|---|
 | `cells/` | the five blocks (`lawsaw_preamp`, `lawsaw_gain`, `lawsaw_driver`, `lawsaw_bias`, `lawsaw_squarer`), `lawsaw_core` and the top `lawsaw` |
 | `resonator/saw_zno.sp` | the resonator bench model (not part of the IP) |
-| `benches/` | ngspice decks (`loopgain`, `osc`, `pushing`, `settle`, `auxloop`, `squarer`), the resonator command bench, post scripts and `measure.py` |
+| `benches/` | ngspice decks (`loopgain`, `osc`, `pushing`, `settle`, `auxloop`, `squarer`, `off`), the resonator command bench, post scripts and `measure.py` |
 | `tests/` | tests of the measurements on synthetic data with known answers; `tests/faults/` the planted test bugs |
 | `signoff/` | `lawsaw.limits.toml` (the specification's rows, locked), `lawsaw.toml` (benches, cells, own rows, faults), `pending` (open items) |
 | `docs/` | `review.md` (each review finding and the run that shows it handled), `design-notes.md` (design failures: cause and fix) |
