@@ -44,6 +44,22 @@ operating point at tt). Fix: RL about 1.1 kohm carrying about 25% of the current
 33 mV under VREF with 11 dB of local loop gain (auxloop at slow_cold, scratch). Fix: a wider PMOS
 output mirror, 40/0.5 um.
 
+**Bias settling took 119 ns at tt.** The settle bench at tt (first cut) found VBN overshooting to
+0.69 V and relaxing with about 10 ns, and the driver's input-device drain and cascode gate last,
+at 117 to 119 ns. Cause: as the supply ramps, the last gain stage's output rises and kicks the
+driver's gate through its 0.86 pF coupling capacitor; the gate drained back through 16 kohm of
+rhigh into VBN (whose own filter was 2 kohm), and the auxiliary amplifier slewed its 1 pF
+compensation capacitor slowly. Fix: the driver's gate network at 1.2 + 2.1 kohm (3.5 ns), VBN's
+filter resistor 0.5 kohm, the compensation capacitor 0.49 pF (phase margin 83 to 93 deg at the
+corners, auxloop): 50 to 80 ns at the four corners (settle).
+
+**A bench-only port on the driver.** The first auxloop bench opened the local loop at the cascode
+gate through a second subcircuit with the amplifier's output and the cascode gate as separate
+ports, the product cell wrapping it; the sign-off run did not find that subcircuit (only the
+listed cell is supplied), and such a port would not survive the layout's extraction. Fix: one
+subcircuit, and the bench reads the loop gain from the closed loop driven at VREF,
+L = H / (1 - H) with H = v(d1) / v(VREF): at tt 86.5 deg, as the open-loop probe gave before.
+
 **Too much lag in the stage before the driver (48 deg at tt).** The loopgain bench at tt gave
 5.9 dB at 1.3834 GHz (-1.3%), stage 6 (the third common-source stage, 20 um, 0.8 kohm) lagging
 48 deg into the driver's 0.2 pF input and its coupling capacitor. Fix: that stage at 32 um and
