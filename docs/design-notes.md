@@ -58,7 +58,8 @@ gate through a second subcircuit with the amplifier's output and the cascode gat
 ports, the product cell wrapping it; the sign-off run did not find that subcircuit (only the
 listed cell is supplied), and such a port would not survive the layout's extraction. Fix: one
 subcircuit, and the bench reads the loop gain from the closed loop driven at VREF,
-L = H / (1 - H) with H = v(d1) / v(VREF): at tt 86.5 deg, as the open-loop probe gave before.
+L = H / (1 - H) with H = v(d1) / v(VREF): with the 1 pF compensation capacitor of then it gave
+91.2 deg at tt against the open-loop probe's 91.0 deg.
 
 **Too much lag in the stage before the driver (48 deg at tt).** The loopgain bench at tt gave
 5.9 dB at 1.3834 GHz (-1.3%), stage 6 (the third common-source stage, 20 um, 0.8 kohm) lagging
