@@ -9,7 +9,7 @@ where CI ran); without README.md the table is printed.
 For each row of signoff/lawsaw.toml and its included limits it reads the figures that each run of
 the row's bench printed (run.log, post.log or command.log under build/signoff/lawsaw/spec/BENCH/RUN/), and
 gives per corner the worst over that corner's runs (mismatch samples too): the least for a row
-with a lower limit, the greatest for one with an upper limit. A run that printed no value for the
+with a lower limit, the greatest for one with an upper limit, and the range for a row with both. A run that printed no value for the
 figure is shown as "no value" with the first error line of its logs. Nothing here judges a row:
 the verdicts are signoff's.
 """
@@ -19,7 +19,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # or --runs DIR
+RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # default of --runs DIR
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
@@ -49,13 +49,13 @@ def figures(folder):
     return found, error
 
 
-def cell(row, corner):
+def cell(runs_dir, row, corner):
     bench, name = row["figure"].split(".", 1)
     if "corners" in row and corner not in row["corners"]:
         bound = " (no limit at this corner)"
     else:
         bound = ""
-    folder = os.path.join(RUNS, bench)
+    folder = os.path.join(runs_dir, bench)
     if not os.path.isdir(folder):
         return "not run"
     runs = [d for d in os.listdir(folder) if d == corner or d.startswith(corner + "_sample_")]
@@ -68,22 +68,25 @@ def cell(row, corner):
             values.append(found[name])
         else:
             errors.append(error or "no value printed")
-    worst = (min if "min" in row else max)(values) if values else None
-    text = f"{worst:.4g}" if worst is not None else ""
-    if len(runs) > 1 and values:
-        text += f" (worst of {len(values)})"
+    if not values:
+        text = ""
+    elif "min" in row and "max" in row and len(values) > 1:
+        text = f"{min(values):.4g} to {max(values):.4g} ({len(values)} runs)"
+    else:
+        text = f"{(min if 'min' in row else max)(values):.4g}"
+        if len(values) > 1:
+            text += f" (worst of {len(values)})"
     if errors:
         text += f" no value in {len(errors)} of {len(runs)} runs: {errors[0]}"
     return (text + bound).strip()
 
 
 def main():
-    global RUNS
-    args = sys.argv[1:]
+    runs_dir, args = RUNS, sys.argv[1:]
     if args[:1] == ["--runs"]:
-        RUNS, args = args[1], args[2:]
-    if not os.path.isdir(RUNS):
-        sys.exit(f"no sign-off run in {RUNS}")
+        runs_dir, args = args[1], args[2:]
+    if not os.path.isdir(runs_dir):
+        sys.exit(f"no sign-off run in {runs_dir}")
     out = ["| row | bench.figure | limit | unit | " + " | ".join(CORNERS) + " |",
            "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows():
@@ -91,7 +94,7 @@ def main():
         if row.get("stretch"):
             limit += " (stretch)"
         out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
-                   + " | ".join(cell(row, c).replace("|", "/") for c in CORNERS) + " |")
+                   + " | ".join(cell(runs_dir, row, c).replace("|", "/") for c in CORNERS) + " |")
     table = "\n".join(out)
     if args:                                   # write into the README between the markers
         path = args[0]
