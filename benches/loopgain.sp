@@ -48,8 +48,16 @@ let s4 = v(xdut.xcore.xgain.o1) / v(xdut.xcore.xgain.g1)
 let s5 = v(xdut.xcore.xgain.o2) / v(xdut.xcore.xgain.g2)
 let s6 = v(xdut.xcore.gain_out) / v(xdut.xcore.xgain.g3)
 let s7 = v(xout) / v(xdut.xcore.xdrv.g1)
+* each coupling network: the next stage's gate over the previous stage's output
+let c1 = v(xdut.xcore.xpre.gn1) / v(xin)
+let c2 = v(xdut.xcore.xpre.gn2) / v(xdut.xcore.xpre.o1)
+let c3 = v(xdut.xcore.xpre.gn3) / v(xdut.xcore.xpre.o2)
+let c4 = v(xdut.xcore.xgain.g1) / v(xdut.xcore.pre_out)
+let c5 = v(xdut.xcore.xgain.g2) / v(xdut.xcore.xgain.o1)
+let c6 = v(xdut.xcore.xgain.g3) / v(xdut.xcore.xgain.o2)
+let c7 = v(xdut.xcore.xdrv.g1) / v(xdut.xcore.gain_out)
 set wr_singlescale
 set wr_vecnames
-wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7
+wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7
 .endc
 .end

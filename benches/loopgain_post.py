@@ -1,9 +1,12 @@
 """loopgain post script: loop gain at the main zero-phase crossing, spurious-loop loss, and the
-per-stage table at the crossing frequency (the review, DR3).
+lead and lag table at the crossing frequency (design reviews DR3 and RV1).
 
 loopgain.dat (the loopgain deck, wrdata with wr_singlescale and wr_vecnames): frequency, then the
-complex vectors t (T = v(replica XIN) / v(XIN)) and s1..s7 (each stage's output over its input).
-All seven stages invert: each stage's excess lag is its phase below -180 degrees.
+complex vectors t (T = v(replica XIN) / v(XIN)), s1..s7 (each stage's output over its gate) and
+c1..c7 (each coupling network: the stage's gate over the previous stage's output, XIN for c1).
+All seven stages invert: a stage's excess lag is its phase below -180 degrees; a coupling's lead
+is its phase. The sums say where the loop's phase comes from, so the spread across corners is read
+per element rather than guessed.
 """
 import os
 
@@ -26,16 +29,26 @@ def main():
     print(f"spur_loss_db = {loss_db:.3f}")
     print(f"# spur_loss_db rule: {rule}")
 
-    amp, lag_sum = 1.0, 0.0
+    stage_db = lag_sum = cpl_db = lead_sum = 0.0
     for n in range(1, STAGES + 1):
+        c = at(f, column(d, f"c{n}", path), fc)
         s = at(f, column(d, f"s{n}", path), fc)
-        lag = -np.degrees(np.angle(-s))           # 0 for an ideal inverter, > 0 lagging
-        amp, lag_sum = amp * s, lag_sum + lag
+        lead = np.degrees(np.angle(c))             # > 0 leading
+        lag = -np.degrees(np.angle(-s))            # 0 for an ideal inverter, > 0 lagging
+        print(f"coupling{n}_gain_db = {20 * np.log10(abs(c)):.3f}")
+        print(f"coupling{n}_lead_deg = {lead:.2f}")
         print(f"stage{n}_gain_db = {20 * np.log10(abs(s)):.3f}")
-        print(f"stage{n}_phase_deg = {-180 - lag:.2f}")
         print(f"stage{n}_lag_deg = {lag:.2f}")
-    print(f"amp_gain_db = {20 * np.log10(abs(amp)):.3f}")
-    print(f"amp_lag_deg = {lag_sum:.2f}")
+        cpl_db += 20 * np.log10(abs(c))
+        lead_sum += lead
+        stage_db += 20 * np.log10(abs(s))
+        lag_sum += lag
+    print(f"couplings_gain_db = {cpl_db:.3f}")
+    print(f"couplings_lead_deg = {lead_sum:.2f}")
+    print(f"stages_gain_db = {stage_db:.3f}")
+    print(f"stages_lag_deg = {lag_sum:.2f}")
+    print(f"amp_gain_db = {stage_db + cpl_db:.3f}")
+    print(f"amp_lag_deg = {lag_sum - lead_sum:.2f}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@
 *       0.2 V), where it carries 73% of its saturated copy: 110/2 x 50 uA x 0.73 = 2.0 mA (2.08 mA
 *       simulated with the bench's VREF of 0.24 V). gm = gm/Id x Id = 10 /V x 2.08 mA = 20.9 mS.
 *   Input: Cg of M1 (1.7 fF/um with its cascoded Cgd, at Vds = 0.2 V) is about 190 fF;
-*       Cc = 0.86 pF in series gives 156 fF, plus the MIM bottom plate (5% of Cc, 43 fF) on the IN
+*       Cc = 0.86 pF in series gives 156 fF, plus the MIM bottom plate (about 43 fF, from extraction) on the IN
 *       side: 200 fF at IN (206 fF simulated; over the 150 fF target, see below).
 *       Gate divider Cc/(Cc + Cg) = 0.82 (-1.7 dB).
 *   XOUT, simulated at 1.402 GHz with IN grounded and no load: 2.59 mS and 140 fF (RL 1.07 kohm
@@ -29,9 +29,9 @@
 * --- input coupling and gate bias of M1 ---
 * MIM terminal order is (top, bottom): the second terminal is taken as the bottom plate.
 * Cc 24 x 24 um MIM = 0.86 pF, 4.5 x Cg: the divider loses 1.7 dB. Bottom plate on IN (low
-* impedance, the previous stage's drain): its 5% (43 fF) is modelled by ccbp.
+* impedance, the previous stage's drain): the extraction of the drawn cell supplies its parasitic
+* (review RV4: no ideal capacitor in a drawn cell).
 xcc g1 IN cap_cmim w=24u l=24u
-ccbp IN VSS 43f
 * VBN reaches the gate through two rhigh resistors with a MIM to VSS between them: M1's gate carries
 * about 0.1 V of 1.4 GHz (XOUT's swing over the gain); the filter node (232 ohm at 1.4 GHz behind
 * about 2.1k) passes 1/9 of it, and the 1.2k into VBN (1 pF there) divides it again.

@@ -24,14 +24,13 @@
 *
 * Enable: ENAB high turns each header off, VBP at VDD turns the PMOS sources off, and a small
 * NMOS pulls each drain (and through RF its gate) to VSS: no current, no floating node.
-* MIM capacitors: 300 fF (14.14 um square, 1.5 fF/um2) with an explicit 5% bottom-plate
-* capacitor to VSS (the kit's model has none), to be replaced by extraction once drawn.
+* MIM capacitors: 300 fF (14.14 um square, 1.5 fF/um2); no ideal bottom-plate capacitor (review
+* RV4): the C-only extraction of the drawn cell supplies it.
 
 .subckt lawsaw_gain VDD VSS ENAB VBP IN OUT
 
 * --- stage 1 ---
 xc1     IN g1 cap_cmim w=14.14u l=14.14u
-cc1b    g1 VSS 15f
 * NMOS 20 um, 20 fingers of 1 um: gm about 10 mS at 1 mA; its drain and the next gate set the pole
 xn1     o1 g1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
 * PMOS source 40 um at VBP (12.5 uA/um in the bias diode, more at this VSD): adds current, and so
@@ -49,7 +48,6 @@ xpd1    o1 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- stage 2 (as stage 1) ---
 xc2     o1 g2 cap_cmim w=14.14u l=14.14u
-cc2b    g2 VSS 15f
 xn2     o2 g2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
 xp2     o2 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
 xrl2    o2 h2 VSS rppd w=2u l=5.9u
@@ -59,7 +57,6 @@ xpd2    o2 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- stage 3: drives the driver (DR3) ---
 xc3     o2 g3 cap_cmim w=14.14u l=14.14u
-cc3b    g3 VSS 15f
 * NMOS 32 um, 32 fingers: 1.5 mA, gm about 14 mS
 xn3     OUT g3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
 xp3     OUT VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40

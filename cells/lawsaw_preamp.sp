@@ -39,9 +39,9 @@
 * VDD when ENA is low: GN and GP follow to VDD through their resistors, the PMOS is off, the footer
 * is off, no current flows and no node floats.
 *
-* MIM capacitors: the kit's cap_cmim (1.5 fF/um2) has no bottom-plate parasitic in its model;
-* each has an explicit 5% bottom-plate capacitor to VSS on its bottom (gate-side) plate, to be
-* replaced by extraction once drawn. Resistors: rppd 1 um wide, 260 ohm/sq plus about 70 ohm of
+* MIM capacitors: the kit's cap_cmim (1.5 fF/um2) has no bottom-plate parasitic in its model; the
+* drawn cell carries no ideal capacitor (review RV4): the C-only extraction of the layout supplies
+* the bottom plate's and the wires' capacitance. Resistors: rppd 1 um wide, 260 ohm/sq plus about 70 ohm of
 * heads: 30.5 um is 8 kohm, 24.9 um is 6.5 kohm.
 
 .subckt lawsaw_preamp VDD VSS ENA XIN OUT
@@ -55,9 +55,7 @@ xrhold  XIN VSS VSS rhigh w=0.5u l=100u
 * coupling: 150 fF to each gate (10 um square), about 5x the gate it drives; XIN sees the two
 * in series with the gates' low input resistance
 xcn1    XIN gn1 cap_cmim w=10u l=10u
-ccn1b   gn1 VSS 7.5f
 xcp1    XIN gp1 cap_cmim w=10u l=10u
-ccp1b   gp1 VSS 7.5f
 * N 9 um (1 um fingers), P 14.4 um (1.2 um fingers, P:N 1.6 for a trip point near VDD/2): the
 * smallest pair that keeps about 10 dB at tt, so XIN's load stays small
 xn1     o1 gn1 s1 VSS sg13_lv_nmos w=9u l=0.13u ng=9
@@ -75,9 +73,7 @@ xrdn1   gp1 s1 VSS rppd w=1u l=24.9u
 * --- inverter 2 (as inverter 1, 1.33x wider: it drives a wider stage) ---
 * coupling: 200 fF to each gate (11.55 um square)
 xcn2    o1 gn2 cap_cmim w=11.55u l=11.55u
-ccn2b   gn2 VSS 10f
 xcp2    o1 gp2 cap_cmim w=11.55u l=11.55u
-ccp2b   gp2 VSS 10f
 xn2     o2 gn2 s2 VSS sg13_lv_nmos w=12u l=0.13u ng=12
 xp2     o2 gp2 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
 xsw2    s2 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
@@ -89,9 +85,7 @@ xrdn2   gp2 s2 VSS rppd w=1u l=24.9u
 
 * --- inverter 3 (as inverter 1, 1.67x wider; drives the gain block's first stage) ---
 xcn3    o2 gn3 cap_cmim w=11.55u l=11.55u
-ccn3b   gn3 VSS 10f
 xcp3    o2 gp3 cap_cmim w=11.55u l=11.55u
-ccp3b   gp3 VSS 10f
 xn3     OUT gn3 s3 VSS sg13_lv_nmos w=15u l=0.13u ng=15
 xp3     OUT gp3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=20
 xsw3    s3 ENA VSS VSS sg13_lv_nmos w=45u l=0.13u ng=45
