@@ -8,9 +8,11 @@
 * Writes loopgain.dat (frequency, T and the seven stage gains s1..s7); the post script prints
 * gain_db, f0_ghz, spur_loss_db and the per-stage table (DR3).
 
-.include cells/lawsaw_core.sp
-.include cells/lawsaw.sp
 .include resonator/saw_zno.sp
+
+* The IP (cells/lawsaw.sp: bias, core, squarer) is written out here, instance by instance, so that
+* the probes into the core (xcore1.xpre.o1 ...) name the drawn core's instance in this deck, which
+* signoff maps onto the extracted core's nets (review RR3).
 
 vdd     vdd 0 {vdd}
 ven     en 0 {vdd}
@@ -21,13 +23,18 @@ ib2     vdd ib2 50u
 * --- the cut ---
 vt      t 0 dc 0 ac 1
 cbig    t xin 1
-xdut    vdd 0 en ib1 xin xout clk lawsaw
+* the IP under test
+xbias1  vdd 0 en ib1 ena1 enab1 vbn1 vbp1 vref1                 lawsaw_bias
+xcore1  vdd 0 ena1 enab1 vbn1 vbp1 vref1 xin xout               lawsaw_core
+xsq1    vdd 0 ena1 xout clk                                     lawsaw_squarer
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno
 cwr     xr 0 20f
 * --- the replica of the amplifier's input, loaded as the real one ---
-xrep    vdd 0 en ib2 xr xoutr clkr lawsaw
+xbias2  vdd 0 en ib2 ena2 enab2 vbn2 vbp2 vref2                 lawsaw_bias
+xcore2  vdd 0 ena2 enab2 vbn2 vbp2 vref2 xr xoutr               lawsaw_core
+xsq2    vdd 0 ena2 xoutr clkr                                   lawsaw_squarer
 cclr    clkr 0 50f
 cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno
@@ -35,27 +42,27 @@ cwrr    xrr 0 20f
 
 .control
 set num_threads=1
-save xin xr xout xdut.xcore.xpre.gn1 xdut.xcore.xpre.o1 xdut.xcore.xpre.gn2 xdut.xcore.xpre.o2
-+ xdut.xcore.xpre.gn3 xdut.xcore.pre_out xdut.xcore.xgain.g1 xdut.xcore.xgain.o1
-+ xdut.xcore.xgain.g2 xdut.xcore.xgain.o2 xdut.xcore.xgain.g3 xdut.xcore.gain_out
-+ xdut.xcore.xdrv.g1
+save xin xr xout xcore1.xpre.gn1 xcore1.xpre.o1 xcore1.xpre.gn2 xcore1.xpre.o2
++ xcore1.xpre.gn3 xcore1.pre_out xcore1.xgain.g1 xcore1.xgain.o1
++ xcore1.xgain.g2 xcore1.xgain.o2 xcore1.xgain.g3 xcore1.gain_out
++ xcore1.xdrv.g1
 ac dec 2500 10e6 20e9
 let t  = v(xr) / v(xin)
-let s1 = v(xdut.xcore.xpre.o1) / v(xdut.xcore.xpre.gn1)
-let s2 = v(xdut.xcore.xpre.o2) / v(xdut.xcore.xpre.gn2)
-let s3 = v(xdut.xcore.pre_out) / v(xdut.xcore.xpre.gn3)
-let s4 = v(xdut.xcore.xgain.o1) / v(xdut.xcore.xgain.g1)
-let s5 = v(xdut.xcore.xgain.o2) / v(xdut.xcore.xgain.g2)
-let s6 = v(xdut.xcore.gain_out) / v(xdut.xcore.xgain.g3)
-let s7 = v(xout) / v(xdut.xcore.xdrv.g1)
+let s1 = v(xcore1.xpre.o1) / v(xcore1.xpre.gn1)
+let s2 = v(xcore1.xpre.o2) / v(xcore1.xpre.gn2)
+let s3 = v(xcore1.pre_out) / v(xcore1.xpre.gn3)
+let s4 = v(xcore1.xgain.o1) / v(xcore1.xgain.g1)
+let s5 = v(xcore1.xgain.o2) / v(xcore1.xgain.g2)
+let s6 = v(xcore1.gain_out) / v(xcore1.xgain.g3)
+let s7 = v(xout) / v(xcore1.xdrv.g1)
 * each coupling network: the next stage's gate over the previous stage's output
-let c1 = v(xdut.xcore.xpre.gn1) / v(xin)
-let c2 = v(xdut.xcore.xpre.gn2) / v(xdut.xcore.xpre.o1)
-let c3 = v(xdut.xcore.xpre.gn3) / v(xdut.xcore.xpre.o2)
-let c4 = v(xdut.xcore.xgain.g1) / v(xdut.xcore.pre_out)
-let c5 = v(xdut.xcore.xgain.g2) / v(xdut.xcore.xgain.o1)
-let c6 = v(xdut.xcore.xgain.g3) / v(xdut.xcore.xgain.o2)
-let c7 = v(xdut.xcore.xdrv.g1) / v(xdut.xcore.gain_out)
+let c1 = v(xcore1.xpre.gn1) / v(xin)
+let c2 = v(xcore1.xpre.gn2) / v(xcore1.xpre.o1)
+let c3 = v(xcore1.xpre.gn3) / v(xcore1.xpre.o2)
+let c4 = v(xcore1.xgain.g1) / v(xcore1.pre_out)
+let c5 = v(xcore1.xgain.g2) / v(xcore1.xgain.o1)
+let c6 = v(xcore1.xgain.g3) / v(xcore1.xgain.o2)
+let c7 = v(xcore1.xdrv.g1) / v(xcore1.gain_out)
 set wr_singlescale
 set wr_vecnames
 wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7

@@ -5,7 +5,6 @@
 * IP's own. Prints off_ua (supply current, mean of 250 to 300 ns, as a positive number),
 * clk_off_v (highest CLK there) and xout_off_v (XOUT, pulled to VDD by the driver's load).
 
-.include cells/lawsaw_core.sp
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
 

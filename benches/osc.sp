@@ -5,7 +5,6 @@
 * 800 ns transient; writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin
 * voltage); the post script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
 
-.include cells/lawsaw_core.sp
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
 

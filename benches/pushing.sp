@@ -5,7 +5,6 @@
 * corners: osc bench); writes push_108.dat, push_120.dat,
 * push_132.dat (time, CLK); the post script reads each frequency over its last 100 ns.
 
-.include cells/lawsaw_core.sp
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
 

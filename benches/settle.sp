@@ -8,13 +8,17 @@
 * driver's gate, cascode gate and input-device drain, the squarer's input bias.
 * The post script prints settle_ns (slowest node to 1% of its final value).
 
-.include cells/lawsaw_core.sp
-.include cells/lawsaw.sp
 .include resonator/saw_zno.sp
+
+* The IP (cells/lawsaw.sp: bias, core, squarer) is written out here, instance by instance, so that
+* the probes into the core name the drawn core's instance in this deck, which signoff maps onto the
+* extracted core's nets (review RR3).
 
 vdd     vdd 0 pwl(0 0 10n {vdd})
 ib      vdd ibias 50u
-xdut    vdd 0 vdd ibias xin xout clk lawsaw
+xbias   vdd 0 vdd ibias ena enab vbn vbp vref                  lawsaw_bias
+xcore   vdd 0 ena enab vbn vbp vref xin xout                    lawsaw_core
+xsq     vdd 0 ena xout clk                                      lawsaw_squarer
 ccl     clk 0 50f
 * resonator on XIN, its input port returned through 500 ohm
 xresi   rin xin 0 saw_zno
@@ -27,14 +31,14 @@ rout    rout 0 500
 
 .control
 set num_threads=1
-save xdut.vbn xdut.vbp xdut.vref xdut.xcore.xpre.gn1 xdut.xcore.xpre.gn2 xdut.xcore.xpre.gn3
-+ xdut.xcore.xgain.g1 xdut.xcore.xgain.g2 xdut.xcore.xgain.g3 xdut.xcore.xdrv.g1
-+ xdut.xcore.xdrv.vg2 xdut.xcore.xdrv.d1 xdut.xsq.GN xdut.xsq.GP
+save vbn vbp vref xcore.xpre.gn1 xcore.xpre.gn2 xcore.xpre.gn3
++ xcore.xgain.g1 xcore.xgain.g2 xcore.xgain.g3 xcore.xdrv.g1
++ xcore.xdrv.vg2 xcore.xdrv.d1 xsq.GN xsq.GP
 tran 20p 250n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(xdut.vbn) v(xdut.vbp) v(xdut.vref) v(xdut.xcore.xpre.gn1) v(xdut.xcore.xpre.gn2)
-+ v(xdut.xcore.xpre.gn3) v(xdut.xcore.xgain.g1) v(xdut.xcore.xgain.g2) v(xdut.xcore.xgain.g3)
-+ v(xdut.xcore.xdrv.g1) v(xdut.xcore.xdrv.vg2) v(xdut.xcore.xdrv.d1) v(xdut.xsq.GN) v(xdut.xsq.GP)
+wrdata settle.dat v(vbn) v(vbp) v(vref) v(xcore.xpre.gn1) v(xcore.xpre.gn2)
++ v(xcore.xpre.gn3) v(xcore.xgain.g1) v(xcore.xgain.g2) v(xcore.xgain.g3)
++ v(xcore.xdrv.g1) v(xcore.xdrv.vg2) v(xcore.xdrv.d1) v(xsq.GN) v(xsq.GP)
 .endc
 .end

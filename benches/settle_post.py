@@ -1,15 +1,18 @@
 """settle post script: the slowest bias node's settling time from the supply edge.
 
-settle.dat (the settle deck, wrdata with wr_singlescale and wr_vecnames): time, then one column
-per bias node. The supply edge starts at t = 0; each node settles to 1% of its final value.
+settle.dat (the settle deck; or the file named as the first argument, as the bias block's
+bias_settle deck writes), wrdata with wr_singlescale and wr_vecnames: time, then one column per
+bias node. The supply edge starts at t = 0; each node settles to 1% of its final value.
 """
 import os
+import sys
 
 from measure import MeasureError, load_wrdata, report, settle_time
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "settle.dat")
+    name = sys.argv[1] if len(sys.argv) > 1 else "settle.dat"
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
     d = load_wrdata(path)
     t = d.pop("time", None)
     if t is None or not d:

@@ -34,31 +34,34 @@
 xcc g1 IN cap_cmim w=24u l=24u
 * VBN reaches the gate through two rhigh resistors with a MIM to VSS between them: M1's gate carries
 * about 0.1 V of 1.4 GHz (XOUT's swing over the gain); the filter node (232 ohm at 1.4 GHz behind
-* about 2.1k) passes 1/9 of it, and the 1.2k into VBN (1 pF there) divides it again.
-* Gate bias time constant: 3.3k x (0.86 pF + 0.19 pF) = 3.5 ns (high-pass corner 46 MHz), short
+* about 2.1k) passes 1/9 of it, and the 1.8k into VBN (1 pF there) divides it again.
+* Gate bias time constant: 3.9k x (0.86 pF + 0.19 pF) = 4.1 ns (high-pass corner 39 MHz), short
 * because the previous stage's output kicks this gate by about 0.5 V as the supply ramps, and the
-* kick drains into VBN (design notes: settling); filter node 1.2k x 0.49 pF = 0.6 ns.
-* rhigh 0.5 um wide: 0.3 um long about 1.2 kohm, 0.6 um long about 2.1 kohm (with the heads).
-xrf VBN f VSS rhigh w=0.5u l=0.3u
+* kick drains into VBN (design notes: settling); filter node 1.8k x 0.49 pF = 0.9 ns.
+* rhigh 0.5 um wide: 0.5 um long (the kit's shortest, Rhi.f) about 1.8 kohm, 0.6 um long about
+* 2.1 kohm (with the heads).
+xrf VBN f VSS rhigh w=0.5u l=0.5u
 xcf f VSS cap_cmim w=18u l=18u
 xrg f g1 VSS rhigh w=0.5u l=0.6u
 *
 * --- input device and cascode ---
 * M1: 55 x the VBN diode (1 um fingers like the diode), 2.0 mA at Vds = VREF.
 xm1 d1 g1 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=110
-* M2: 100 um, 21 uA/um: Vgs about 0.64 V (with Vsb = 0.22 V), its gate at 0.86 V at tt and
+* M2: 100 um in 25 fingers of 4 um (few strips: less capacitance from D1 to XOUT once drawn),
+* 21 uA/um: Vgs about 0.64 V (with Vsb = 0.22 V), its gate at 0.86 V at tt and
 * 0.90 V at slow_cold (auxloop operating point); wider would load XOUT and D1 with more capacitance.
-xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=50
+xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=25
 *
 * --- load ---
-* PMOS source from VBP, 124 um (12.5 uA/um): 1.54 mA of the 2.08 mA at tt. Its gate is filtered
+* PMOS source from VBP, 124 um in 31 fingers of 4 um (12.5 uA/um): 1.54 mA of the 2.08 mA at tt.
+* Its gate is filtered
 * locally (4.2k rhigh, 1.2 pF MIM to VDD; 4.2k x 1.4 pF = 6 ns with the gates): in a first cut
 * without it, XOUT reached VBP through Cgd, VBP moved 6 dB below IN, and the gain at 1.402 GHz was
 * 5.8 dB against 17 dB at 20 MHz.
 * Bottom plate on VDD (an AC ground), so its parasitic needs no model here.
 xrp VBP gp VSS rhigh w=0.5u l=1.2u
 xcp gp VDD cap_cmim w=28u l=28u
-xpl XOUT gp VDD VDD sg13_lv_pmos w=124u l=0.13u ng=124
+xpl XOUT gp VDD VDD sg13_lv_pmos w=124u l=0.13u ng=31
 * RL: rppd 2 x 8 um (about 1.1 kohm) carries the remaining 0.55 mA so XOUT sits at 0.62 V at tt
 * (0.46 V at ss 1.08 V -40 C, 0.75 V at ff 1.32 V -40 C).
 xrl VDD XOUT VSS rppd w=2u l=8u

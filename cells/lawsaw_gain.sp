@@ -31,16 +31,18 @@
 
 * --- stage 1 ---
 xc1     IN g1 cap_cmim w=14.14u l=14.14u
-* NMOS 20 um, 20 fingers of 1 um: gm about 10 mS at 1 mA; its drain and the next gate set the pole
-xn1     o1 g1 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
+* NMOS 20 um, 10 fingers of 2 um: gm about 10 mS at 1 mA; its drain and the next gate set the pole.
+* Fingers of 2 um (PMOS 4 um): fewer drain strips, so less wiring on the output node once drawn
+* (design notes: the first extraction)
+xn1     o1 g1 VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13
 * PMOS source 40 um at VBP (12.5 uA/um in the bias diode, more at this VSD): adds current, and so
 * gm, without lowering RL
-xp1     o1 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
+xp1     o1 VBP VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15
 * RL: rppd 2 x 5.9 um, about 800 ohm with its contacts; with about 0.12 pF its pole is near
 * 1.6 GHz by hand, pulled higher by the shunt feedback of RF (the bench's table gives the lag)
-xrl1    o1 h1 VSS rppd w=2u l=5.9u
+xrl1    o1 h1 VSS rppd w=2u l=4.4u
 * header: 40 um PMOS in triode at VSG = VDD, about 30 ohm, 20 mV at 0.6 mA (never a limiter)
-xh1     h1 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+xh1     h1 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 * RF: rppd 1 x 19.2 um, 5 kohm
 xrf1    o1 g1 VSS rppd w=1u l=19.2u
 * off-state pull-down, minimum size
@@ -48,22 +50,22 @@ xpd1    o1 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- stage 2 (as stage 1) ---
 xc2     o1 g2 cap_cmim w=14.14u l=14.14u
-xn2     o2 g2 VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
-xp2     o2 VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
-xrl2    o2 h2 VSS rppd w=2u l=5.9u
-xh2     h2 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+xn2     o2 g2 VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13
+xp2     o2 VBP VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15
+xrl2    o2 h2 VSS rppd w=2u l=4.4u
+xh2     h2 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 xrf2    o2 g2 VSS rppd w=1u l=19.2u
 xpd2    o2 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- stage 3: drives the driver (DR3) ---
 xc3     o2 g3 cap_cmim w=14.14u l=14.14u
-* NMOS 32 um, 32 fingers: 1.5 mA, gm about 14 mS
-xn3     OUT g3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
-xp3     OUT VBP VDD VDD sg13_lv_pmos w=40u l=0.13u ng=40
+* NMOS 32 um, 16 fingers of 2 um: 1.5 mA, gm about 14 mS
+xn3     OUT g3 VSS VSS sg13_lv_nmos w=42u l=0.13u ng=21
+xp3     OUT VBP VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15
 * RL: rppd 2 x 3.2 um, about 450 ohm: with the driver's 0.2 pF input and its 0.86 pF coupling
 * capacitor's bottom plate the pole sits near 2.5 GHz by hand (stage6 in the bench's table)
-xrl3    OUT h3 VSS rppd w=2u l=3.2u
-xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=20
+xrl3    OUT h3 VSS rppd w=2u l=2.4u
+xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 * RF: rppd 1 x 38.5 um, 10 kohm
 xrf3    OUT g3 VSS rppd w=1u l=38.46u
 xpd3    OUT ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -54,45 +54,45 @@ xrhold  XIN VSS VSS rhigh w=0.5u l=100u
 * --- inverter 1 ---
 * coupling: 150 fF to each gate (10 um square), about 5x the gate it drives; XIN sees the two
 * in series with the gates' low input resistance
-xcn1    XIN gn1 cap_cmim w=10u l=10u
-xcp1    XIN gp1 cap_cmim w=10u l=10u
+xcn1    XIN gn1 cap_cmim w=11.55u l=11.55u
+xcp1    XIN gp1 cap_cmim w=11.55u l=11.55u
 * N 9 um (1 um fingers), P 14.4 um (1.2 um fingers, P:N 1.6 for a trip point near VDD/2): the
 * smallest pair that keeps about 10 dB at tt, so XIN's load stays small
-xn1     o1 gn1 s1 VSS sg13_lv_nmos w=9u l=0.13u ng=9
-xp1     o1 gp1 VDD VDD sg13_lv_pmos w=14.4u l=0.13u ng=12
+xn1     o1 gn1 s1 VSS sg13_lv_nmos w=12u l=0.13u ng=12
+xp1     o1 gp1 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
 * footer 27 um triode at VGS = VDD (DR2: drop at most 30 mV at slow_cold)
-xsw1    s1 ENA VSS VSS sg13_lv_nmos w=27u l=0.13u ng=27
+xsw1    s1 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
 * off-state pull-up: minimum size, it only holds the node
 xpu1    o1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * split-gate bias: RFN 8k, RUP 6.5k (a = 0.55); RFP 8k, RDN 6.5k
-xrfn1   o1 gn1 VSS rppd w=1u l=30.5u
-xrup1   gn1 VDD VSS rppd w=1u l=24.9u
-xrfp1   o1 gp1 VSS rppd w=1u l=30.5u
-xrdn1   gp1 s1 VSS rppd w=1u l=24.9u
+xrfn1   o1 gn1 VSS rppd w=1u l=22.8u
+xrup1   gn1 VDD VSS rppd w=1u l=18.5u
+xrfp1   o1 gp1 VSS rppd w=1u l=22.8u
+xrdn1   gp1 s1 VSS rppd w=1u l=18.5u
 
 * --- inverter 2 (as inverter 1, 1.33x wider: it drives a wider stage) ---
 * coupling: 200 fF to each gate (11.55 um square)
-xcn2    o1 gn2 cap_cmim w=11.55u l=11.55u
-xcp2    o1 gp2 cap_cmim w=11.55u l=11.55u
-xn2     o2 gn2 s2 VSS sg13_lv_nmos w=12u l=0.13u ng=12
-xp2     o2 gp2 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
-xsw2    s2 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
+xcn2    o1 gn2 cap_cmim w=13.33u l=13.33u
+xcp2    o1 gp2 cap_cmim w=13.33u l=13.33u
+xn2     o2 gn2 s2 VSS sg13_lv_nmos w=16u l=0.13u ng=16
+xp2     o2 gp2 VDD VDD sg13_lv_pmos w=25.6u l=0.13u ng=16
+xsw2    s2 ENA VSS VSS sg13_lv_nmos w=48u l=0.13u ng=48
 xpu2    o2 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xrfn2   o2 gn2 VSS rppd w=1u l=30.5u
-xrup2   gn2 VDD VSS rppd w=1u l=24.9u
-xrfp2   o2 gp2 VSS rppd w=1u l=30.5u
-xrdn2   gp2 s2 VSS rppd w=1u l=24.9u
+xrfn2   o2 gn2 VSS rppd w=1u l=22.8u
+xrup2   gn2 VDD VSS rppd w=1u l=18.5u
+xrfp2   o2 gp2 VSS rppd w=1u l=22.8u
+xrdn2   gp2 s2 VSS rppd w=1u l=18.5u
 
 * --- inverter 3 (as inverter 1, 1.67x wider; drives the gain block's first stage) ---
-xcn3    o2 gn3 cap_cmim w=11.55u l=11.55u
-xcp3    o2 gp3 cap_cmim w=11.55u l=11.55u
-xn3     OUT gn3 s3 VSS sg13_lv_nmos w=15u l=0.13u ng=15
-xp3     OUT gp3 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=20
-xsw3    s3 ENA VSS VSS sg13_lv_nmos w=45u l=0.13u ng=45
+xcn3    o2 gn3 cap_cmim w=13.33u l=13.33u
+xcp3    o2 gp3 cap_cmim w=13.33u l=13.33u
+xn3     OUT gn3 s3 VSS sg13_lv_nmos w=20u l=0.13u ng=20
+xp3     OUT gp3 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=20
+xsw3    s3 ENA VSS VSS sg13_lv_nmos w=60u l=0.13u ng=60
 xpu3    OUT ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xrfn3   OUT gn3 VSS rppd w=1u l=30.5u
-xrup3   gn3 VDD VSS rppd w=1u l=24.9u
-xrfp3   OUT gp3 VSS rppd w=1u l=30.5u
-xrdn3   gp3 s3 VSS rppd w=1u l=24.9u
+xrfn3   OUT gn3 VSS rppd w=1u l=22.8u
+xrup3   gn3 VDD VSS rppd w=1u l=18.5u
+xrfp3   OUT gp3 VSS rppd w=1u l=22.8u
+xrdn3   gp3 s3 VSS rppd w=1u l=18.5u
 
 .ends lawsaw_preamp

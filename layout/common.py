@@ -18,6 +18,16 @@ LAYERS = {
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
+# The core blocks' common frame (preamp, gain, driver abut in a line): height, Metal3 straps
+# (VSS along the bottom, VDD along the top), the bias and enable tracks across the full width,
+# and the signal's height on the left (in) and right (out) edges.
+FRAME_H = 50.0
+FRAME_VSS = (0.0, 2.0)
+FRAME_VDD = (48.0, 50.0)
+FRAME_TRACKS = {"ENA": (2.6, 3.2), "ENAB": (3.8, 4.4), "VBP": (5.0, 5.6), "VBN": (6.2, 6.8),
+                "VREF": (7.4, 8.0)}
+FRAME_SIGNAL = (10.0, 10.6)
+
 
 def new_layout():
     """A layout on the kit's technology, so the SG13_dev PCells evaluate with its rules."""
@@ -201,11 +211,16 @@ def ptap(cell, x1, y1, x2, y2):
     return db.DBox(x1, y1, x2, y2)
 
 
+def snap(v, grid=0.005):
+    """v on the kit's 5 nm placement grid (via stacks placed off it give off-grid vias)."""
+    return round(round(v / grid) * grid, 3)
+
+
 def stack(cell, top_layer, x, y, bottom_layer="Metal2"):
     """The kit's via_stack PCell centred at (x, y), from bottom_layer up to top_layer."""
     c = pcell(cell.layout(), "via_stack", b_layer=bottom_layer, t_layer=top_layer,
               vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
-    place(cell, c, x, y)
+    place(cell, c, snap(x), snap(y))
 
 
 def mim(cell, w, l, x, y):
@@ -216,8 +231,11 @@ def mim(cell, w, l, x, y):
     Returns (top, bottom): the Metal2 strips, each 0.7 um wide and l long, right and left."""
     c = pcell(cell.layout(), "cmim", w=w, l=l)
     place(cell, c, x, y)
+    # the PCell sizes its TopMetal1 to its TopVia array (0.3 um inside the MIM at 25.8 um): a
+    # TopMetal1 strip over the MIM's right edge always joins the plate to the strip that carries it out
+    rect(cell, "TopMetal1", x + w - 0.5, y - 0.02, x + w + 0.1, y + l + 0.02)
     n = max(1, int((l - 1.64) / 2.0) + 1)
-    ys = [y + 0.82 + (l - 1.64) * (i / (n - 1) if n > 1 else 0.5) for i in range(n)]
+    ys = [snap(y + 0.82 + (l - 1.64) * (i / (n - 1) if n > 1 else 0.5)) for i in range(n)]
     xb = x - 0.6 - 0.35                                 # bottom plate's stacks, under extended Metal5
     rect(cell, "Metal5", xb - 0.35, y - 0.6, x, y + l + 0.6)
     xt = x + w + 1.42                                   # top plate's stacks: their TopMetal1 0.6 um

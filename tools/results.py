@@ -4,7 +4,10 @@ the README's "results" markers; run by `make results` after `signoff run signoff
     python3 tools/results.py [--runs DIR] [README.md]
 
 DIR is the sign-off run's spec folder (default build/signoff/lawsaw/spec, or that folder in a clone
-where CI ran); without README.md the table is printed.
+where CI ran); without README.md the table is printed. With --schematic SDIR (the spec folder of
+`signoff sim signoff/lawsaw.toml loopgain --samples 30 --schematic`, which `make schematic-loop`
+keeps in build/schematic-loop), each loop row's cell also gives the schematic's figure beside the
+extracted one.
 
 For each row of signoff/lawsaw.toml and its included limits it reads the figures that each run of
 the row's bench printed (run.log, post.log or command.log under build/signoff/lawsaw/spec/BENCH/RUN/), and
@@ -82,9 +85,13 @@ def cell(runs_dir, row, corner):
 
 
 def main():
-    runs_dir, args = RUNS, sys.argv[1:]
-    if args[:1] == ["--runs"]:
-        runs_dir, args = args[1], args[2:]
+    runs_dir, schem_dir, args = RUNS, None, sys.argv[1:]
+    while args[:1] in (["--runs"], ["--schematic"]):
+        if args[0] == "--runs":
+            runs_dir = args[1]
+        else:
+            schem_dir = args[1]
+        args = args[2:]
     if not os.path.isdir(runs_dir):
         sys.exit(f"no sign-off run in {runs_dir}")
     out = ["| row | bench.figure | limit | unit | " + " | ".join(CORNERS) + " |",
@@ -93,8 +100,14 @@ def main():
         limit = " and ".join(f"{k} {row[k]}" for k in ("min", "max") if k in row)
         if row.get("stretch"):
             limit += " (stretch)"
+        cells = []
+        for c in CORNERS:
+            text = cell(runs_dir, row, c)
+            if schem_dir and row["figure"].startswith("loopgain."):
+                text += f"; schematic {cell(schem_dir, row, c)}"
+            cells.append(text.replace("|", "/"))
         out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
-                   + " | ".join(cell(runs_dir, row, c).replace("|", "/") for c in CORNERS) + " |")
+                   + " | ".join(cells) + " |")
     table = "\n".join(out)
     if args:                                   # write into the README between the markers
         path = args[0]

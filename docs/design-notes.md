@@ -102,3 +102,87 @@ Attempts, each on the loopgain bench at the four corners (f0 at slow_hot / fast_
    22 mW at fast_cold, which no row bounds: a datasheet figure). The spread itself
    stays open in `signoff/pending` (phase_spread) for the corners issue: one counted lead
    network in place of the coupling leads.
+
+## Margin at the corners (the corners-and-layout issue)
+
+The review of the first cut (RV1) asked for a new phase plan: couplings between about 25 MHz and
+f0 / 30 into rhigh bias resistances of tens of kilohms, stage poles set by poly loads, no lead
+network unless the stages lag less than the loop needs; budgets on the schematic: zero-phase
+frequency within +-0.8% at every corner and sample, loop gain at least 7 dB (worst of 30),
+spurious loss at least 10 dB, power at tt at most 13.5 mW. The loopgain bench now prints each
+coupling network's gain and lead apart from each stage's gain and lag, and their sums
+(`couplingN_*`, `stageN_*`, `couplings_*`, `stages_*`). The first cut's own figures there (the
+cells of commit 8b2369d, no mismatch): the stages lag 177 deg in all at tt and the couplings lead
+115 deg for -12.7 dB; from slow_hot to fast_cold the inverters' couplings gain 31 deg of lead and
+the inverters lose 21 deg of lag, the common-source couplings gain 18 deg and their stages lose
+9.5 deg: the spread is the couplings' and the inverters' together.
+Three attempts, each run as scratch AC runs of the loopgain deck at the four corners (own runner,
+no mismatch), none kept:
+1. **The architecture's plan as written** (every coupling into rhigh bias of 25 to 47 kohm, a
+   25 to 47 MHz high-pass; inverters and common-source stages with rppd loads). The stages alone
+   lag 155 deg at tt, with no lead left to cancel it: the zero-phase frequency fell to -6% at tt
+   and found no crossing within +-10% of 1.402 GHz at the slow corners. Cause: with fan-out-of-one
+   loads the stages reach 8 to 17 GHz of gain-bandwidth (NMOS fT about 40 GHz at 43 uA/um at tt,
+   33 GHz at slow_hot), short of the about 19 GHz at slow_hot that seven stages at 10 deg each need.
+2. **Split load resistors in the inverters** (R_up to VDD, R_dn to the footer node, an rhigh from
+   the output to a decoupled copy of the bias point): about 30 deg less lag than attempt 1
+   (inverter gain-bandwidth about 12 GHz), still about 50 deg short of the loop's need, and the
+   loop gain at slow_hot low. Cause: the same gain-bandwidth limit; the decoupled bias node made
+   a doublet near f0 until the load was split.
+3. **Counted rppd lead networks** (a few kohm of gate bias into each gain stage) on attempt 2,
+   with a coordinate search over 30 sizes at the four corners: zero-phase frequency -1.16%
+   (slow_cold), -0.95% (slow_hot), -0.26% (tt), +0.31% (fast_cold), a spread of 1.47% against the
+   first cut's 2.55%, at 10.2 mW at tt; but the loop gain at slow_hot fell to about 0 dB (each
+   degree of lead bought with about 0.2 dB), below the 3 dB row. Rejected.
+After three recorded attempts the design goes on with the best for the rows, the first cut's
+phase plan, and the frequency budget stays open (`phase_spread` in `signoff/pending`).
+
+**The ideal bottom-plate capacitors cost 3.5 dB at slow_hot.** Each MIM had an ideal capacitor of
+5% of its value from its bottom plate to VSS (the kit's model has none). Review RV4: a drawn cell
+carries no ideal capacitor, the extraction supplies the real ones. Removed, the loopgain bench
+(`signoff sim signoff/lawsaw.toml loopgain --corner C --samples 30`, schematic) gives, worst of 30:
+loop gain 14.07 dB (tt), 11.60 (slow_cold), 7.67 (slow_hot), 11.74 (fast_cold), against 3.92 dB at
+slow_hot before; spurious loss at least 11.59 dB; zero-phase frequency 1.4085 to 1.4104 GHz at tt
+(+0.46 to +0.60%), 1.3949 to 1.3970 (slow_cold, -0.51 to -0.36%), 1.3941 to 1.3961 (slow_hot,
+-0.56 to -0.42%), 1.4284 to 1.4322 (fast_cold, +1.88 to +2.15%). The loop-gain and spurious budgets
+hold on the schematic; the frequency budget does not (fast_cold), and on the schematic the whole
+loop now sits 0.5% higher: the drawn cells' wiring and plates bring it back down, which the
+extracted runs measure.
+
+**Gate-bias resistors (review RV3), a departure kept.** The specification's gate bias is rhigh of
+tens of kilohms. The preamp's split-gate dividers (rppd 8 and 6.5 kohm) and the common-source
+stages' drain-to-gate resistors (rppd 5 and 10 kohm) are also the stages' shunt feedback: they set
+each stage's output pole and input resistance, and so the coupling leads that the phase plan needs
+(attempt 1 above shows the loop with tens of kilohms there: no crossing near resonance at the slow
+corners). The driver's gate network (rhigh 1.2 + 2.1 kohm) is low for settling: the last gain
+stage kicks the driver's gate through 0.86 pF as the supply ramps (the settling note above). The
+settle bench shows every bias and coupling node settled within the 100 ns row at every corner
+(`settle_ns` and its slowest node in settle's post.log).
+
+## The drawn core and its extraction
+
+**The first drawn core lost 6.7 dB at tt and 17 dB at slow_hot.** The first cut of `lawsaw_core`
+(DRC and LVS clean, 300 x 52 um; preamp, gain and driver blocks abutting in a line, each 50 um
+tall with its NMOS at the bottom and its PMOS at the top of the frame), C-only extraction, loopgain
+with no mismatch (`signoff sim signoff/lawsaw.toml loopgain --corner C --samples 0`): tt 8.8 dB at
+-1.09% (schematic 15.5 dB at +0.54%), slow_hot -7.5 dB at -6.6%, slow_cold -1.9 dB at -5.6%,
+fast_cold 13.4 dB at +0.36%. The stages lagged 55 deg more in all at slow_hot. Cause: wiring
+capacitance on the signal nets (the extraction's totals: 29 to 32 fF on each inverter output,
+42 fF on each common-source output, 62 fF on the driver's input line, 52 fF on the driver's gate,
+104 fF on its cascode node and 91 fF on XOUT, of which 40 fF to VDD and 31 fF to the cascode
+node), from 43 um output lines running the frame's height beside supply straps and bias tracks,
+and from a Metal2 strip over every source and drain strip of the wide devices. A stand-in (the
+schematic with each extracted net's total capacitance to VSS; scratch AC runs of the loopgain deck)
+reproduced the extraction within 0.2 dB and 0.3% at tt, and showed what halving every signal net's
+wiring would give: slow_hot 3.6 dB at -2.1%, fast_cold 15.2 dB at +0.93%: not enough at the slow
+corners, where each stage has the least gain-bandwidth.
+Fix, in two parts. The layout: the blocks redrawn compact (each stage's PMOS beside its NMOS, short
+output nodes, signal wires away from supply metal; fewer and wider fingers in the gain stages, the
+cascode and the driver's PMOS load, which the schematics now have). The circuit: more current
+where the slow corners lag: the preamp's inverters 4/3 wider (12/19.2, 16/25.6, 20/32 um, the
+feedback dividers 6 and 4.9 kohm, coupling capacitors 200 and 267 fF), the common-source stages
+with 60 um PMOS sources (1.5x), NMOS 26/26/42 um and load resistors 0.75x. On the stand-in with
+half the first cut's wiring: slow_hot 6.2 dB at -1.43%, slow_cold 11.4 dB at -1.20%, tt 14.4 dB at
++0.02%, fast_cold 13.8 dB at +1.23%. Its cost is power: 17.2 mW at tt on the schematic
+(`signoff sim ... osc --corner tt --schematic`), under the specification's 20 mW but over the
+13.5 mW budget of this issue.
