@@ -2,7 +2,8 @@
 * The IP with the resonator closing the loop XOUT -> resonator -> XIN, 20 fF of wiring at each,
 * CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
 * Nothing else starts it: the supply ramp is the only kick.
-* 800 ns transient; writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin
+* 400 ns transient (start-up takes 40 to 120 ns at the corners and the frequency is steady 50 ns
+* after it; the extracted core makes each nanosecond about ten times dearer than the schematic); writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin
 * voltage); the post script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
 
 .include cells/lawsaw.sp
@@ -23,7 +24,7 @@ cwi     xin 0 20f
 .control
 set num_threads=1
 save xout clk ibias i(vdd) i(vib)
-tran 5p 800n 0 10p
+tran 5p 400n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(xout) v(clk) i(vdd) i(vib) v(ibias)

@@ -1,22 +1,27 @@
-"""pushing post script: CLK frequency at 1.08, 1.2 and 1.32 V and the pushing across them.
+"""pushing post script: CLK frequency at 1.2, 1.32 and 1.08 V and the pushing across them.
 
-push_108.dat, push_120.dat, push_132.dat (the pushing deck, wrdata with wr_singlescale and
-wr_vecnames): time, v(clk). Each frequency is read at half its own supply.
+push.dat (the pushing deck, wrdata with wr_singlescale and wr_vecnames): time, v(clk), with the
+supply at 1.2 V until 200 ns, 1.32 V from 210 to 350 ns and 1.08 V from 360 to 500 ns. Each
+frequency is read over the last 50 ns of its plateau at half its own supply.
 """
 import os
 
 from measure import column, frequency, load_wrdata, pushing, report
 
-SUPPLIES = {"108": 1.08, "120": 1.20, "132": 1.32}
+# supply tag: (volts, end of its plateau in s); the window is the plateau's last 50 ns
+PLATEAUS = {"108": (1.08, 500e-9), "120": (1.20, 200e-9), "132": (1.32, 350e-9)}
+WINDOW = 50e-9
 
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run, "push.dat")
+    d = load_wrdata(path)
+    t, clk = column(d, "time", path), column(d, "v(clk)", path)
     freqs = []
-    for tag, vdd in SUPPLIES.items():
-        path = os.path.join(run, f"push_{tag}.dat")
-        d = load_wrdata(path)
-        f = frequency(column(d, "time", path), column(d, "v(clk)", path), vdd / 2)
+    for tag, (vdd, end) in PLATEAUS.items():          # supply order, low to high
+        keep = t <= end
+        f = frequency(t[keep], clk[keep], vdd / 2, WINDOW)
         freqs.append(f)
         print(f"f{tag}_ghz = {f / 1e9:.6f}")
     print(f"pushing_pct = {pushing(freqs):.4f}")

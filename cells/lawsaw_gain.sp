@@ -16,10 +16,12 @@
 * 0.4 GHz, about 16 deg of lead at 1.402 GHz, a counted lead network (the architecture, Budgets,
 * Phase). Stage 3's RF is 10 kohm: the preamp's and stage 2's outputs need less load there.
 *
-* Operating point at tt (operating-point run of the top, 1.2 V, 27 C):
-*   stage 1 and 2: NMOS 1.04 mA (PMOS source 0.46 mA, RL 0.58 mA), drain 0.68 V
-*   stage 3:       NMOS 1.47 mA (PMOS source 0.47 mA, RL 1.0 mA); DR3 asks 1 to 1.5 mA for the
-*                  stage that drives the driver's 0.2 pF input
+* Operating point at tt (operating-point run of the core with the bias block, schematic, 1.2 V, 27 C):
+*   stage 1 and 2: NMOS 1.46 mA (PMOS source 0.72 mA, RL 0.74 mA), drain 0.71 V
+*   stage 3:       NMOS 2.01 mA (PMOS source 0.73 mA, RL 1.28 mA); DR3 asks at least 1 to 1.5 mA
+*                  for the stage that drives the driver's 0.2 pF input; it has more, bought for
+*                  the drawn wiring (design notes: the drawn core)
+* slow_cold: 1.00 and 1.35 mA; fast_cold: 1.89 and 2.65 mA (same runs).
 * Stage figures at tt, 1.402 GHz: the loopgain bench's table (stage4..stage6).
 *
 * Enable: ENAB high turns each header off, VBP at VDD turns the PMOS sources off, and a small
@@ -31,17 +33,18 @@
 
 * --- stage 1 ---
 xc1     IN g1 cap_cmim w=14.14u l=14.14u
-* NMOS 20 um, 10 fingers of 2 um: gm about 10 mS at 1 mA; its drain and the next gate set the pole.
+* NMOS 26 um, 13 fingers of 2 um: gm about 14 mS at 1.46 mA; its drain and the next gate set the pole.
 * Fingers of 2 um (PMOS 4 um): fewer drain strips, so less wiring on the output node once drawn
 * (design notes: the first extraction)
 xn1     o1 g1 VSS VSS sg13_lv_nmos w=26u l=0.13u ng=13
-* PMOS source 40 um at VBP (12.5 uA/um in the bias diode, more at this VSD): adds current, and so
-* gm, without lowering RL
+* PMOS source 60 um in 15 fingers of 4 um at VBP (12.5 uA/um in the bias diode, 0.72 mA here):
+* adds current, and so gm, without lowering RL
 xp1     o1 VBP VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15
-* RL: rppd 2 x 5.9 um, about 800 ohm with its contacts; with about 0.12 pF its pole is near
-* 1.6 GHz by hand, pulled higher by the shunt feedback of RF (the bench's table gives the lag)
+* RL: rppd 2 x 4.4 um, about 620 ohm with its contacts; with about 0.15 pF its pole is near
+* 1.7 GHz by hand, pulled higher by the shunt feedback of RF (the bench's table gives the lag)
 xrl1    o1 h1 VSS rppd w=2u l=4.4u
-* header: 40 um PMOS in triode at VSG = VDD, about 30 ohm, 20 mV at 0.6 mA (never a limiter)
+* header: 40 um PMOS (10 fingers of 4 um) in triode at VSG = VDD, about 30 ohm, 25 mV at 0.74 mA
+* (never a limiter)
 xh1     h1 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 * RF: rppd 1 x 19.2 um, 5 kohm
 xrf1    o1 g1 VSS rppd w=1u l=19.2u
@@ -59,10 +62,10 @@ xpd2    o2 ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * --- stage 3: drives the driver (DR3) ---
 xc3     o2 g3 cap_cmim w=14.14u l=14.14u
-* NMOS 32 um, 16 fingers of 2 um: 1.5 mA, gm about 14 mS
+* NMOS 42 um, 21 fingers of 2 um: 2.0 mA, gm about 19 mS
 xn3     OUT g3 VSS VSS sg13_lv_nmos w=42u l=0.13u ng=21
 xp3     OUT VBP VDD VDD sg13_lv_pmos w=60u l=0.13u ng=15
-* RL: rppd 2 x 3.2 um, about 450 ohm: with the driver's 0.2 pF input and its 0.86 pF coupling
+* RL: rppd 2 x 2.4 um, about 350 ohm: with the driver's 0.2 pF input and its 0.86 pF coupling
 * capacitor's bottom plate the pole sits near 2.5 GHz by hand (stage6 in the bench's table)
 xrl3    OUT h3 VSS rppd w=2u l=2.4u
 xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10

@@ -16,19 +16,20 @@
 * output A:
 *     GN = A + a (VDD - A)     RFN from A to GN, RUP from GN to VDD
 *     GP = (1 - a) A           RFP from A to GP, RDN from GP to the footer node (VSS when on)
-* with a = RFN / (RFN + RUP) = 8k / 14.5k = 0.55: each device gets about 0.3 V more overdrive than
+* with a = RFN / (RFN + RUP) = 6.0k / 10.9k = 0.55: each device gets about 0.3 V more overdrive than
 * at the trip point, so the stage stays in strong inversion at slow_cold (loopgain bench's table)
 * and is faster everywhere. The output is still set by resistor feedback: RFN and RFP close a
 * shunt loop from A to both gates.
 * a = 0.55 was chosen on the loopgain bench at the four corners (a = 0.4, 0.45, 0.5, 0.55 tried):
 * it gives the most loop gain at the slow corners and the narrowest spread of the zero-phase
 * frequency (design notes).
-* Operating point (operating-point runs of the top), inverter 1: A 0.59 V, GN 0.92 V, GP 0.28 V at
-* tt; 0.54 / 0.84 / 0.25 V at slow_cold; 0.66 / 1.02 / 0.32 V at fast_cold. Inverters 1..3 draw
-* 1.18, 1.57, 1.96 mA at tt; 0.50, 0.67, 0.84 mA at slow_cold; 2.12, 2.82, 3.53 mA at fast_cold
-* (self-biased: the current follows the process; a datasheet figure).
+* Operating point (operating-point runs of the core with the bias block, schematic, XIN at VSS),
+* inverter 1: A 0.59 V, GN 0.93 V, GP 0.28 V at tt; 0.54 / 0.84 / 0.25 V at slow_cold;
+* 0.66 / 1.02 / 0.32 V at fast_cold. Inverters 1..3 draw 1.58, 2.10, 2.63 mA at tt; 0.67, 0.90,
+* 1.13 mA at slow_cold; 2.83, 3.77, 4.71 mA at fast_cold (self-biased: the current follows the
+* process; a datasheet figure).
 *
-* Phase: RFN || RFP (4 kohm) is low on purpose: shunt feedback lowers each stage's output
+* Phase: RFN || RFP (3 kohm) is low on purpose: shunt feedback lowers each stage's output
 * resistance (its pole from about 1 GHz to above 2.5 GHz), and the next stage's low input
 * resistance with its coupling capacitors makes a high-pass below 1 GHz whose lead cancels part
 * of the lag (the architecture, Budgets, Phase: a counted lead network rather than more stages).
@@ -42,7 +43,7 @@
 * MIM capacitors: the kit's cap_cmim (1.5 fF/um2) has no bottom-plate parasitic in its model; the
 * drawn cell carries no ideal capacitor (review RV4): the C-only extraction of the layout supplies
 * the bottom plate's and the wires' capacitance. Resistors: rppd 1 um wide, 260 ohm/sq plus about 70 ohm of
-* heads: 30.5 um is 8 kohm, 24.9 um is 6.5 kohm.
+* heads: 22.8 um is 6.0 kohm, 18.5 um is 4.9 kohm.
 
 .subckt lawsaw_preamp VDD VSS ENA XIN OUT
 
@@ -52,26 +53,27 @@
 xrhold  XIN VSS VSS rhigh w=0.5u l=100u
 
 * --- inverter 1 ---
-* coupling: 150 fF to each gate (10 um square), about 5x the gate it drives; XIN sees the two
+* coupling: 200 fF to each gate (11.55 um square), about 5x the gate it drives; XIN sees the two
 * in series with the gates' low input resistance
 xcn1    XIN gn1 cap_cmim w=11.55u l=11.55u
 xcp1    XIN gp1 cap_cmim w=11.55u l=11.55u
-* N 9 um (1 um fingers), P 14.4 um (1.2 um fingers, P:N 1.6 for a trip point near VDD/2): the
-* smallest pair that keeps about 10 dB at tt, so XIN's load stays small
+* N 12 um (1 um fingers), P 19.2 um (1.2 um fingers, P:N 1.6 for a trip point near VDD/2): 4/3
+* of the first cut's pair, bought back the bandwidth the drawn wiring takes (design notes: the
+* drawn core); still small, so XIN's load stays small
 xn1     o1 gn1 s1 VSS sg13_lv_nmos w=12u l=0.13u ng=12
 xp1     o1 gp1 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=16
-* footer 27 um triode at VGS = VDD (DR2: drop at most 30 mV at slow_cold)
+* footer 36 um (3x the NMOS) triode at VGS = VDD (DR2: drop at most 30 mV at slow_cold)
 xsw1    s1 ENA VSS VSS sg13_lv_nmos w=36u l=0.13u ng=36
 * off-state pull-up: minimum size, it only holds the node
 xpu1    o1 ENA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* split-gate bias: RFN 8k, RUP 6.5k (a = 0.55); RFP 8k, RDN 6.5k
+* split-gate bias: RFN 6.0k, RUP 4.9k (a = 0.55); RFP 6.0k, RDN 4.9k
 xrfn1   o1 gn1 VSS rppd w=1u l=22.8u
 xrup1   gn1 VDD VSS rppd w=1u l=18.5u
 xrfp1   o1 gp1 VSS rppd w=1u l=22.8u
 xrdn1   gp1 s1 VSS rppd w=1u l=18.5u
 
 * --- inverter 2 (as inverter 1, 1.33x wider: it drives a wider stage) ---
-* coupling: 200 fF to each gate (11.55 um square)
+* coupling: 267 fF to each gate (13.33 um square)
 xcn2    o1 gn2 cap_cmim w=13.33u l=13.33u
 xcp2    o1 gp2 cap_cmim w=13.33u l=13.33u
 xn2     o2 gn2 s2 VSS sg13_lv_nmos w=16u l=0.13u ng=16
@@ -84,8 +86,11 @@ xrfp2   o2 gp2 VSS rppd w=1u l=22.8u
 xrdn2   gp2 s2 VSS rppd w=1u l=18.5u
 
 * --- inverter 3 (as inverter 1, 1.67x wider; drives the gain block's first stage) ---
-xcn3    o2 gn3 cap_cmim w=13.33u l=13.33u
-xcp3    o2 gp3 cap_cmim w=13.33u l=13.33u
+* coupling: 300 fF to each gate (15 x 13.33 um): 1.12x inverter 2's, less lead, and less of it
+* moving with the corner (loopgain, schematic: the zero-phase frequency -0.15% at fast_cold and
+* -0.04% at slow_hot; design notes: the drawn core)
+xcn3    o2 gn3 cap_cmim w=15u l=13.33u
+xcp3    o2 gp3 cap_cmim w=15u l=13.33u
 xn3     OUT gn3 s3 VSS sg13_lv_nmos w=20u l=0.13u ng=20
 xp3     OUT gp3 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=20
 xsw3    s3 ENA VSS VSS sg13_lv_nmos w=60u l=0.13u ng=60

@@ -5,17 +5,25 @@ ENAB VBP VBN VREF at y 2.6..8.0, VDD strap at y 48..50, IN on the left edge and 
 edge at y 10..10.6.
 
 How it is laid out:
-- Signal stack along the bottom, IN at the left, XOUT at the right. M1 (five parts of 22 fingers of
-  1 um, vertical like the bias block's VBN diode) sits on a substrate-tie row; its drains share the
-  D1 bar with the sources of the cascode M2 (five parts of 10 fingers, each above an M1 part); M2's
-  drains share the XOUT bar with the PMOS load (two parts, mirrored so that their drains face the
-  bar); the load's sources, its NWell tie and the VDD bus (Metal2 and Metal3) are on top. RL runs
-  from XOUT up to the VDD bus at the right end, beside the 3.3 um Metal3 strap that brings VDD down
-  from the top strap. VSS leaves M1's source bar through eight 1.6 um Metal2 drops to the VSS strap.
+- Signal stack along the bottom, IN at the left, XOUT at the right, each device one kit PCell wired
+  by comb() with a single gate strap and no Metal2 along its channel (one net's strips cross the
+  strap in Metal2 from a via pad at their end, the other net's strips run on in Metal1), so the
+  two nets of a device face each other only in the PCell's Metal1 strips. M1 is one row of 110
+  fingers of 1 um (vertical like the bias block's VBN diode), x 11.3..67.7: sources down in Metal1
+  onto a substrate-tie row (VSS bar in Metal2, seven 1.6 um drops to the VSS strap), G1 strap on
+  top 0.4 um off the strip ends, drains over it in Metal2 to the D1 bar (Metal2, y 11.25..11.7).
+  The cascode M2 (25 fingers of 4 um) sits on the D1 bar at the right end (x 60..73.2), its VG2
+  strap below, sources down to the bar, drains up in Metal1 to a short XOUT bar (Metal1, 16 um)
+  shared with the PMOS load (31 fingers of 4 um) mirrored above it: drains down to the bar, GP strap
+  on top, sources over it to the VDD bar on the NWell tie. XOUT goes down a Metal1 riser right of
+  M2 to RL's bottom head (rppd 2 x 8, x 77.5, up to the VDD bar) and the pin. The VDD bar runs left
+  to the tail xmt and right to a 3.3 um Metal3 strap that brings VDD down from the top strap. GP
+  runs from xcp's stack along the load's strap in Metal1; VG2 comes down a Metal3 line left of M2
+  from the band's VG2 line; D1 goes up a Metal2 line at x 28 from the D1 bar to the input pair.
 - Left strip: Metal2 verticals take ENAB, ENA, VBP, VREF and VSS from the tracks up past the stack;
   the gate bias (xrf, xrg) sits next to M1's gate contact, fed by VBN straight from its track; the
-  ENAB switches of D1 and VG2 sit beside the Metal2 verticals that carry D1 and VG2 up.
-- A band of Metal3 lines above the stack (VBP, D1, VG2, VREF, ENA) feeds the auxiliary amplifier:
+  ENAB switches of D1 and VG2 sit beside short Metal2 verticals of D1 (from the D1 bar) and VG2.
+- A band of Metal3 lines above the stack (VBP, VG2, VREF, ENA) feeds the auxiliary amplifier:
   NMOS mirrors on the left (xna/xno, xnb/xnx, each pair interdigitated A B B A A B B A A B with
   dummies at the ends), PMOS on the right (input pair xmpa/xmpb likewise, the tail xmt, and the mirror
   xpd/xpo as A B B A of 10-finger parts). Each row's two drain nets run on two Metal3 lines; the
@@ -24,11 +32,14 @@ How it is laid out:
   down a Metal5 strip to IN and its top plate down a TopMetal1 strip to M1's gate; xcf (18 x 18)
   and xcl (18 x 18) stacked in the middle, their bottom plates joined and taken down to the VSS
   strap in Metal5; xcp (28 x 28) on the right, its bottom plate on the VDD strap. Each top plate
-  comes down on via stacks where its net is: F beside the gate bias, GP at the load's gate gap,
-  VG2 onto the mirror's VG2 line.
+  comes down on via stacks where its net is: F beside the gate bias, GP left of the load's
+  strap, VG2 onto the mirror's VG2 line.
 
-Run as a KLayout script it writes build/layout/lawsaw_driver.gds with pin labels. Run: signoff
-DRC and LVS on that GDS (build/scratch/drv/drv.toml), and within the core (signoff/lawsaw_core.toml).
+Run as a KLayout script it writes build/layout/lawsaw_driver.gds with pin labels. Run on this
+drawing (block alone, build/scratch/drv/drv.toml): signoff DRC and LVS, clean (LVS matches total
+widths, not finger counts: the extracted netlist shows M2 and the load in 4 um fingers); signoff
+extract and build/scratch/netcaps.py, wiring fF: XOUT 30.9 (VDD 14.5, D1 11.2), D1 47.4, G1 32.0,
+IN 21.4. Not run on this drawing: the core's signoff (signoff/lawsaw_core.toml).
 """
 import os
 import sys
@@ -153,6 +164,52 @@ def m5_stack(cell, x, y, bottom="Metal2"):
     c.stack(cell, "Metal5", x, y, bottom_layer=bottom)
 
 
+def comb(cell, kind, wf, ng, x, y, strap, cross, y_open, y_cross, nv=1, l=0.13, gap=0.0):
+    """A kit PCell of ng fingers wf x l, Activ's lower left at (x, y), wired for little
+    capacitance between its nets: one poly gate strap on the strap side ("top" or "bottom"),
+    contacted and covered in Metal1 from x - 0.66; the strips of the net that leaves on the strap
+    side (cross: "d" drains, "s" sources) get a Metal1 pad with nv Via1s at that end and a
+    0.23 um Metal2 strip over the strap to y_cross; the other strips go on in Metal1 (the
+    PCell's 0.16 um) to y_open. No Metal2 runs along the channel. gap > 0 moves the strap that
+    much further from the channel (the gates are lengthened in poly to reach it), away from the
+    strip ends."""
+    c.place(cell, c.pcell(cell.layout(), kind, w=g(wf * ng), l=l, ng=ng), x, y)
+    p = 0.38 + l
+    xs = [g(x + 0.15 + k * p) for k in range(ng + 1)]
+    gx1 = x + 0.34
+    px1, px2 = (gx1 if ng > 1 else gx1 - 0.07), max(gx1 + (ng - 1) * p + l, gx1 + 0.30)
+    ys = y + wf + 0.18 + gap if strap == "top" else y - 0.48 - gap
+    if gap > 0:
+        e1, e2 = (y + wf + 0.18, ys) if strap == "top" else (ys + 0.30, y - 0.18)
+        for i in range(ng):
+            c.rect(cell, "GatPoly", gx1 + i * p, e1, gx1 + i * p + l, e2)
+    c.rect(cell, "GatPoly", px1, ys, px2, ys + 0.30)
+    n = max(1, int((px2 - px1 - 0.30) / 0.36) + 1)
+    c0 = g((px1 + px2) / 2 - (n * 0.36 - 0.20) / 2)
+    for i in range(n):
+        c.rect(cell, "Cont", c0 + i * 0.36, ys + 0.07, c0 + i * 0.36 + 0.16, ys + 0.23)
+    c.rect(cell, "Metal1", x - 0.66, ys + 0.04, px2, ys + 0.28)
+    ph = 0.10 + 0.19 * nv + 0.22 * (nv - 1)                  # pad height
+    for k, xc in enumerate(xs):
+        crossing = (k % 2 == 1) == (cross == "d")
+        if crossing:
+            if strap == "top":
+                y1, y2 = y + wf + 0.01 - ph, y + wf + 0.01
+                c.rect(cell, "Metal2", xc - 0.115, y1, xc + 0.115, y_cross)
+            else:
+                y1, y2 = y - 0.01, y - 0.01 + ph
+                c.rect(cell, "Metal2", xc - 0.115, y_cross, xc + 0.115, y2)
+            c.rect(cell, "Metal1", xc - 0.115, y1, xc + 0.115, y2)
+            for j in range(nv):
+                vy = y1 + 0.05 + j * 0.41
+                c.rect(cell, "Via1", xc - 0.095, vy, xc + 0.095, vy + 0.19)
+        elif strap == "top":
+            c.rect(cell, "Metal1", xc - 0.08, y_open, xc + 0.08, y)
+        else:
+            c.rect(cell, "Metal1", xc - 0.08, y + wf, xc + 0.08, y_open)
+    return xs
+
+
 def draw(ly, labels=True):
     top = ly.create_cell(CELL)
     R = c.rect
@@ -167,76 +224,62 @@ def draw(ly, labels=True):
     R(top, "Metal3", pin_out.left, pin_out.bottom, pin_out.right, pin_out.top)
 
     # ------------------------------------------------------------------ signal stack
-    # M1: 110 x 1 um fingers as five 22-finger parts; l 0.13; channel y 9.8..10.8.
-    Y1 = 9.8
-    X1 = [g(11.3 + 12.4 * i) for i in range(5)]
-    m1 = [Part(c.mos(top, "nmos", 22, 22, x, Y1, bar=0.6), x, Y1, 1.0, 22, 0.13, 0.6) for x in X1]
-    # gate G1 joined along both straps, out to the TopMetal1 strip of xcc at x 8.0..9.64
-    R(top, "Metal1", 8.47, Y1 - 0.44, m1[-1].px2, Y1 - 0.20)
-    R(top, "Metal1", 8.47, Y1 + 1.22, m1[-1].px2, Y1 + 1.46)
-    R(top, "Metal1", 8.47, Y1 - 0.44, 9.17, Y1 + 1.46)
-    # source bar (VSS) on a substrate-tie row, and eight drops to the VSS strap
-    R(top, "Metal2", X1[0], 8.5, m1[-1].xs[-1] + 0.115, 9.1)
-    c.ptap(top, 10.9, 8.2, 72.6, 8.95)
-    c.via1_row(top, 11.4, 72.3, 8.6, 8.8)
-    for k in range(8):
+    # M1: 110 fingers of 1 um in one row, channel y 9.45..10.45; gate strap on top (G1, 0.4 um off the strip ends), drains
+    # (D1) over it in Metal2 to the D1 bar, sources (VSS) down in Metal1 onto the substrate tie.
+    X1, Y1 = 11.3, 9.45
+    comb(top, "nmos", 1.0, 110, X1, Y1, "top", "d", 8.6, 11.7, gap=0.2)
+    c.ptap(top, 10.9, 8.2, 68.2, 8.95)
+    R(top, "Metal2", 10.9, 8.3, 68.2, 8.9)                   # VSS bar on the tie, eight drops
+    c.via1_row(top, 11.1, 68.0, 8.5, 8.7)
+    for k in range(7):
         x = g(12.0 + 8.2 * k)
         R(top, "Metal2", x, 0.2, x + 1.6, 8.6)
         cuts(top, "Via2", x, 0.2, x + 1.6, 1.8)
-    # D1 bar (M1 drains, M2 sources), out to the D1 vertical of the left channel
-    R(top, "Metal2", 9.6, 11.5, m1[-1].xs[-2] + 0.115, 12.1)
+    # G1: the strap goes on left in Metal1 to the gate contact (x 8.47..9.17)
+    R(top, "Metal1", 8.47, Y1 + 1.42, X1, Y1 + 1.66)
+    R(top, "Metal1", 8.47, 10.3, 9.17, 11.11)
+    # D1 bar (Metal2, y 11.25..11.7) under M1's drain strips and M2's source strips
+    R(top, "Metal2", 9.6, 11.25, 73.3, 11.7)
 
-    # M2 (cascode): 100 um as five 10-finger parts of 2 um, each over an M1 part; channel 12.8..14.8.
-    Y2 = 12.8
-    m2 = [Part(c.mos(top, "nmos", 20, 10, x + 3.2, Y2, bar=0.6), x + 3.2, Y2, 2.0, 10, 0.13, 0.6)
-          for x in X1]
-    # gate VG2 joined along both straps, to the VG2 vertical at x 10.4..10.8
-    R(top, "Metal1", 10.4, Y2 - 0.44, m2[-1].px2, Y2 - 0.20)
-    R(top, "Metal1", 10.4, Y2 + 2.22, m2[-1].px2, Y2 + 2.46)
-    R(top, "Metal1", 10.4, Y2 - 0.44, 10.8, Y2 + 2.46)
-    c.rect(top, "Metal2", 10.4, Y2 - 0.44, 10.8, Y2 + 2.46)
-    cuts(top, "Via1", 10.4, Y2 - 0.44, 10.8, Y2 + 2.46)
+    # M2 (cascode): 25 fingers of 4 um, channel y 11.85..15.85, gate strap below (VG2), sources
+    # (D1) down over it in Metal2 to the D1 bar, drains (XOUT) up in Metal1 to the XOUT bar.
+    XM2, Y2 = 60.0, 11.85
+    comb(top, "nmos", 4.0, 25, XM2, Y2, "bottom", "s", 16.3, 11.25, nv=2)
+    R(top, "Metal1", XM2 - 0.66, Y2 - 0.44, XM2 - 0.30, 13.5)         # VG2 riser, up to Metal3
+    v1(top, XM2 - 0.66, 12.9, XM2 - 0.26, 13.5)
+    v2(top, XM2 - 0.66, 12.9, XM2 - 0.26, 13.5)
+    R(top, "Metal3", XM2 - 0.66, 12.9, XM2 - 0.26, 23.4)
+    # XOUT bar (Metal1, y 16.05..16.3) between M2 and the load; XOUT goes down a Metal1 riser
+    # right of M2 to RL's bottom head and the pin.
+    R(top, "Metal1", 60.55, 16.05, 76.04, 16.3)
+    R(top, "Metal1", 74.0, 10.87, 74.4, 16.3)
 
-    # PMOS load: 124 x 1 um fingers as 70 + 54, drawn in a subcell mirrored about y = 17.8 so that
-    # its drains come down onto the XOUT bar (y 15.5..16.1) and its sources go up to VDD (18.5..19.1).
-    Y0 = 17.8
-    sub = ly.create_cell(CELL + "_pload")
-    XP = [11.2, 48.3]
-    for x, ng in zip(XP, (70, 54)):
-        c.mos(sub, "pmos", ng, ng, x, 0.0, bar=0.6)
-    top.insert(db.DCellInstArray(sub.cell_index(), db.DCplxTrans(1.0, 0, True, 0, Y0)))
-    pl_end = XP[1] + 0.15 + 54 * 0.51                         # last strip centre
-    # gate GP joined along both straps (global y 16.34..16.58 and 18.0..18.24)
-    R(top, "Metal1", XP[0] - 0.66, 16.34, pl_end - 0.15, 16.58)
-    R(top, "Metal1", XP[0] - 0.66, 18.00, pl_end - 0.15, 18.24)
-    # GP comes up between the two parts, on the second part's riser, to xcp's stack at (47.82, 21.4)
-    xg = XP[1] - 0.48                                         # riser centre
-    R(top, "Metal2", xg - 0.2, 16.34, xg + 0.2, 21.4)
-    cuts(top, "Via1", xg - 0.18, 16.34, xg + 0.18, 18.24)
-    # XOUT bar: M2 drains below, load drains above; out at the right end down to the pin
-    R(top, "Metal2", 11.6, 15.5, 78.2, 16.1)
-    R(top, "Metal2", 77.2, 10.0, 78.2, 16.1)
-    v2(top, 77.2, 10.0, 78.2, 10.6)
-    R(top, "Metal3", 77.2, 10.0, W, 10.6)
-    # RL (rppd 2 x 8) from XOUT up to the VDD bus
+    # PMOS load: 31 fingers of 4 um, channel y 16.5..20.5, gate strap on top (GP), sources (VDD)
+    # up over it in Metal2 to the VDD bar, drains (XOUT) down in Metal1 to the XOUT bar.
+    XPL, YP = 60.0, 16.5
+    comb(top, "pmos", 4.0, 31, XPL, YP, "top", "s", 16.05, 21.8, nv=2)
+    # GP from xcp's stack at (47.82, 21.4) along the strap's Metal1
+    xg = 47.82
+    R(top, "Metal1", xg - 0.22, 20.65, xg + 0.22, 21.05)
+    R(top, "Metal1", xg, YP + 4.22, XPL, YP + 4.46)
+    R(top, "Metal2", xg - 0.2, 20.65, xg + 0.2, 21.4)
+    cuts(top, "Via1", xg - 0.2, 20.65, xg + 0.2, 21.05, m=0.02)
+    # VDD bar over the NWell tie, out left to the tail xmt and right to the VDD strap
+    R(top, "Metal2", 49.0, 21.25, 79.9, 21.8)
+    c.ntap(top, 60.1, 21.25, 76.0, 21.8)
+    c.via1_row(top, 60.3, 75.8, 21.4, 21.65)
+    R(top, "NWell", XPL - 0.31, YP - 0.31, 76.42, 22.04)
+    R(top, "Metal3", 76.6, 21.25, 79.9, 48.0)                 # VDD strap down the right end
+    cuts(top, "Via2", 76.8, 21.25, 79.4, 21.8)
+    # RL (rppd 2 x 8) from XOUT up to the VDD bar; XOUT to the pin at its bottom head
     rlb, rlt = c.res(top, "rppd", 2.0, 8.0, 77.5, 11.3)
+    R(top, "Metal1", 74.0, rlb.bottom, rlb.right, rlb.top)
     v1(top, rlb.left, rlb.bottom, rlb.right, rlb.top)
-    # VDD bus over the load's sources and its NWell tie; Metal2 is cut for the GP riser.
-    R(top, "Metal2", XP[0], 18.5, xg - 0.41, 20.0)
-    R(top, "Metal2", xg + 0.41, 18.5, rlt.right, 20.0)
-    R(top, "Metal3", XP[0], 18.5, 79.9, 20.0)
-    cuts(top, "Via2", XP[0] + 0.1, 18.5, xg - 0.51, 19.1)
-    cuts(top, "Via2", xg + 0.51, 18.5, 76.2, 19.1)
-    cuts(top, "Via2", 76.8, 18.5, 79.4, 20.0)
-    c.ntap(top, XP[0] + 0.1, 19.35, xg - 0.6, 19.95)
-    c.ntap(top, xg + 0.6, 19.35, 76.2, 19.95)
-    c.via1_row(top, XP[0] + 0.2, xg - 0.7, 19.55, 19.75)
-    c.via1_row(top, xg + 0.7, 76.1, 19.55, 19.75)
-    c.via1_row(top, rlt.left + 0.05, rlt.right - 0.05, rlt.bottom, rlt.top)
-    R(top, "Metal1", rlt.left, rlt.bottom, rlt.right, rlt.top)
-    R(top, "NWell", XP[0] - 0.31, 16.49, pl_end + 0.46, 20.19)
-    # VDD strap down the right end, 3.3 um of Metal3, to the top strap
-    R(top, "Metal3", 76.6, 18.5, 79.9, 48.0)
+    R(top, "Metal2", 77.6, 10.0, 78.6, rlb.top)
+    v2(top, 77.6, 10.0, 78.6, 10.6)
+    R(top, "Metal3", 77.6, 10.0, W, 10.6)
+    v1(top, rlt.left, rlt.bottom, rlt.right, rlt.top)
+    R(top, "Metal2", rlt.left, rlt.bottom, rlt.right, 21.8)
 
     # ------------------------------------------------------------------ left strip
     # Metal2 verticals from the tracks up past the stack (left to right): ENAB, ENA, VBP, VREF, VSS.
@@ -268,7 +311,7 @@ def draw(ly, labels=True):
     cuts(top, "Via1", 8.47, 10.3, 9.17, 10.9)
 
     # D1 and VG2 verticals of the left channel, up to their band lines
-    R(top, "Metal2", 9.6, 11.5, 10.0, 22.85)
+    R(top, "Metal2", 9.6, 11.25, 10.0, 15.62)
     R(top, "Metal2", 10.4, 12.36, 10.8, 23.4)
 
     # enable switches of VG2 (xs1) and D1 (xs2) beside those verticals, on a substrate tie
@@ -289,14 +332,13 @@ def draw(ly, labels=True):
     v2(top, 10.4, sw[0].top + 0.06, 10.8, sw[0].top + 0.36)
 
     # ------------------------------------------------------------------ band of Metal3 lines
-    LINES = {"VBP": 22.0, "D1": 22.55, "VG2": 23.1, "VREF": 23.65, "ENA": 24.2}
+    LINES = {"VBP": 22.0, "VG2": 23.1, "VREF": 23.65, "ENA": 24.2}
     def line(n, x1, x2):
         return R(top, "Metal3", x1, LINES[n], x2, LINES[n] + 0.3)
     def drop(n, x1, x2):
         v2(top, x1, LINES[n], x2, LINES[n] + 0.3)
     line("VBP", 1.5, 46.18); drop("VBP", 1.5, 1.8)
-    line("D1", 9.6, 28.4); drop("D1", 9.6, 10.0); drop("D1", 28.0, 28.4)
-    line("VG2", 10.4, 27.5); drop("VG2", 10.4, 10.8); drop("VG2", 25.3, 25.7); drop("VG2", 27.1, 27.5)
+    line("VG2", 10.4, XM2 - 0.26); drop("VG2", 10.4, 10.8); drop("VG2", 25.3, 25.7); drop("VG2", 27.1, 27.5)
     line("VREF", 2.05, 29.3); drop("VREF", 2.05, 2.35); drop("VREF", 28.9, 29.3)
     line("ENA", 0.95, 30.16); drop("ENA", 0.95, 1.25); drop("ENA", 29.8, 30.16)
 
@@ -371,14 +413,14 @@ def draw(ly, labels=True):
         drains_up(top, b[i], *HI_E)
     R(top, "Metal2", 28.9, LINES["VREF"], 29.3, YB - 0.81)
     v1(top, 28.9, YB - 1.05, 29.3, YB - 0.81)
-    R(top, "Metal2", 28.0, LINES["D1"], 28.4, YB + 3.05)
+    R(top, "Metal2", 28.0, 11.25, 28.4, YB + 3.05)
     v1(top, 28.0, YB + 2.81, 28.4, YB + 3.05)
     tb = R(top, "Metal2", b[1].xs[0] - 0.115, b[1].bot, b[6].xs[0] + 0.115, b[1].bot + 0.42)
     # tail xmt (8/0.13): gate GP from xcp's stack, source VDD down to the VDD bus, drain T
     mt = row(top, "pmos", 1.0, 0.13, [8], 48.28, YB)[0]
     R(top, "Metal2", mt.x - 0.66, 21.4, mt.x - 0.30, YB + 1.46)
     cuts(top, "Via1", mt.x - 0.66, YB - 0.44, mt.x - 0.30, YB + 1.46)
-    R(top, "Metal2", 49.0, 19.5, 52.0, mt.bot + 0.42)
+    R(top, "Metal2", 49.0, 21.25, 52.0, mt.bot + 0.42)
     R(top, "Metal2", mt.xs[-2] - 0.115, mt.top, 53.3, mt.top + 0.42)
     R(top, "Metal2", 52.9, tb.bottom, 53.3, mt.top + 0.42)
     R(top, "Metal3", tb.left, tb.bottom, 53.3, tb.top)                  # T line

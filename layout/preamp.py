@@ -1,138 +1,256 @@
 """lawsaw_preamp: XIN's hold resistor and three split-gate self-biased inverters
-(cells/lawsaw_preamp.sp), drawn in the core's frame.
+(cells/lawsaw_preamp.sp), drawn in the core's frame, compact for low wiring capacitance on the
+signal nodes (XIN, o1, o2, OUT and the gates gn*, gp*). 92.5 x 50 um.
 
 Frame (the core's pin contract): H = 50 um, VSS Metal3 strap along the bottom, the five Metal3
 tracks (ENA ENAB VBP VBN VREF) above it, VDD Metal3 strap along the top; XIN at the left edge
 and OUT at the right edge, both Metal3 at y 10..10.6.
 
 Left edge: RHOLD (rhigh 0.5 x 100 um) as four 25 um segments in series, standing vertically
-(50 um of height cannot hold 100 um; LVS adds series segments back to one length), XIN on the
-first segment's foot, VSS on the last one's.
+(LVS adds series segments back to one length), XIN on the first segment's foot, VSS on the last.
 
-Then the three inverters left to right, each drawn by `inverter()` with one plan:
-  MIMs     CN (to the NMOS gate) low, beside the NMOS; CP (to the PMOS gate) high, beside the
-           PMOS; both mirrored so their top plates (the input) come down on one Metal2 strip at
-           the column's left, which the input's Metal3 reaches at y 10.3
-  dividers four rppd standing side by side, same width, same orientation, pitch 1.9 um:
-           RUP, RFN (the NMOS gate's divider: feet together on GN, right above the NMOS gate),
-           RDN, RFP (the PMOS gate's divider: heads together on GP, right below the PMOS gate);
-           each pair side by side so the ratio a = RFN / (RFN + RUP) (and RFP / RDN) matches
-  spine    the output, one Metal2 line right of the dividers from the NMOS drain bar up to the
-           PMOS drain bar; RFN's head and RFP's foot reach it on Metal1; it leaves on Metal3 at
-           y 10..10.6 to the next inverter's MIMs (or OUT)
-  NMOS     the footer xsw on the VSS strap with a ptap under its source bar; the NMOS right above
-           it, its source bar the footer's drain bar (node s, no wire); RDN's foot comes down to
-           that bar in Metal2
-  PMOS     at the top, mirrored so its sources go up onto the VDD strap over an ntap row; the
-           tiny pull-up beside it on the output's drain bar, its gate riser at the column's right
-           edge, from where ENA runs down in Metal2 to its track
-  gates    GN and GP on Metal1 rows straight from the MIM's gate strip across the divider heads
-           to the gate riser; the footer's gate drops onto the ENA track with a via stack
-Checked with signoff (DRC and LVS) on build/scratch/pg/pg.toml; nothing else was run on it.
+Then the three inverters left to right, each a column drawn by `inverter()` with one plan:
+  MIMs     CN (to the NMOS gate) low, CP (to the PMOS gate) 3.5 um above it (the two gate
+           plates 2.3 um apart), one column; their top plates (the input) are joined in
+           TopMetal1 by a 1.64 um bridge over the gap, and the input comes down to Metal1 at one
+           via stack at the column's left edge, level with the previous stage's drain bar (the
+           first column: XIN's stack on the signal band); no Metal2 strip runs along the plates
+  devices  NMOS and PMOS in the middle of the column, right of the MIMs: the NMOS drains up, the
+           PMOS drains down, onto one shared Metal1 drain bar that runs right to the next
+           column's input stack (the last column: OUT's Metal2 line); Metal1 only inside the
+           devices, one 0.2 um gate strap on the source side, contacted at the end next to its
+           MIM's bottom-plate via stack (Metal1 to Metal5 on the plate's extension); the tiny
+           pull-up beside the PMOS on the same drain bar, the ntap row over the PMOS sources
+  dividers four rppd lying horizontally, same width, same orientation, pitch 2 um, each pair
+           side by side with its gate-node heads together at the left, joined to its MIM's
+           bottom plate by one via stack right above them: RUP, RFN under the NMOS (under CN),
+           RFP, RDN over the PMOS (under CP); RFN's and RFP's right heads (the output) on one
+           short Metal1 line through the drain bar's end
+  footer   on the VSS strap under the tracks (its ptap keeps the NMOS within LU.b), gate on
+           ENA; its drain bar (node s) runs in Metal2 up to the NMOS source bar; Metal4 lines
+           carry s up to RDN, VDD from the ntap down to RUP, ENA up to the pull-up
+Checked: signoff DRC and LVS (build/scratch/pre/pre.toml, clean), and the C-only extraction
+(signoff extract) read with build/scratch/netcaps.py, wiring fF in the block alone: XIN 6.7,
+o1 13.0, o2 14.3, OUT 10.1, gn1 7.2, gp1 7.3, gn2 8.6, gp2 8.2, gn3 9.1, gp3 8.7. Nothing else
+was run on it.
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common as c  # noqa: E402
-from gain import mos, mim, TRACKS, SIG, AB, AT, H  # noqa: E402  (the core frame's constants)
 
+H = c.FRAME_H
+TRACKS = c.FRAME_TRACKS
+SIG = c.FRAME_SIGNAL
+AB = 1.6            # footer Activ bottom: its source bar (AB-1.12..AB-0.70) lies on the VSS strap
 RH_X = 0.7          # RHOLD's first segment (its implant 0.5 um inside the left edge)
 RH_Y = 10.9         # RHOLD's bodies start: their feet just above the signal band
-YM = 9.48           # CN's lower edge: its first via stack lands on the signal band (y 10.3)
-GN_Y = 9.2          # GN divider's feet: bodies from here up
-GP_Y = 44.2         # GP divider's heads: bodies end here
+CNB = 8.7           # CN's lower edge in every column: its plate clear of the VREF track
+GAP = 3.5           # CN to CP: the two gate plates 2.3 um apart (their edge coupling)
 
 # inverter k: (MIM side, NMOS w = ng, PMOS w, ng, footer w = ng)
-INV = [(10.0, 9, 14.4, 12, 27), (11.55, 12, 19.2, 16, 36), (11.55, 15, 24.0, 20, 45)]
+INV = [(11.55, 12, 19.2, 16, 36), (13.33, 16, 25.6, 16, 48), (13.33, 20, 32.0, 20, 60)]
+# each inverter's MIM width (x); INV holds its height: inverter 3's 300 fF MIMs are 15 x 13.33 um so
+# that the column's NMOS stays within 20 um of the footer's substrate tie (LU.b)
+MIM_W = [11.55, 13.33, 15.0]
+RF, RU = 22.8, 18.5  # RFN/RFP and RUP/RDN lengths (1 um wide)
 
 
-def width(k):
-    """Column width of inverter k: MIM column, dividers, transistors, pull-up and ENA line."""
-    cw, nw, pw, png, sw = INV[k]
-    return round(2.54 + cw + 1.9 + 8.56 + png * 0.51 + 0.3 + 0.7 + 0.81 + 0.66 + 0.5, 2)
+def fet(cell, kind, w, ng, x, y, up, pad_right=False):
+    """Kit PCell with Metal1-only wiring, Activ's lower-left at (x, y). up: drains go up to a
+    bar above the channel, sources down across the one gate strap (below) to a bar; else the
+    mirror image. The strap is contacted only at its left (or right) end.
+    Returns (gate pad, drain bar, source bar, Activ width)."""
+    cell.insert(c.db.DCellInstArray(c.pcell(cell.layout(), kind, w=w, l=0.13, ng=ng).cell_index(),
+                                    c.db.DTrans(c.db.DVector(x, y))))
+    wf = w / ng
+    wa = ng * 0.51 + 0.3
+    xs = [x + 0.15 + k * 0.51 for k in range(ng + 1)]
+    if up:
+        s1, s2 = y - 0.48, y - 0.18                       # gate strap
+        sb = (y - 0.98, y - 0.68)                          # source bar
+        db_ = (y + wf + 0.2, y + wf + 0.5)                 # drain bar
+        for k, xc in enumerate(xs):
+            if k % 2:
+                c.rect(cell, "Metal1", xc - 0.08, y + wf - 0.05, xc + 0.08, db_[0])
+            else:
+                c.rect(cell, "Metal1", xc - 0.08, sb[1], xc + 0.08, y + 0.05)
+    else:
+        s1, s2 = y + wf + 0.18, y + wf + 0.48
+        sb = (y + wf + 0.68, y + wf + 0.98)
+        db_ = (y - 0.5, y - 0.2)
+        for k, xc in enumerate(xs):
+            if k % 2:
+                c.rect(cell, "Metal1", xc - 0.08, db_[1], xc + 0.08, y + 0.05)
+            else:
+                c.rect(cell, "Metal1", xc - 0.08, y + wf - 0.05, xc + 0.08, sb[0])
+    gx1, gx2 = x + 0.34, x + 0.34 + (ng - 1) * 0.51 + 0.13
+    t1, t2 = (s2 - 0.2, s2) if up else (s1, s1 + 0.2)     # the strap 0.2 tall, 0.3 at the pad
+    if pad_right:
+        px1, px2 = x + wa + 0.28, x + wa + 0.6
+        c.rect(cell, "GatPoly", gx1, t1, px2, t2)
+        c.rect(cell, "GatPoly", gx2 - 0.13, s1, px2, s2)
+    else:
+        px1, px2 = x - 0.6, x - 0.28
+        c.rect(cell, "GatPoly", px1, t1, gx2, t2)
+        c.rect(cell, "GatPoly", px1, s1, gx1 + 0.13, s2)
+    c.rect(cell, "Cont", px1 + 0.08, s1 + 0.07, px1 + 0.24, s1 + 0.23)
+    pad = c.rect(cell, "Metal1", px1, s1, px2, s2)
+    drain = c.rect(cell, "Metal1", xs[1] - 0.08, db_[0], xs[-1 if ng % 2 else -2] + 0.08, db_[1])
+    source = c.rect(cell, "Metal1", xs[0] - 0.08, sb[0], xs[-1 if ng % 2 == 0 else -2] + 0.08,
+                    sb[1])
+    return pad, drain, source, wa
 
 
-def inverter(cell, X, k, out_x2):
-    """Inverter k at column origin X; its output runs on Metal3 to out_x2. Returns the MIMs'
-    input strip."""
-    cw, nw, pw, png, sw = INV[k]
-    xm = X + 2.54 + cw                       # MIMs' right edge (gate strips right of it)
-    # --- coupling MIMs, one column: CN low (beside the NMOS), CP high (beside the PMOS) ---
-    cn_in, gn_s = mim(cell, cw, cw, xm - cw, YM)
-    cp_y = GP_Y - 0.1 - cw
-    cp_in, gp_s = mim(cell, cw, cw, xm - cw, cp_y)
-    c.rect(cell, "Metal2", cn_in.left, cn_in.top - 0.1, cn_in.right, cp_in.bottom + 0.1)
-    # --- dividers: RUP RFN (feet on GN), RDN RFP (heads on GP); same width, pitch 1.9 ---
-    r0 = xm + 1.9
-    rup_b, rup_t = c.res(cell, "rppd", 1, 24.9, r0, GN_Y)
-    rfn_b, rfn_t = c.res(cell, "rppd", 1, 30.5, r0 + 1.9, GN_Y)
-    rdn_b, rdn_t = c.res(cell, "rppd", 1, 24.9, r0 + 3.8, GP_Y - 24.9)
-    rfp_b, rfp_t = c.res(cell, "rppd", 1, 30.5, r0 + 5.7, GP_Y - 30.5)
-    sx1, sx2 = r0 + 7.1, r0 + 7.7            # spine
-    # --- footer on the VSS strap, NMOS on top of it sharing node s's bar ---
-    xn = sx2 + 0.86
-    wn = nw * 0.51 + 0.3
+def hres(cell, l, x, y):
+    """rppd 1 um wide lying horizontally, body x..x+l, y..y+1. Returns (left, right) heads."""
+    c.place(cell, c.pcell(cell.layout(), "rppd", w=1, l=l, b=0), x + l, y, rot=90)
+    return (c.db.DBox(x - 0.43, y + 0.02, x - 0.13, y + 0.98),
+            c.db.DBox(x + l + 0.13, y + 0.02, x + l + 0.43, y + 0.98))
+
+
+def geometry(X0):
+    """Column origins and the figures the neighbours need: MIM edges, NMOS y, next origin."""
+    cols = []
+    X = X0
+    for k, (cw, nn, pw, png, sw) in enumerate(INV):
+        g = dict(X=X, cw=cw, xm=X + 2.3, cnt=CNB + cw, cpb=CNB + cw + GAP,
+                 cpt=CNB + 2 * cw + GAP)
+        g["xn"] = g["xm"] + MIM_W[k] + 1.9
+        g["yn"] = g["cnt"] - 1.1              # NMOS within 20 um of the footer's ptap (LU.b)
+        g["xu"] = g["xn"] + png * 0.51 + 0.3 + 0.7
+        if k < 2:
+            g["Xn"] = round(g["xu"] + 1.55, 2)
+            g["xout"] = g["Xn"] + 0.85
+        else:
+            g["xout"] = round(g["xu"] + 2.85, 2)
+            g["Xn"] = g["xout"] - 0.85
+        cols.append(g)
+        X = g["Xn"]
+    return cols
+
+
+def sstack(cell, top, x, y, bottom="Metal1"):
+    """A signal node's via stack (the kit's via_stack, 2 x 2 vias: one a level fails the
+    metals' minimum area)."""
+    c.stack(cell, top, x, y, bottom_layer=bottom)
+
+
+def in_stack(cell, g, y):
+    """The input's via stack Metal1..TopMetal1 at the column's left edge, height y, with a
+    TopMetal1 tab onto the MIM plates."""
+    x = g["X"] + 0.85
+    sstack(cell, "TopMetal1", x, y)
+    # the tab meets the plate over at least 1.7 um (TM1.a across the joint)
+    c.rect(cell, "TopMetal1", g["X"] + 0.03, min(y - 0.82, g["cpt"] - 1.68), g["xm"] - 0.02,
+           max(y + 0.82, CNB + 1.68))
+
+
+def inverter(cell, k, cols):
+    g = cols[k]
+    cw, nn, pw, png, sw = INV[k]
+    cx = MIM_W[k]
+    X, xm, xn, yn, xu = g["X"], g["xm"], g["xn"], g["yn"], g["xu"]
+    wfp = pw / png
+    xo = g["xout"]                               # the output's column: next input stacks / OUT
+    # --- coupling MIMs: CN low, CP above; top plates joined over the gap in TopMetal1 ---
+    for yb in (CNB, g["cpb"]):
+        c.place(cell, c.pcell(cell.layout(), "cmim", w=cx, l=cw), xm, yb)
+        c.rect(cell, "TopMetal1", xm - 0.02, yb - 0.02, xm + cx + 0.02, yb + cw + 0.02)
+    c.rect(cell, "TopMetal1", xm - 0.02, g["cnt"], xm + 1.62, g["cpb"])    # the bridge
+    # --- inputs: stacks at the left edge (XIN on the band; else the previous stage's heads
+    # and drain bar) ---
+    if k == 0:
+        in_stack(cell, g, 10.3)
+    else:
+        p = cols[k - 1]
+        in_stack(cell, g, p["yn"] + 1.35)
+    # --- NMOS (drains up) and PMOS (drains down) on one drain bar, right of the MIMs ---
+    yp = yn + 1.7
+    ng_, nd, ns, wn = fet(cell, "nmos", nn, nn, xn, yn, up=True)
+    pg, pd, ps, wp = fet(cell, "pmos", pw, png, xn, yp, up=False)
+    ug, ud, us, wu = fet(cell, "pmos", 0.5, 1, xu, yp, up=False, pad_right=True)
+    c.rect(cell, "Metal1", nd.left, nd.bottom, xo + 0.2 if k == 2 else xo + 0.35, nd.top)
+    # --- gate stacks on the plates' right extensions ---
+    xg = xm + cx + 0.95
+    for pad in (ng_, pg):
+        yg = (pad.bottom + pad.top) / 2
+        c.rect(cell, "Metal5", xm + cx + 0.5, yg - 0.31, xg + 0.35,
+               max(yg + 0.31, g["cpb"]) if pad is pg else yg + 0.31)                    # CP's extension reaches down to it
+        sstack(cell, "Metal5", xg, yg)
+        c.rect(cell, "Metal1", xg, pad.bottom, pad.right, pad.top)
+    # --- PMOS sources, pull-up source, ntap, NWell, VDD up in Metal2 ---
+    y1 = yp + wfp + 0.9
+    c.rect(cell, "Metal1", ps.left, ps.bottom, xu + 0.23, ps.top)
+    c.rect(cell, "Metal1", us.left, us.bottom, us.right, ps.top)
+    c.ntap(cell, xn, y1, xu + 0.81, y1 + 0.6)
+    c.rect(cell, "NWell", xn - 0.31, yp - 0.31, xu + 1.12, y1 + 0.84)
+    c.via12(cell, xn + 0.7, y1 + 0.05, xn + 1.1, y1 + 0.55)
+    c.rect(cell, "Metal2", xn + 0.7, y1 + 0.05, xn + 1.1, 49.8)
+    c.via(cell, "Metal2", xn + 0.7, 48.2, xn + 1.1, 49.8)
+    # --- pull-up gate: ENA up in Metal4 from its track ---
+    c.stack(cell, "Metal4", xu + 1.45, (ug.bottom + ug.top) / 2, bottom_layer="Metal1")
+    c.rect(cell, "Metal1", ug.left, ug.bottom, xu + 1.6, ug.top)
+    c.rect(cell, "Metal4", xu + 1.25, TRACKS["ENA"][0], xu + 1.65, (ug.bottom + ug.top) / 2)
+    c.via(cell, "Metal3", xu + 1.25, TRACKS["ENA"][0] + 0.05, xu + 1.65, TRACKS["ENA"][1] - 0.05)
+    # --- dividers ---
+    # left heads (gate nodes) under the MIMs; RFN's and RFP's right heads under the next input
+    # stack, 0.8 um clear of the ENA line (or on OUT's line)
+    xl = xo - 23.08 + (0.35 if k < 2 else 0.0)
+    # RUP, RFN under the NMOS (left heads under CN), RFP, RDN over the PMOS (under CP)
+    rup = hres(cell, RU, xl, yn - 4.6)
+    rfn = hres(cell, RF, xl, yn - 2.6)
+    yf = yp + wfp + 2.3
+    rfp = hres(cell, RF, xl, yf)
+    rdn = hres(cell, RU, xl, yf + 2.0)
+    xh = xl - 0.28
+    # gn: both left heads to a stack between them, up to CN's plate right above
+    c.rect(cell, "Metal1", xh - 0.15, rup[0].bottom, xh + 0.15, rfn[0].top)
+    sstack(cell, "Metal5", xh, yn - 3.1)
+    # gp: the same under CP's plate
+    c.rect(cell, "Metal1", xh - 0.15, rfp[0].bottom, xh + 0.15, rdn[0].top)
+    sstack(cell, "Metal5", xh, yf + 1.5)
+    xv = rup[1].left + 0.15                      # RUP's and RDN's right heads
+    # --- footer on the VSS strap ---
+    fx = X + 0.7
+    f = c.mos(cell, "nmos", sw, sw, fx, AB)
     wsw = sw * 0.51 + 0.3
-    sw_x = xn + wn - wsw                     # footer's right end under the NMOS's right end
-    f = mos(cell, "nmos", sw, sw, sw_x, AB)
-    n = mos(cell, "nmos", nw, nw, xn, AB + 2.82)   # its source bar = the footer's drain bar
-    c.ptap(cell, sw_x, AB - 1.2, sw_x + wsw, AB - 0.6)
+    c.ptap(cell, fx, AB - 1.2, fx + wsw, AB - 0.6)
     sb = f.source
-    c.via(cell, "Metal1", sb.left, sb.bottom, sb.right, sb.top)   # ptap to the source bar
-    c.via(cell, "Metal2", sb.left, sb.bottom, sb.right, sb.top)   # source bar to VSS
-    c.rect(cell, "Metal2", min(f.drain.left, n.source.left), f.drain.bottom,
-           max(f.drain.right, n.source.right), f.drain.top)        # node s
+    c.via(cell, "Metal1", sb.left, sb.bottom, sb.right, sb.top)
+    c.via(cell, "Metal2", sb.left, sb.bottom, sb.right, sb.top)
     c.via(cell, "Metal1", f.gate.left, TRACKS["ENA"][0] + 0.05, f.gate.right,
           TRACKS["ENA"][1] - 0.15)
     c.via(cell, "Metal2", f.gate.left, TRACKS["ENA"][0] + 0.05, f.gate.right,
-          TRACKS["ENA"][1] - 0.15)                                  # footer gate on ENA
-    # RDN's foot down to node s
-    c.via12(cell, rdn_b.left, rdn_b.bottom, rdn_b.right, rdn_b.top + 0.05)
-    c.rect(cell, "Metal2", rdn_b.left, f.drain.bottom, rdn_b.right, rdn_b.top + 0.05)
-    # --- GN: Metal1 row from CN's gate strip over RUP's and RFN's feet to the NMOS riser ---
-    c.rect(cell, "Metal1", gn_s.left, rup_b.bottom, n.gate.right, rup_b.top)
-    c.rect(cell, "Metal2", gn_s.left, rup_b.bottom, gn_s.right, gn_s.bottom + 0.1)
-    c.via12(cell, gn_s.left, rup_b.bottom, gn_s.right, rup_b.top)
-    c.rect(cell, "Metal1", n.gate.left, n.gate.top - 0.2, n.gate.right, rup_b.top)
-    # --- PMOS at the top (sources up on VDD), pull-up beside it, ntap row under both ---
-    xp = xn
-    wp = png * 0.51 + 0.3
-    p = mos(cell, "pmos", pw, png, xp, AT - pw / png, fy=True)
-    pux = xp + wp + 0.7                     # pSD of the two 0.34 apart (pSD.b)
-    pu = mos(cell, "pmos", 0.5, 1, pux, AT - 0.5, fx=True, fy=True)
-    c.ntap(cell, xp, AT + 0.7, pux + 0.81, AT + 1.28)
-    c.rect(cell, "NWell", xp - 0.31, AT - pw / png - 0.31, pux + 1.12, AT + 1.52)
-    for s in (p.source, pu.source):
-        x1, x2 = (s.left, s.right) if s.width() >= 0.29 else (s.left - 0.03, s.right + 0.03)
-        c.via(cell, "Metal1", x1, s.bottom, x2, s.top)    # ntap to the source bar
-        c.via(cell, "Metal2", x1, s.bottom, x2, s.top)    # source bar to VDD
-    c.rect(cell, "Metal2", sx1, p.drain.bottom, pu.drain.right, p.drain.top)   # drains + spine
-    c.rect(cell, "Metal2", pu.drain.left, p.drain.bottom, pu.drain.right, pu.drain.top)
-    # --- GP: Metal1 row from CP's gate strip over RDN's and RFP's heads to the PMOS riser ---
-    c.rect(cell, "Metal1", gp_s.left, rdn_t.bottom, p.gate.right, rdn_t.top)
-    c.rect(cell, "Metal2", gp_s.left, gp_s.top - 0.1, gp_s.right, rdn_t.top)
-    c.via12(cell, gp_s.left, rdn_t.bottom, gp_s.right, rdn_t.top)
-    c.rect(cell, "Metal1", p.gate.left, rdn_t.bottom, p.gate.right, p.gate.bottom + 0.2)
-    # --- RUP's head to VDD ---
-    c.via12(cell, rup_t.left, rup_t.bottom - 0.05, rup_t.right, rup_t.top)
-    c.rect(cell, "Metal2", rup_t.left, rup_t.bottom, rup_t.right, 49.8)
-    c.via(cell, "Metal2", rup_t.left, 48.2, rup_t.right, 49.8)
-    # --- spine: NMOS drain bar up to the PMOS drain bar; RFN's head and RFP's foot on it ---
-    c.rect(cell, "Metal2", sx1, n.drain.bottom, n.drain.right, n.drain.top)
-    c.rect(cell, "Metal2", sx1, n.drain.bottom, sx2, p.drain.top)
-    for r in (rfn_t, rfp_b):
-        c.rect(cell, "Metal1", r.left, r.bottom, sx2, r.top)
-        c.via12(cell, sx1, r.bottom, sx2, r.top)
-    # --- ENA for the pull-up: from its riser at the column's right edge down to the track ---
-    g = pu.gate
-    c.via12(cell, g.left, g.bottom + 0.2, g.right, g.bottom + 0.8)
-    c.rect(cell, "Metal2", g.left, TRACKS["ENA"][0], g.right, g.bottom + 0.8)
-    c.via(cell, "Metal2", g.left, TRACKS["ENA"][0], g.right, TRACKS["ENA"][1])
-    # --- output onto the signal band ---
-    c.via(cell, "Metal2", sx1, SIG[0], sx2, SIG[1])
-    c.rect(cell, "Metal3", sx1, SIG[0], out_x2, SIG[1])
-    return cn_in
+          TRACKS["ENA"][1] - 0.15)
+    # --- s: footer drain bar -> Metal2 up to the NMOS source bar -> Metal4 up to RDN ---
+    ysn = ns.bottom - 0.2                      # the stack hangs under the bar
+    c.rect(cell, "Metal2", min(f.drain.left, xv - 0.15), f.drain.bottom, max(f.drain.right, xv + 0.15),
+           f.drain.top)
+    c.rect(cell, "Metal2", xv - 0.15, f.drain.bottom, xv + 0.15, ysn)
+    c.rect(cell, "Metal1", ns.left, ns.bottom, max(ns.right, xv + 0.35), ns.top)
+    c.stack(cell, "Metal4", xv, ysn, bottom_layer="Metal1")
+    yr = (rdn[1].bottom + rdn[1].top) / 2
+    c.rect(cell, "Metal4", xv - 0.15, ysn, xv + 0.15, yr)
+    c.stack(cell, "Metal4", xv, yr, bottom_layer="Metal1")
+    # --- VDD to RUP: Metal1 jog right, Metal4 up to the ntap ---
+    xd = xv + 1.0
+    yu = (rup[1].bottom + rup[1].top) / 2
+    c.rect(cell, "Metal1", rup[1].left, rup[1].bottom, xd + 0.35, rup[1].top)
+    c.stack(cell, "Metal4", xd, yu, bottom_layer="Metal1")
+    c.rect(cell, "Metal4", xd - 0.15, yu, xd + 0.15, y1 + 0.3)
+    c.stack(cell, "Metal4", xd, y1 + 0.3, bottom_layer="Metal1")
+    # --- the output: RFN's and RFP's right heads ---
+    if k < 2:                                    # both heads straight onto the drain bar
+        c.rect(cell, "Metal1", rfn[1].left, rfn[1].bottom, rfn[1].right, rfp[1].top)
+    else:                                        # OUT: one Metal2 line, down to the band
+        c.via12(cell, xo - 0.15, rfn[1].bottom + 0.05, xo + 0.15, rfn[1].top - 0.05)
+        c.via12(cell, xo - 0.15, rfp[1].bottom + 0.05, xo + 0.15, rfp[1].top - 0.05)
+        c.via12(cell, xo - 0.15, nd.bottom, xo + 0.15, nd.top)
+        c.rect(cell, "Metal2", xo - 0.15, SIG[0], xo + 0.15, rfp[1].top - 0.05)
+        c.via(cell, "Metal2", xo - 0.15, SIG[0], xo + 0.15, SIG[1])
+    return f.bbox.right
 
 
 def rhold(cell):
@@ -156,20 +274,15 @@ def rhold(cell):
 
 def draw(ly, labels=True):
     cell = ly.create_cell("lawsaw_preamp")
-    x = rhold(cell) + 0.05
-    xs = []
-    for k in range(3):
-        xs.append(x)
-        x = round(x + width(k), 2)
-    W = x
+    x0 = round(rhold(cell) + 0.15, 2)
+    cols = geometry(x0)
+    right = max(inverter(cell, k, cols) for k in range(3))
+    W = round(max(right, cols[2]["xout"] + 0.2) + 0.5, 2)   # the footer's implant 0.37 inside
     vss = c.rect(cell, "Metal3", 0, c.FRAME_VSS[0], W, c.FRAME_VSS[1])
     vdd = c.rect(cell, "Metal3", 0, c.FRAME_VDD[0], W, c.FRAME_VDD[1])
     tr = {k: c.rect(cell, "Metal3", 0, y1, W, y2) for k, (y1, y2) in TRACKS.items()}
-    ins = []
-    for k in range(3):
-        nxt = xs[k + 1] + 0.3 + 0.47 + 0.7 if k < 2 else W   # next MIMs' input strip, or OUT
-        ins.append(inverter(cell, xs[k], k, nxt))
-    c.rect(cell, "Metal3", 0, SIG[0], ins[0].right, SIG[1])      # XIN to the first MIMs
+    c.rect(cell, "Metal3", 0, SIG[0], x0 + 1.2, SIG[1])                 # XIN to the first stack
+    c.rect(cell, "Metal3", cols[2]["xout"] - 0.2, SIG[0], W, SIG[1])    # OUT
     if labels:
         c.pin(cell, "Metal3", "VSS", vss)
         c.pin(cell, "Metal3", "VDD", vdd)

@@ -186,3 +186,39 @@ half the first cut's wiring: slow_hot 6.2 dB at -1.43%, slow_cold 11.4 dB at -1.
 +0.02%, fast_cold 13.8 dB at +1.23%. Its cost is power: 17.2 mW at tt on the schematic
 (`signoff sim ... osc --corner tt --schematic`), under the specification's 20 mW but over the
 13.5 mW budget of this issue.
+
+**The compacted core (layout attempt 2).** The three blocks redrawn for the new sizes, compact:
+in the gain block each stage's NMOS and PMOS source stacked so that their drain bars are one short
+output bar running straight to the next coupling MIM, each finger strip up to Metal2 through one
+via at one end only, each MIM plate brought down by one via stack where it is wired; in the preamp
+the NMOS and PMOS of each inverter together in the middle of its column on one short Metal1 drain
+bar, the coupling MIMs stacked with their top plates joined in TopMetal1, the feedback dividers
+lying horizontally in pairs; in the driver each signal device one PCell with one gate strap, the
+cascode and the PMOS load on top of each other sharing a 16 um XOUT bar, the cascode node reaching
+the auxiliary amplifier on one straight wire. `lawsaw_core` is 279 x 52.5 um (14,645 um2), DRC and
+LVS clean (`signoff run signoff/lawsaw_core.toml --only drc,lvs`). Wiring capacitance on the signal
+nets of the C-only extraction (fF, first cut in brackets): inverter outputs 13.0, 14.3, 14.0 (29 to
+32), inverter gates 7.2 to 9.1, common-source outputs 17.5, 17.5 (42) and the gain block's output
+with the driver's input line 38.3 (62), the driver's gate 32.0 (52), its cascode node 47.4 (104),
+XOUT 30.9 (91; 14.5 of it to VDD). What is left is mostly the devices' own finger strips (the kit
+PCells' Metal1), the MIMs' bottom plates (about 3 fF for 13 to 14 um squares) and the driver's
+110 one-micron fingers (kept like the bias block's VBN diode for matching).
+Loopgain on the extraction, no mismatch (`signoff sim signoff/lawsaw.toml loopgain --corner C
+--samples 0`): tt 14.3 dB at 1.4045 GHz (+0.18%), slow_cold 11.8 dB at 1.3887 (-0.95%), slow_hot
+6.6 dB at 1.3858 (-1.16%), fast_cold 13.1 dB at 1.4231 (+1.50%); spurious loss at least 13.2 dB.
+Against the first drawn core (tt 8.8 dB, slow_hot -7.5 dB) the compaction and the retune gave back
+5.5 dB at tt and 14 dB at slow_hot. The wiring moved every corner's zero-phase frequency down by
+about 0.85% (schematic, same sizes, no mismatch: slow_hot 1.3975 GHz, fast_cold 1.4347); the
+spread from slow_hot to fast_cold, 2.66%, is the schematic's.
+
+**Inverter 3's coupling 300 fF, and shorter transients (layout attempt 3).** Inverter 3's coupling
+MIMs grew from 267 to 300 fF (15 x 13.33 um, so its NMOS stays within the latch-up rule's 20 um of
+the footer's tie): on the schematic it moves the zero-phase frequency -0.15% at fast_cold and
+-0.04% at slow_hot. On the extraction (no mismatch): tt 14.5 dB at 1.4038 GHz, slow_cold 11.7 dB at
+1.3879, slow_hot 6.6 dB at 1.3849 (-1.22%), fast_cold 13.6 dB at 1.4218 (+1.41%). The extracted
+core has about 630 transistor fingers against about 80 devices in the schematic, and a nanosecond of
+the osc transient costs about 2.5 s at fast_cold: the 800 ns osc run did not end within signoff's
+30 minutes. Scratch runs of 400 ns (the previous layout) showed the frequency steady within 0.001%
+from 150 ns on at every corner, so osc now runs 400 ns and pushing one 500 ns run with supply steps
+(1.2, 1.32, 1.08 V) in place of three 500 ns runs. Neither has run through the sign-off yet.
+
