@@ -3,8 +3,9 @@
 * CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
 * Nothing else starts it: the supply ramp is the only kick.
 * 400 ns transient (start-up takes 40 to 120 ns at the corners and the frequency is steady 50 ns
-* after it; the extracted core makes each nanosecond about ten times dearer than the schematic); writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin
-* voltage); the post script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
+* after it; the extracted core makes each nanosecond about ten times dearer than the schematic);
+* writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin voltage); the post
+* script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
 
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp

@@ -24,8 +24,8 @@ each drawn by `stage()` with the same plan, everything signal-carrying just abov
   header   above the PMOS, sharing its source bar (one ntap row, one NWell); h runs in Metal2 from
            RL's head to the header's drain bar; VDD rises on a Metal3 sheet from the source bar
 The NMOS and PMOS use mos_lean: each diffusion strip goes to Metal2 through one Via1 at one end,
-so drain and source Metal2 strips do not run side by side along the fingers. mos() and mim()
-(common.mos / common.mim, mirrored) are kept for layout/preamp.py.
+so drain and source Metal2 strips do not run side by side along the fingers; mos() (common.mos,
+mirrored) draws the headers and the off-state pull-downs.
 
 No matching is needed in this block: each stage's bias is set by its own RF (the gate sits at
 its drain's DC), so the three stages share only the plan.
@@ -45,8 +45,6 @@ X0 = 0.2            # first stage's origin
 TRACKS = c.FRAME_TRACKS
 SIG = c.FRAME_SIGNAL  # signal in/out band (Metal3)
 YM = 9.48           # MIM's lower edge: its first via stack lands at y 10.3, on the signal band
-AB = 1.6            # NMOS Activ bottom: the source bar (AB-1.12..AB-0.70) lies on the VSS strap
-AT = 47.9           # PMOS Activ top: the source bar (AT+0.70..AT+1.12) lies on the VDD strap
 
 _n = [0]
 
@@ -75,17 +73,6 @@ def mos(parent, kind, w, ng, x, y, fx=False, fy=False):
     t = _trans(fx, fy, x + (wa if fx else 0), y + (wf if fy else 0))
     parent.insert(c.db.DCellInstArray(sub.cell_index(), t))
     return c.Mos(t * m.gate, t * m.drain, t * m.source, t * m.bbox)
-
-
-def mim(parent, w, l, x, y):
-    """common.mim mirrored left-right: the top plate (first terminal) comes down on the LEFT
-    strip, the bottom plate on the right. (x, y): the MIM's lower-left corner. Returns (top,
-    bottom) Metal2 strips."""
-    sub = _sub(parent, "mim")
-    top, bot = c.mim(sub, w, l, 0, 0)
-    t = _trans(True, False, x + w, y)
-    parent.insert(c.db.DCellInstArray(sub.cell_index(), t))
-    return t * top, t * bot
 
 
 YN = 8.6            # NMOS Activ bottom (2 um fingers): drain bar at y 11.3..11.72, above the tracks

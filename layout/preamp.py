@@ -131,17 +131,11 @@ def geometry(X0):
     return cols
 
 
-def sstack(cell, top, x, y, bottom="Metal1"):
-    """A signal node's via stack (the kit's via_stack, 2 x 2 vias: one a level fails the
-    metals' minimum area)."""
-    c.stack(cell, top, x, y, bottom_layer=bottom)
-
-
 def in_stack(cell, g, y):
     """The input's via stack Metal1..TopMetal1 at the column's left edge, height y, with a
     TopMetal1 tab onto the MIM plates."""
     x = g["X"] + 0.85
-    sstack(cell, "TopMetal1", x, y)
+    c.stack(cell, "TopMetal1", x, y, bottom_layer="Metal1")
     # the tab meets the plate over at least 1.7 um (TM1.a across the joint)
     c.rect(cell, "TopMetal1", g["X"] + 0.03, min(y - 0.82, g["cpt"] - 1.68), g["xm"] - 0.02,
            max(y + 0.82, CNB + 1.68))
@@ -178,7 +172,7 @@ def inverter(cell, k, cols):
         yg = (pad.bottom + pad.top) / 2
         c.rect(cell, "Metal5", xm + cx + 0.5, yg - 0.31, xg + 0.35,
                max(yg + 0.31, g["cpb"]) if pad is pg else yg + 0.31)                    # CP's extension reaches down to it
-        sstack(cell, "Metal5", xg, yg)
+        c.stack(cell, "Metal5", xg, yg, bottom_layer="Metal1")
         c.rect(cell, "Metal1", xg, pad.bottom, pad.right, pad.top)
     # --- PMOS sources, pull-up source, ntap, NWell, VDD up in Metal2 ---
     y1 = yp + wfp + 0.9
@@ -207,10 +201,10 @@ def inverter(cell, k, cols):
     xh = xl - 0.28
     # gn: both left heads to a stack between them, up to CN's plate right above
     c.rect(cell, "Metal1", xh - 0.15, rup[0].bottom, xh + 0.15, rfn[0].top)
-    sstack(cell, "Metal5", xh, yn - 3.1)
+    c.stack(cell, "Metal5", xh, yn - 3.1, bottom_layer="Metal1")
     # gp: the same under CP's plate
     c.rect(cell, "Metal1", xh - 0.15, rfp[0].bottom, xh + 0.15, rdn[0].top)
-    sstack(cell, "Metal5", xh, yf + 1.5)
+    c.stack(cell, "Metal5", xh, yf + 1.5, bottom_layer="Metal1")
     xv = rup[1].left + 0.15                      # RUP's and RDN's right heads
     # --- footer on the VSS strap ---
     fx = X + 0.7
