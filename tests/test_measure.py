@@ -405,29 +405,40 @@ def test_post_without_its_file_fails(tmp_path):
 def test_loopgain_post(tmp_path):
     f = grid()
     stage = -2.0 * np.exp(-1j * np.radians(10))        # inverting, gain 2, 10 deg of lag
+    coupling = 0.9 * np.exp(1j * np.radians(5))         # each coupling: -0.9 dB, 5 deg of lead
     write_dat(tmp_path / "loopgain.dat",
               {"frequency": f, "t": 8.0 * H(f) ** 3,
-               **{f"s{n}": stage * np.ones_like(f) for n in range(1, 8)}})
+               **{f"s{n}": stage * np.ones_like(f) for n in range(1, 8)},
+               **{f"c{n}": coupling * np.ones_like(f) for n in range(1, 8)}})
     run, fig = post("loopgain_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
+    assert fig["coupling2_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-3)
+    assert fig["coupling2_lead_deg"] == pytest.approx(5, abs=1e-2)
     assert fig["gain_db"] == pytest.approx(20 * np.log10(8), abs=1e-3)
     assert fig["f0_ghz"] == pytest.approx(1.402, rel=1e-6)
     assert "# spur_loss_db rule: mag_bound" in run.stdout
     assert fig["stage3_gain_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
     assert fig["stage3_lag_deg"] == pytest.approx(10, abs=1e-3)
-    assert fig["stage3_phase_deg"] == pytest.approx(-190, abs=1e-3)
-    assert fig["amp_gain_db"] == pytest.approx(7 * 20 * np.log10(2), abs=1e-3)
-    assert fig["amp_lag_deg"] == pytest.approx(70, abs=1e-2)
+    assert fig["stages_gain_db"] == pytest.approx(7 * 20 * np.log10(2), abs=1e-3)
+    assert fig["stages_lag_deg"] == pytest.approx(70, abs=1e-2)
+    assert fig["couplings_lead_deg"] == pytest.approx(35, abs=1e-2)
+    assert fig["amp_gain_db"] == pytest.approx(7 * 20 * np.log10(2 * 0.9), abs=1e-3)
+    assert fig["amp_lag_deg"] == pytest.approx(70 - 35, abs=1e-2)
 
 
 def test_pushing_post(tmp_path):
-    t = np.linspace(0, 300e-9, 300 * 50)
-    for tag, vdd, f in (("108", 1.08, 1.400e9), ("120", 1.2, 1.402e9), ("132", 1.32, 1.405e9)):
-        clk = vdd / 2 * (1 + np.tanh(3 * np.sin(2 * np.pi * f * t)))
-        write_dat(tmp_path / f"push_{tag}.dat", {"time": t, "v(clk)": clk})
+    # the pushing deck's one run: 1.2 V until 200 ns, 1.32 V from 210 ns, 1.08 V from 360 ns,
+    # data from 100 ns; CLK swings to its own supply at each plateau's frequency
+    t = np.linspace(100e-9, 500e-9, 400 * 200)         # 5 ps, the deck's step
+    f = np.where(t < 205e-9, 1.402e9, np.where(t < 355e-9, 1.405e9, 1.400e9))
+    vdd = np.where(t < 205e-9, 1.2, np.where(t < 355e-9, 1.32, 1.08))
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
+    clk = vdd / 2 * (1 + np.tanh(3 * np.sin(phase)))
+    write_dat(tmp_path / "push.dat", {"time": t, "v(clk)": clk})
     run, fig = post("pushing_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["f108_ghz"] == pytest.approx(1.400, rel=1e-5)
+    assert fig["f120_ghz"] == pytest.approx(1.402, rel=1e-5)
     assert fig["f132_ghz"] == pytest.approx(1.405, rel=1e-5)
     assert fig["pushing_pct"] == pytest.approx(0.005 / 1.402 * 100, rel=1e-3)
 
