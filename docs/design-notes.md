@@ -222,3 +222,15 @@ the osc transient costs about 2.5 s at fast_cold: the 800 ns osc run did not end
 from 150 ns on at every corner, so osc now runs 400 ns and pushing one 500 ns run with supply steps
 (1.2, 1.32, 1.08 V) in place of three 500 ns runs. Neither has run through the sign-off yet.
 
+
+**The sign-off on the extraction (this layout).** `make signoff` of 2026-12-24 on the cells and
+layout of commit 29da2c9: every row with a bench met at every corner, the loop rows worst of 30
+mismatch samples: loop gain 13.31 dB (tt), 9.69 (slow_cold), 4.87 (slow_hot), 12.85 (fast_cold);
+spurious loss at least 12.38 dB; osc at 400 ns +0.03%, -1.12%, -1.36%, +1.35%; pushing 0.60%;
+power 17.2 mW at tt. What is thin: the frequency at slow_hot and fast_cold (0.14% inside the row
+with no mismatch; the loopgain samples reach -1.40% and +1.48%), and the loop gain at slow_hot
+(4.87 dB against 3). The extracted transients also print the kit resistor model's debug warning
+"V(i1,c) voltage is greater than specified by vmax" for three rhigh/rppd resistors (the driver's
+gate network, the bias block's IBIAS resistor) during the supply ramp; the kit's rhigh and rppd
+set no vmax, so the warning comes from the compiled model's own default, and it was not traced
+further.

@@ -10,7 +10,7 @@ pass yet says so and stands in `signoff/pending`.
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| DR1 XIN's bias point charges the resonator's 32.3 pF | the preamp's input is AC-coupled (150 fF to each gate of the first inverter) and XIN is held at VSS by RHOLD (rhigh, about 300 kohm) | `settle` at every corner, with the resonator on XIN and the coupling nodes `xpre.gn1`.. listed; `osc` start-up at slow_cold | `settle_ns` and the `# slowest_node` line in settle's post.log; `startup_ns` in osc's post.log | see the README's table (bias_settling, startup) |
+| DR1 XIN's bias point charges the resonator's 32.3 pF | the preamp's input is AC-coupled (200 fF to each gate of the first inverter) and XIN is held at VSS by RHOLD (rhigh, about 300 kohm) | `settle` at every corner, with the resonator on XIN and the coupling nodes `xpre.gn1`.. listed; `osc` start-up at slow_cold | `settle_ns` and the `# slowest_node` line in settle's post.log; `startup_ns` in osc's post.log | see the README's table (bias_settling, startup) |
 | DR2 the self-biased inverters starve at slow_cold | split-gate inverters: each gate AC-coupled and biased by its own feedback divider, about 0.3 V more overdrive than at the trip point (design notes); triode NMOS footers, 3x each inverter's NMOS, never a current limiter | `loopgain` at tt and slow_cold: its per-stage table (stage1..stage3 are the inverters) | `stage1_gain_db`, `stage1_lag_deg` ... in loopgain's run.log at tt and slow_cold | handled: about 10, 10 and 16 dB for the three inverters at slow_cold (the first cut's plain inverters gave -1.5 to 2 dB there) |
 | DR3 the driver's input is more than a small stage can drive | the driver's gm (about 21 mS) and input capacitance (about 0.2 pF) derived in its file; the stage before it at 1.5 mA with a 450 ohm load | `loopgain` at tt: per-stage table | `stage6_*` (the stage before the driver) and `stage7_*` (the driver) in loopgain's post.log at tt | handled at tt: see the README's table |
 | DR4 the phase and settling budgets did not close | lead from the coupling high-passes (0.4 to 0.9 GHz) instead of more stages; bias time constants of a few ns | `loopgain` at all four corners printing `f0_ghz`; `settle` at slow_cold | `f0_ghz` in loopgain's post.log; `settle_ns` | settling met; the phase is not centred within +-20 deg across corners (the zero-phase frequency spreads from about -1.2% to +1.3%), because most of the lead comes from several coupling networks rather than one: open, `phase_spread` in signoff/pending |
@@ -30,3 +30,28 @@ the rule it asks for is in the logic's description ("lawsaw_ctrl: what the contr
 |---|---|---|---|---|
 | R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | a power-on reset in the logic, released once VDD is valid, clearing READY, the gate and the count | the logic's bench: supply ramps with EN high, and every register forced to each initial state | not built yet; pending |
 | R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop; a runt moves the count by at most one), which also has no lock-up state (DR8) and no carry chain | the logic's transistor-level bench with runts of every width near the flops' minimum | not built yet; pending |
+
+## Review of the first cut (RV1 to RV6)
+
+"Sign-off run" here is `make signoff` of 2026-12-24 on the cells and layout of commit 29da2c9 (the drawn and
+extracted core and bias); "schematic loop run" is `make schematic-loop` (the loopgain bench, 30 samples at each
+corner, schematic netlists) of the same commit. Both print their figures in the logs named above.
+
+| finding | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|
+| RV1 the excess phase is made by lossy coupling leads that move with the corner | the loopgain post prints each coupling network's gain and lead apart from each stage's gain and lag, and their sums; three phase plans tried and recorded (design notes, margin at the corners); the drawn core's wiring moves every corner down by about 0.85% | `loopgain` at the four corners (sign-off run, extracted; schematic loop run) | `couplingN_gain_db`, `couplingN_lead_deg`, `stageN_gain_db`, `stageN_lag_deg`, `couplings_*`, `stages_*` in loopgain's post.log | the table is printed; the frequency budget of +-0.8% is not met: zero-phase frequency over 30 samples on the extraction tt +0.04 to +0.17%, slow_cold -1.20 to -0.93%, slow_hot -1.40 to -1.16%, fast_cold +1.27 to +1.48% (schematic loop run: -0.44% at slow_hot to +2.38% at fast_cold); osc (no mismatch) +0.03% tt, -1.12% slow_cold, -1.36% slow_hot, +1.35% fast_cold, inside the frequency row's +-1.5%; open, `phase_spread` in signoff/pending |
+| RV2 slow_hot had 0.9 dB of loop gain to spare | the ideal bottom-plate capacitors removed (RV4), the preamp's inverters 4/3 wider and the common-source stages' sources 1.5x (design notes, the drawn core), the core compacted | `loopgain` with 30 samples at each corner, schematic loop run and sign-off run (extracted) | `gain_db` of each sample in loopgain's post.log; the README's table gives the worst of 30, extracted and schematic | the row (3 dB) is met at every corner on the extraction, worst of 30: tt 13.31 dB, slow_cold 9.69, slow_hot 4.87, fast_cold 12.85; the 7 dB budget on the schematic: met, worst of 30 (schematic loop run): tt 14.15 dB, slow_cold 13.59, slow_hot 9.27, fast_cold 10.98 |
+| RV3 the gate-bias resistors are not the specification's | kept as a departure (the dividers and drain-to-gate resistors are the stages' shunt feedback and set the coupling leads), with its reason and the run in the design notes (margin at the corners, gate-bias resistors) | `settle` at the four corners (sign-off run, extracted bias and core); attempt 1 of the phase plan (tens of kilohms: no crossing near resonance at the slow corners) | `settle_ns` and its `# slowest_node` in settle's post.log | every bias node settled within the 100 ns row: 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate (`xcore.xdrv_d1`) at every corner; the departure goes in the datasheet (pending, `datasheet`) |
+| RV4 ideal capacitors inside product cells | every ideal capacitor removed from the cells; the drawn core and bias carry only the kit's MIMs, and the C-only extraction supplies the plates' and wires' capacitance | DRC and LVS of `lawsaw_core` and `lawsaw_bias` (`signoff run signoff/lawsaw_core.toml`, `signoff run signoff/lawsaw_bias.toml`, both in `make signoff`); `loopgain` on the extraction | the drc and lvs lines of each run's output (build/signoff/lawsaw_core/, build/signoff/lawsaw_bias/) | handled: DRC and LVS clean, both cells SIGNOFF PASS |
+| RV5 power 13.5 mW at tt, 22 mW at fast_cold | power printed at every corner by the osc post (`power_mw`); the row (20 mW) is at tt only | `osc` at the four corners (sign-off run, extracted) | `power_mw` in osc's post.log | the row is met: 17.2 mW at tt; 9.4 (slow_cold), 10.1 (slow_hot), 28.2 (fast_cold) printed with no limit; the issue's budget (at most 13.5 mW at tt) is not: the current bought the slow corners' gain-bandwidth (design notes, the drawn core) |
+| RV6 XOUT is clipped rail to rail | the model's large-signal phase term (a later issue) | the model bench against osc at every corner | not built yet | open, `RV6` in signoff/pending |
+
+## Review of the revised plan (RR1 to RR5)
+
+| finding | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|
+| RR1 lag and lead both move with the corner; cancelling one with the other doubles the spread | the plan as written tried first (attempt 1), then split loads and counted lead networks (attempts 2, 3), each with its cause in the design notes (margin at the corners); none kept, the first cut's phase plan goes on | scratch AC runs of the loopgain deck at the four corners for each attempt (not kept); `loopgain` at the four corners for the kept circuit | the lead and lag table in loopgain's post.log | open: the spread is the first cut's, `phase_spread` in signoff/pending |
+| RR2 a self-biased inverter has no poly load to set its pole | split rppd loads to a decoupled copy of the bias point (attempt 2): about 30 deg less lag, not enough gain-bandwidth, not kept | the lead and lag table at slow_cold and fast_cold (`stage1..3_lag_deg`) | loopgain's post.log at slow_cold and fast_cold | open with RR1 (`phase_spread`) |
+| RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
+| RR4 the power-on reset has no source; READY reaches the gate at any phase | the control logic (a later issue) | the supply ramp at every corner with forced flop states | not built yet | open, `RR4` in signoff/pending |
+| RR5 the logic in the loop would run without supplies and could hold the bias off | the control logic (a later issue) | the loop benches with the flow's netlist, printing ENA | not built yet | open, `RR5` in signoff/pending |
