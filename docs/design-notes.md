@@ -232,5 +232,4 @@ with no mismatch; the loopgain samples reach -1.40% and +1.48%), and the loop ga
 (4.87 dB against 3). The extracted transients also print the kit resistor model's debug warning
 "V(i1,c) voltage is greater than specified by vmax" for three rhigh/rppd resistors (the driver's
 gate network, the bias block's IBIAS resistor) during the supply ramp; the kit's rhigh and rppd
-set no vmax, so the warning comes from the compiled model's own default, and it was not traced
-further.
+models set no vmax (the Verilog-A source's default is 9.9e9 V); why it fires was not traced.
