@@ -120,8 +120,8 @@ means that everything that failed is on the pending list.
     make test    # installs the Python packages (build/venv), runs the tests and the sign-off
 
 Both draw the layout first (`make layout`); signoff extracts it. `make sim` takes about 16 minutes
-(400 ns of transient on the extracted core), `make test` about 32 minutes on 8 cores (the sign-off
-run of commit 29da2c9: 26 minutes for the IP's rows, 4 for the two drawn cells).
+(400 ns of transient on the extracted core), `make test` about 28 minutes on 8 cores (`.ci/run` on a
+clean clone of commit 5aeaf92 with an empty HOME: 1679 s, green, SIGNOFF OPEN).
 
 `make loopgain` prints the broken-loop gain and the per-stage table at tt; `make schematic-loop`
 runs the loop rows on the schematic netlists (30 samples a corner); `make results` rewrites the
