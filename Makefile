@@ -4,12 +4,13 @@
 # The sign-off command `signoff`, ngspice 45 and the IHP SG13G2 kit ($PDK_ROOT) are the machine's.
 
 CONFIG  := signoff/lawsaw.toml
+FLOW_OUT := build/flow/results/ihp-sg13g2/lawsaw_ctrl/base
 PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test deps pytest layout layout-png signoff loopgain schematic-loop results clean
+.PHONY: sim test deps pytest layout layout-png ctrl signoff loopgain schematic-loop results plots model clean
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -28,6 +29,12 @@ sim: deps layout
 loopgain: deps
 	signoff sim $(CONFIG) loopgain --corner tt --samples 0
 
+# The control logic through OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk), all under
+# build/flow, never committed: netlist, layout and the netlist with supplies (write_cdl).
+ctrl: $(FLOW_OUT)/6_final.cdl
+$(FLOW_OUT)/6_final.cdl: rtl/lawsaw_ctrl.sv $(wildcard flow/*)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) NUM_CORES=2 finish $(abspath $(FLOW_OUT))/6_final.cdl
+
 # The drawn cells (lawsaw_core, lawsaw_bias) as GDS under build/layout/, never committed.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
@@ -42,9 +49,10 @@ layout-png: layout
 pytest: deps
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-signoff: deps layout
+signoff: deps layout ctrl
 	signoff run signoff/lawsaw_core.toml
 	signoff run signoff/lawsaw_bias.toml
+	signoff run signoff/lawsaw_ctrl.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -55,9 +63,20 @@ schematic-loop: deps
 	signoff sim $(CONFIG) loopgain --samples 30 --schematic
 	rm -rf build/schematic-loop && cp -r build/signoff/lawsaw.sim.loopgain/spec build/schematic-loop
 
-# The README's table of results, from the last sign-off run's logs (tools/results.py).
+# The model's fit, model/fit.json (committed, generated): loopgain, drive and noise runs on the
+# extracted core and bias at the four corners (signoff/lawsaw_fit.toml), then the fit.
+model: deps layout
+	$(PY) model/fit.py
+
+# The datasheet's loop-gain plot from one loopgain run a corner (extracted, no mismatch).
+plots: deps layout
+	for c in tt slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) loopgain --corner $$c --samples 0 || exit 1; done
+	$(PY) tools/plot_loop.py build/signoff/lawsaw.sim.loopgain/spec docs/loopgain_corners.png
+
+# The README's and the datasheet's tables of results, from the last sign-off run's logs (tools/results.py).
 results:
 	python3 tools/results.py --schematic build/schematic-loop README.md
+	python3 tools/results.py --schematic build/schematic-loop docs/datasheet.md
 
 clean:
 	rm -rf build

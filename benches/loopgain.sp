@@ -65,6 +65,6 @@ let c6 = v(xcore1.xgain.g3) / v(xcore1.xgain.o2)
 let c7 = v(xcore1.xdrv.g1) / v(xcore1.gain_out)
 set wr_singlescale
 set wr_vecnames
-wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7
+wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7 v(xin) v(xout) v(xr)
 .endc
 .end

@@ -1,0 +1,77 @@
+// lawsaw_ctrl: the control logic of lawsaw (the architecture, Logic; rtl/README.md describes it).
+//
+// Ports
+//   en         enable pin, asynchronous to clk_raw
+//   clk_raw    the squarer's clock before its output inverter, about 1.402 GHz (0.713 ns)
+//   por_n      active-low power-on reset from the supply detector: clears every register
+//   en_analog  analog enable to the bias block: en OR gate-open (combinational, RR5)
+//   clk        NAND(clk_raw, gate): the gated clock's complement, high while the gate is closed.
+//              The squarer's output inverter after it makes CLK = clk_raw AND gate, low while closed.
+//   ready      high once 256 cycles of clk_raw have passed since en rose (or por_n released)
+//
+// The sequential and clock-path cells are the kit's, instantiated by name, so that the ripple
+// structure is the one drawn here and the flow's constraints can name each stage's clock pin.
+// Every register is cleared by por_n (second review, case 1; RR4); the count also by en low.
+module lawsaw_ctrl (
+    input  logic en,
+    input  logic clk_raw,
+    input  logic por_n,
+    output logic en_analog,
+    output logic clk,
+    output logic ready
+);
+
+  logic       clr_n;   // clear of the count: power-on reset or en low
+  logic [8:0] q;       // the count, q[8] its terminal bit (256 cycles)
+  logic [8:0] qn;
+  logic [8:1] rclk;    // each ripple stage's clock: the previous stage's Q, inverted
+  logic       sync1;   // first synchroniser stage of q[8] in the clk_raw domain
+  logic       gate;    // gate latch: high = clk passes
+  logic       hi;      // constant 1 for the sticky terminal stage
+
+  assign clr_n = por_n & en;
+  assign hi    = 1'b1;
+
+  // Ripple counter (second review, case 2): clk_raw clocks only the first flop; each later flop
+  // toggles on the fall of the one before, through an inverter from its Q (the stage's clock pin
+  // then drives no data, and the flow defines each stage's divided clock on that inverter). A runt
+  // on clk_raw reaches one flop, so it moves the count by at most one; no state locks up, and
+  // there is no carry chain at 1.4 GHz. Each toggle is the flop's own Q_N into its D: the only
+  // path at clk_raw's full rate is that one. The eight low stages keep running after READY (a
+  // stop on the first stage's D put a gate into that path, which then missed 0.70 ns at the slow
+  // corner); the terminal stage holds.
+  sg13g2_dfrbp_1 u_cnt0 (.CLK(clk_raw), .D(qn[0]), .RESET_B(clr_n), .Q(q[0]), .Q_N(qn[0]));
+  sg13g2_inv_1   u_rinv0 (.A(q[0]), .Y(rclk[1]));
+  sg13g2_dfrbp_1 u_cnt1 (.CLK(rclk[1]), .D(qn[1]), .RESET_B(clr_n), .Q(q[1]), .Q_N(qn[1]));
+  sg13g2_inv_1   u_rinv1 (.A(q[1]), .Y(rclk[2]));
+  sg13g2_dfrbp_1 u_cnt2 (.CLK(rclk[2]), .D(qn[2]), .RESET_B(clr_n), .Q(q[2]), .Q_N(qn[2]));
+  sg13g2_inv_1   u_rinv2 (.A(q[2]), .Y(rclk[3]));
+  sg13g2_dfrbp_1 u_cnt3 (.CLK(rclk[3]), .D(qn[3]), .RESET_B(clr_n), .Q(q[3]), .Q_N(qn[3]));
+  sg13g2_inv_1   u_rinv3 (.A(q[3]), .Y(rclk[4]));
+  sg13g2_dfrbp_1 u_cnt4 (.CLK(rclk[4]), .D(qn[4]), .RESET_B(clr_n), .Q(q[4]), .Q_N(qn[4]));
+  sg13g2_inv_1   u_rinv4 (.A(q[4]), .Y(rclk[5]));
+  sg13g2_dfrbp_1 u_cnt5 (.CLK(rclk[5]), .D(qn[5]), .RESET_B(clr_n), .Q(q[5]), .Q_N(qn[5]));
+  sg13g2_inv_1   u_rinv5 (.A(q[5]), .Y(rclk[6]));
+  sg13g2_dfrbp_1 u_cnt6 (.CLK(rclk[6]), .D(qn[6]), .RESET_B(clr_n), .Q(q[6]), .Q_N(qn[6]));
+  sg13g2_inv_1   u_rinv6 (.A(q[6]), .Y(rclk[7]));
+  sg13g2_dfrbp_1 u_cnt7 (.CLK(rclk[7]), .D(qn[7]), .RESET_B(clr_n), .Q(q[7]), .Q_N(qn[7]));
+  sg13g2_inv_1   u_rinv7 (.A(q[7]), .Y(rclk[8]));
+  // Terminal stage: set when q[7] falls, i.e. at the 256th edge; D = 1 keeps it set.
+  sg13g2_dfrbp_1 u_cnt8 (.CLK(rclk[8]), .D(hi), .RESET_B(clr_n), .Q(q[8]), .Q_N(qn[8]));
+
+  // Two clk_raw flops between the terminal count and the gate (RR4): q[8] settles nanoseconds
+  // after its edge at any phase of clk_raw. They are cleared by por_n only: en low reaches them
+  // through the cleared count, so ready falls on a clk_raw edge and never in mid-phase.
+  sg13g2_dfrbp_1 u_sync1 (.CLK(clk_raw), .D(q[8]), .RESET_B(por_n), .Q(sync1), .Q_N());
+  sg13g2_dfrbp_1 u_ready (.CLK(clk_raw), .D(sync1), .RESET_B(por_n), .Q(ready), .Q_N());
+
+  // Clock gate (DR7, DR8): a latch transparent while clk_raw is low, so it opens and closes only
+  // in a low phase and CLK passes whole cycles; por_n alone clears it.
+  sg13g2_dllrq_1 u_gate (.GATE_N(clk_raw), .D(ready), .RESET_B(por_n), .Q(gate));
+  sg13g2_nand2_1 u_clk (.A(clk_raw), .B(gate), .Y(clk));
+
+  // Analog enable (RR5, DR8): on while en is high or the gate is open; falls only once the gate
+  // has closed, at once if it is already closed.
+  assign en_analog = en | gate;
+
+endmodule

@@ -24,8 +24,10 @@ buffer (squarer). The resonator is a bench model of the published ZnO equivalent
 ```
 
 Seven inverting stages (3 + 3 + 1) make the amplifier inverting; with the resonator's -108 deg the
-loop closes at zero phase near 1.402 GHz. The control logic (READY, clock gate) comes in a later
-issue; its description is "lawsaw_ctrl: what the control logic must do" (in `rtl/`).
+loop closes at zero phase near 1.402 GHz. The control logic (`rtl/lawsaw_ctrl.sv`: READY after 256
+cycles, a latch clock gate, the analog enable) and its power-on reset (`cells/lawsaw_por.sp`) are
+built and checked alone, and are not yet wired into the top (`logic_in_loop` in
+`signoff/pending`). The datasheet is `docs/datasheet.md`.
 
 ## Results
 
@@ -99,9 +101,11 @@ GHz), S21 15.3 dB under the peak at -10% and 17.9 dB under it at +10% (hand figu
 
 State: the core and the bias network are drawn, checked and extracted, and every row of the
 specification that has a bench is met on the extraction at every corner (the loop rows worst of 30
-mismatch samples). Not built yet, and listed in `signoff/pending`: the model (and with it the
-model_agreement row), the control logic, the datasheet; open on the design: the frequency budget
-of the corners (`phase_spread`).
+mismatch samples). The model, the control logic (through its flow, SIGNOFF PASS alone), the
+power-on reset and the datasheet are built. Open, in `signoff/pending`: the logic in the loop (and
+with it DR7, RR5 and the transistor-level parts of R2.1, R2.2, RR4), the osc bench's time step
+(`osc_step`: at 2 ps fast_cold reads +1.52%), the phase-noise stretch row at three corners, and
+the frequency budget of the corners (`phase_spread`).
 
 ![XOUT and CLK from the supply ramp at tt](docs/startup_tt.png)
 
@@ -132,12 +136,16 @@ table above from the last sign-off run, with the schematic's loop figures beside
 
 | path | what |
 |---|---|
-| `cells/` | the five blocks (`lawsaw_preamp`, `lawsaw_gain`, `lawsaw_driver`, `lawsaw_bias`, `lawsaw_squarer`), `lawsaw_core` and the top `lawsaw` |
+| `cells/` | the five blocks (`lawsaw_preamp`, `lawsaw_gain`, `lawsaw_driver`, `lawsaw_bias`, `lawsaw_squarer`), `lawsaw_core`, the top `lawsaw` and the power-on reset `lawsaw_por` |
 | `layout/` | the drawn cells: `draw.py` (`make layout` writes `build/layout/lawsaw_core.gds` and `lawsaw_bias.gds`, never committed), one script a block (`preamp.py`, `gain.py`, `driver.py`, `bias.py`) on shared pieces in `common.py`, and `render.py` (`make layout-png` writes the two PNGs in `docs/`) |
 | `resonator/saw_zno.sp` | the resonator bench model (not part of the IP) |
-| `benches/` | ngspice decks (`loopgain`, `osc`, `pushing`, `settle`, `auxloop`, `squarer`, `off`), the resonator command bench, post scripts and `measure.py` |
+| `benches/` | ngspice decks (`loopgain`, `osc`, `pushing`, `settle`, `auxloop`, `squarer`, `off`, `por`, `runt`, and the model's), the resonator and model command benches, the logic's function bench (`ctrl_bench.py`, Icarus), post scripts and `measure.py` |
 | `tests/` | tests of the measurements on synthetic data with known answers; `tests/faults/` the planted test bugs |
 | `signoff/` | `lawsaw.limits.toml` (the specification's rows, locked), `lawsaw.toml` (benches, cells, own rows, faults), `lawsaw_core.toml` and `lawsaw_bias.toml` (each drawn cell alone: DRC, LVS, extraction and one row on it), `pending` (open items) |
 | `docs/` | `review.md` (each review finding and the run that shows it handled), `design-notes.md` (design failures: cause and fix), the start-up plot and the two layout PNGs |
-| `rtl/README.md` | the control logic's description (not built yet) |
-| `tools/results.py` | generator of the table of results |
+| `rtl/` | the control logic `lawsaw_ctrl.sv` and its description `README.md` |
+| `flow/` | its OpenROAD-flow-scripts configuration on ihp-sg13g2 (`make ctrl`; outputs under `build/flow`); `signoff/lawsaw_ctrl.toml` signs it off, `runs/signoff.csv` is that run's record |
+| `model/` | the model (`lawsaw_model.py`, its equations), its generator `fit.py` and the generated fit `fit.json` (`make model`, through `signoff/lawsaw_fit.toml`) |
+| `docs/datasheet.md` | the datasheet |
+| `tools/results.py` | generator of the tables of results (README, datasheet) |
+| `tools/plot_loop.py` | generator of the datasheet's loop-gain plot (`make plots`) |

@@ -233,3 +233,61 @@ with no mismatch; the loopgain samples reach -1.40% and +1.48%), and the loop ga
 "V(i1,c) voltage is greater than specified by vmax" for three rhigh/rppd resistors (the driver's
 gate network, the bias block's IBIAS resistor) during the supply ramp; the kit's rhigh and rppd
 models set no vmax (the Verilog-A source's default is 9.9e9 V); why it fires was not traced.
+
+## The control logic and its power-on reset
+
+**The logic's flow (lawsaw_ctrl through OpenROAD-flow-scripts, `make ctrl`).** Failures met on the
+way to the configuration in flow/, each with its fix:
+- OpenSTA never finished with a generated clock sourced at a register's clock pin. Fix: each ripple
+  clock is sourced at its master's own pin.
+- The clock-tree builder crashed on the ripple clocks. Fix: they are created after the tree.
+- Ripple clocks on Q_N, which also fed D, gave false hold misses of -0.25 to -1.30 ns. Fix: each
+  later stage is clocked through an inverter from the previous stage's Q.
+- en_analog budgeted from the rising edge missed by 0.55 ns. Fix: budgeted from the falling edge
+  (the gate latch changes while clk_raw is low).
+- A stop gate in the first count stage (to freeze the count after READY) missed the 0.70 ns period
+  by 0.12 ns: the eight low stages keep toggling after READY; READY itself stays set.
+- Verilator skipped a 0.02 ns EN pulse at a clock edge. Fix: the bench's pulses under the clear's
+  0.17 ns minimum width are not expected to restart the wait.
+
+**The power-on reset (cells/lawsaw_por.sp).**
+- POR_N sat at half of VDD up to 0.4 to 0.6 V of supply (scratch run at tt). Cause: below the
+  thresholds no inverter resolves a mid-level input, and one shared header let the divider pull the
+  sense node low. Fix: separate headers, inverters sized toward their reset state, small MIMs to the
+  right rail, and 96 fF on POR_N.
+- It released at 1.045 V at slow_cold (`signoff sim ... por --corner slow_cold`). Cause: the RC
+  delay loaded the first inverter, adding about 41 ns. Fix: two buffers before the RC and a shorter
+  RC (20 um of rhigh, 14 ns): 0.955 V.
+
+**The logic in the loop: not wired yet, for the simulation's cost.** The top with the logic (the
+flow's write_cdl netlist on the kit's standard-cell SPICE, made readable for ngspice by replacing
+its escaped bus brackets), the power-on reset, EN OR gate-open into the bias block, and the
+squarer split into CLK_RAW (stage 2) and three output inverters after the logic's NAND (1/1.5,
+3.3/5, 10/15 um) ran in a scratch copy of the project on the schematic netlists: loopgain at tt
+15.8 dB at 1.4109 GHz with ENA at 1.2 V at the operating point; settle at tt 64.2 ns; osc at
+slow_hot +0.50%, duty 44.8% (52.1% before, on the extraction: the NAND's series NMOS and the
+output buffer add about 50 ps of asymmetry), READY at 250.9 ns, 256 cycles after CLK_RAW starts;
+the squarer bench with a NAND as the gate, duty 47.4% at tt (49.8% before). What stops it: the
+400 ns osc at slow_hot on the schematic took 1.0 minute without the logic and about 14 minutes
+with its 40 cells at transistor level (the scratch run shared the machine with other runs). On
+the extraction, whose osc runs already take 16 to 17.5 minutes, that passes the bench's
+30 minutes and the CI's 40. The logic stays out of `lawsaw` until a cheaper form of its
+transistor-level run is found (for example only the cells that CLK_RAW toggles at full rate at
+transistor level); `logic_in_loop` in the pending list.
+
+## The model
+
+**The model against the transistors (model bench, `signoff sim ... model`, extracted, 250 ns).**
+Frequency agreement 0.16 to 0.22% at the four corners (row: 0.5%). The model sits above the
+transient at every corner, and the cause is the transient's 10 ps maximum step, not the model:
+on the schematic at tt the oscillation reads 1.40978 GHz at 10 ps, 1.41177 at 2 ps and 1.41188 at
+1 ps (+0.15%, converging), and the extracted fast_cold at 2 ps reads 1.42329 GHz against 1.42095
+at 10 ps, within 0.01% of the model. At 2 ps fast_cold lies +1.52% from 1.402 GHz, over the
+frequency row's 1.5%; the sign-off's osc (10 ps) reads +1.35%. Not fixed: a 2 ps osc on the
+extraction costs several times the present 17.5 minutes (`osc_step` in the pending list).
+**XIN's load is larger than budgeted.** The fitted input admittance at tt is about 120 fF with
+0.75 kohm (the architecture budgets 50 fF at XIN); leaving it out moves the model's tt frequency
+from 1.4038 to 1.4084 GHz (0.33%; design review DR9).
+**Phase noise.** Leeson from .noise (rppd and rhigh checked to make 4kTR): -78.5 dBc/Hz at 1 MHz at
+tt, -67.9 to -73.2 at the other corners, against the stretch row's -75. The flicker corner, 21 to
+25 MHz read from XOUT's baseband noise, costs about 14 dB; white noise alone gives -82 to -92.

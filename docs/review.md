@@ -16,20 +16,20 @@ pass yet says so and stands in `signoff/pending`.
 | DR4 the phase and settling budgets did not close | lead from the coupling high-passes (0.4 to 0.9 GHz) instead of more stages; bias time constants of a few ns | `loopgain` at all four corners printing `f0_ghz`; `settle` at slow_cold | `f0_ghz` in loopgain's post.log; `settle_ns` | settling met; the phase is not centred within +-20 deg across corners (the zero-phase frequency spreads from about -1.2% to +1.3%), because most of the lead comes from several coupling networks rather than one: open, `phase_spread` in signoff/pending |
 | DR5 the spurious-mode mask was relative | the absolute rule in `spur_loss` (measure.py): every other zero-phase crossing from 10 MHz to 20 GHz, else the Re T bound outside +-10% | `loopgain` at fast_cold with 30 mismatch samples (`spurious_loop_loss` row); tests on synthetic T(f) with a known spurious crossing and with none | `spur_loss_db` and the `# spur_loss_db rule` line in loopgain's post.log; `tests/test_measure.py` (pytest in `make test`) | see the README's table |
 | DR6 a one-stage PMOS-input auxiliary amplifier cannot drive the cascode gate | folded auxiliary amplifier (PMOS pair, NMOS and PMOS mirrors): its output holds the cascode gate at 0.90 V at slow_cold (auxloop operating point) | `auxloop` at every corner, the project's row `aux_phase_margin` (at least 45 deg) | `aux_pm_deg` in auxloop's post.log | met at every corner (sign-off run) |
-| DR7 with the clock gate, CLK stays gated for the whole osc run | belongs to the control logic (a later issue) | the osc bench with the logic at every corner, 1.2 us | not built yet | pending |
-| DR8 EN falling cuts CLK into a runt | belongs to the control logic (a later issue) | the logic's bench with EN falling at every phase, glitches, runts | not built yet | pending |
-| DR9 the model solves Barkhausen on a bare resonator | belongs to the model (a later issue) | the model bench at every corner | not built yet | pending |
+| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv); osc then reads frequency and duty on CLK after READY | osc with the logic in the loop | ran only in a scratch copy on the schematic (slow_hot: READY at 250.9 ns, duty 44.8%): the logic's transistor-level run is too slow for the extracted osc (design notes, the logic in the loop) | open, `DR7` and `logic_in_loop` in signoff/pending |
+| DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check | handled at the logic's level: 0 failures of 3.75 million checks, SIGNOFF PASS; at transistor level in the loop open with `logic_in_loop` |
+| DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled if the sign-off run shows the model_agreement row met (scratch runs of each corner: 0.156 to 0.219%, row 0.5%) |
 
 ## Second review of the plan (cases filed by a person; nothing was simulated there)
 
-Both cases concern the control logic, which is not built yet. Each held for the plan as written:
-the rule it asks for is in the logic's description ("lawsaw_ctrl: what the control logic must do"), and the case stands in
-`signoff/pending` until the logic and its bench exist.
+Both cases concern the control logic. Each held for the plan as written:
+the rule it asks for is in the logic's description (rtl/README.md, "lawsaw_ctrl"), and each case
+stands in `signoff/pending` until its transistor-level run with the logic in the loop exists.
 
 | case | what it found, in short | handled by | run that will show it | state |
 |---|---|---|---|---|
-| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | a power-on reset in the logic, released once VDD is valid, clearing READY, the gate and the count | the logic's bench: supply ramps with EN high, and every register forced to each initial state | not built yet; pending |
-| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop; a runt moves the count by at most one), which also has no lock-up state (DR8) and no carry chain | the logic's transistor-level bench with runts of every width near the flops' minimum | not built yet; pending |
+| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | cells/lawsaw_por.sp, a supply detector whose POR_N clears every register of lawsaw_ctrl | the por bench at every corner (rows por_release, por_held_low, por_current); the logic's bench forcing all 4096 register states before a power-on reset | partly: the detector and the RTL case hold; the transistor-level ramp with forced states waits for the logic in the loop: `R2.1` in signoff/pending |
+| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop) in rtl/lawsaw_ctrl.sv | the runt bench (kit flops as a ripple chain at transistor level, runts of 20 to 200 ps) at every corner, rows runt_step and runt_corrupt; the logic's bench with runts | partly: at most one step per runt on the kit-cell chain; the flow's own counter at transistor level open: `R2.2` in signoff/pending |
 
 ## Review of the first cut (RV1 to RV6)
 
@@ -44,7 +44,7 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RV3 the gate-bias resistors are not the specification's | kept as a departure (the dividers and drain-to-gate resistors are the stages' shunt feedback and set the coupling leads), with its reason and the run in the design notes (margin at the corners, gate-bias resistors) | `settle` at the four corners (sign-off run, extracted bias and core); attempt 1 of the phase plan (tens of kilohms: no crossing near resonance at the slow corners) | `settle_ns` and its `# slowest_node` in settle's post.log | every bias node settled within the 100 ns row: 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate (`xcore.xdrv_d1`) at every corner; the departure goes in the datasheet (pending, `datasheet`) |
 | RV4 ideal capacitors inside product cells | every ideal capacitor removed from the cells; the drawn core and bias carry only the kit's MIMs, and the C-only extraction supplies the plates' and wires' capacitance | DRC and LVS of `lawsaw_core` and `lawsaw_bias` (`signoff run signoff/lawsaw_core.toml`, `signoff run signoff/lawsaw_bias.toml`, both in `make signoff`); `loopgain` on the extraction | the drc and lvs lines of each run's output (build/signoff/lawsaw_core/, build/signoff/lawsaw_bias/) | handled: DRC and LVS clean, both cells SIGNOFF PASS |
 | RV5 power 13.5 mW at tt, 22 mW at fast_cold | power printed at every corner by the osc post (`power_mw`); the row (20 mW) is at tt only | `osc` at the four corners (sign-off run, extracted) | `power_mw` in osc's post.log | the row is met: 17.2 mW at tt; 9.4 (slow_cold), 10.1 (slow_hot), 28.2 (fast_cold) printed with no limit; the issue's budget (at most 13.5 mW at tt) is not: the current bought the slow corners' gain-bandwidth (design notes, the drawn core) |
-| RV6 XOUT is clipped rail to rail | the model's large-signal phase term (a later issue) | the model bench against osc at every corner | not built yet | open, `RV6` in signoff/pending |
+| RV6 XOUT is clipped rail to rail | the model's large-signal phase and gain term, fitted from benches/model_drive.sp (XIN driven with a staircase up to 4.5 mV at the oscillation's frequency); Leeson counts the phase half of the noise only | the model bench against a fresh transient at every corner (sign-off run) | `model_ls_phase_deg`, `freq_err_pct` in the model bench's command.log | handled with DR9; the transient's own 10 ps step reads about 0.15% low (`osc_step` in signoff/pending) |
 
 ## Review of the revised plan (RR1 to RR5)
 
@@ -53,5 +53,5 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR1 lag and lead both move with the corner; cancelling one with the other doubles the spread | the plan as written tried first (attempt 1), then split loads and counted lead networks (attempts 2, 3), each with its cause in the design notes (margin at the corners); none kept, the first cut's phase plan goes on | scratch AC runs of the loopgain deck at the four corners for each attempt (not kept); `loopgain` at the four corners for the kept circuit | the lead and lag table in loopgain's post.log | open: the spread is the first cut's, `phase_spread` in signoff/pending |
 | RR2 a self-biased inverter has no poly load to set its pole | split rppd loads to a decoupled copy of the bias point (attempt 2): about 30 deg less lag, not enough gain-bandwidth, not kept | the lead and lag table at slow_cold and fast_cold (`stage1..3_lag_deg`) | loopgain's post.log at slow_cold and fast_cold | open with RR1 (`phase_spread`) |
 | RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
-| RR4 the power-on reset has no source; READY reaches the gate at any phase | the control logic (a later issue) | the supply ramp at every corner with forced flop states | not built yet | open, `RR4` in signoff/pending |
-| RR5 the logic in the loop would run without supplies and could hold the bias off | the control logic (a later issue) | the loop benches with the flow's netlist, printing ENA | not built yet | open, `RR5` in signoff/pending |
+| RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns) | the timing check of build/signoff/lawsaw_ctrl/report.json | partly: the supply ramp with forced flop states at transistor level waits for the logic in the loop (`RR4`) |
+| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`); en_analog = EN OR gate-open in the RTL | the top with the logic, in a scratch copy on the schematic: loopgain at tt printed ENA 1.2 V at the operating point | not in the committed benches | open with `logic_in_loop` |

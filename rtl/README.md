@@ -1,21 +1,75 @@
-# lawsaw_ctrl: what the control logic must do (not built yet)
+# lawsaw_ctrl: the control logic
 
-The control logic comes in a later issue (the architecture, Logic). Until it exists CLK is the
-squarer's output gated by the analog enable, and every row, case and fault of the logic stands in
-`signoff/pending`. Its description, with the rules that the reviews added:
+`rtl/lawsaw_ctrl.sv` (the architecture, Logic) owns the analog enable, the READY count and the clock
+gate. Its sequential and clock-path cells are the kit's standard cells, instantiated by name, so
+that the ripple structure is the one written and the flow's constraints can name each stage.
 
-- Ports: en, clk_raw (the squarer's output), en_analog (to the bias block), clk, ready; and a
-  power-on reset input from a supply detector (second review, case R2.1).
-- After EN rises, 256 cycles of CLK_RAW (about 180 ns) set READY and open a latch-based clock gate
-  that passes CLK in whole cycles only (DR7: the osc run then lasts 1.2 us and frequency and duty
-  are read on CLK after READY).
-- **Power-on reset (R2.1).** With EN tied to VDD the supply ramp is the only start: a power-on reset,
-  released once VDD is valid, clears READY, the gate latch and the count, so READY and CLK stay low
-  for the 256 cycles after every power-up. Tested with supply ramps with EN high and with the
-  registers forced to each initial state.
-- **Ripple counter (R2.2).** The count is a ripple counter: CLK_RAW clocks only the first flop and
-  each later flop is clocked by the one before. A start-up runt can then move the count by at most
-  one step, never skip most of the wait as a partly clocked LFSR can. It has no lock-up state (DR8)
-  and no carry chain at 1.4 GHz. Tested at transistor level with runts near the flops' minimum width.
-- When EN falls, the gate closes in a low phase of CLK_RAW and only then is the analog disabled (at
-  once if the gate is already closed): no runt reaches the counter (DR8).
+State: built, through its flow (`make ctrl`) and signed off alone (`signoff run
+signoff/lawsaw_ctrl.toml`: function bench, timing at 0.70 ns, DRC, LVS). It is not yet in the top
+`lawsaw`: its transistor-level run is too slow for the extracted oscillator benches (the design
+notes, the logic in the loop; `logic_in_loop` in signoff/pending). Until then CLK is the
+squarer's output gated by the analog enable, and what follows describes the logic as it will
+join the top.
+
+```
+ en ----+------------------------------------------------------------+-- OR -- en_analog
+        |                                                             |
+ por_n -+- AND -- clr_n: count clears                                 |
+        |                                                             |
+ clk_raw -> u_cnt0 -> inv -> u_cnt1 -> ... -> inv -> u_cnt8 (q[8], sticky)
+        |                                              |
+        +--> u_sync1 <---------------------------------+   (por_n clears u_sync1, u_ready, u_gate)
+        +--> u_ready <-- u_sync1            ready ----------------------------> ready
+        +--> u_gate (latch, open while clk_raw is low) <-- ready
+        +--> NAND(clk_raw, gate) ------------------------------------------> clk
+```
+
+- **Ports.** en (the enable pin), clk_raw (the squarer's clock before its output inverter), por_n
+  (active-low power-on reset from the supply detector; second review, case R2.1), en_analog (to the
+  bias block), clk (to the squarer's output inverter, which drives the counter), ready.
+- **Polarity of clk.** clk = NAND(clk_raw, gate): the gated clk_raw inverted, high while the gate is
+  closed. The squarer's output inverter after it (kept at the top level for the 50 fF load, RR5)
+  makes CLK = clk_raw AND gate, low while the gate is closed and while EN is low.
+- **READY after 256 cycles (DR7).** After EN rises (or por_n releases with EN high) the count runs
+  on clk_raw; its terminal bit q[8] sets at the 256th rising edge and stays set. It reaches READY
+  through two clk_raw flops (u_sync1, u_ready), since a ripple counter's last bit settles
+  nanoseconds after its clock edge at any phase (RR4): READY rises at the 258th edge, and the first
+  CLK pulse is the 259th cycle (about 185 ns at 1.402 GHz). With the gate in place the osc run lasts
+  1.2 us, with frequency and duty read on CLK after READY.
+- **Ripple counter (R2.2).** clk_raw clocks only the first flop; each later flop is clocked by the
+  previous one's Q through an inverter and toggles (D = its own Q_N). A start-up runt reaches one
+  flop and moves the count by at most one; there is no lock-up state (DR8) and no carry chain at
+  1.4 GHz. The eight low stages keep running after READY (only the terminal bit holds), which keeps
+  the only full-rate path a flop's Q_N into its own D.
+- **Power-on reset (R2.1, RR4).** por_n clears every register: the nine count flops (with en: the
+  count is held cleared while EN is low), the two synchroniser flops and the gate latch. READY and
+  CLK are low while por_n is low and for the 256 cycles after it releases.
+- **Clock gate (DR7, DR8).** A latch (u_gate) transparent while clk_raw is low takes READY; clk is
+  NAND(clk_raw, gate). The gate opens and closes only in a low phase of clk_raw, so CLK passes whole
+  cycles only.
+- **EN falling (DR8).** EN low clears the count; q[8] falls, and READY falls two clk_raw edges later
+  through the same synchroniser, on an edge and never in mid-phase. The gate then closes in the next
+  low phase, and only then is the analog disabled: en_analog = en OR gate, combinational (RR5), so
+  it falls once the gate is closed (at once if it is already closed) and no bench's operating point
+  hangs on a latch's state. The oscillator keeps running until the gate is closed; if clk_raw stopped
+  with the gate open, en_analog would stay high until por_n.
+- **Limits of the function.** A pulse on EN or por_n narrower than the clears' minimum width (RESET_B
+  of the kit's flop: 0.08 to 0.17 ns in its Liberty) may clear part of the count. The function bench
+  applies such pulses and holds them only to the safety checks (whole CLK cycles, order of the
+  enable), not to a restarted wait.
+
+## Bench and flow
+
+- `benches/ctrl_tb.sv` is the function bench (ports only): EN falling at 70 phases of one clk_raw
+  period, EN pulses high and low of 0.02 to 10 ns, runts on clk_raw during the count, por_n from time
+  zero and in pulses at 14 phases. `benches/ctrl_bench.py` runs it with Icarus on the kit's cell
+  models, with `benches/ctrl_probe.sv` beside it (the count's steps, the gate at en_analog's fall,
+  and each of the 4096 states of the twelve registers forced before a power-on reset), and prints
+  `ctrl_failures`, `ctrl_checks` and `ctrl_states`.
+- `flow/` is the OpenROAD-flow-scripts configuration (platform ihp-sg13g2, clk_raw at 0.70 ns,
+  repaired at the slow and fast corners); its SDC times each ripple stage by a generated clock on its
+  inverter, bounds q[8] into the synchroniser and the asynchronous en and por_n by set_max_delay, and
+  leaves no endpoint unconstrained. The flow writes its netlist with supplies (`write_cdl` against
+  the kit's standard-cell CDL) as `build/flow/results/ihp-sg13g2/lawsaw_ctrl/base/6_final.cdl`.
+- `signoff/lawsaw_ctrl.toml` (kind block) judges the bench (Verilator), gate simulation, mutants,
+  equivalence, timing at the kit's three corners, DRC and LVS of the flow's GDS.
