@@ -18,7 +18,7 @@ pass yet says so and stands in `signoff/pending`.
 | DR6 a one-stage PMOS-input auxiliary amplifier cannot drive the cascode gate | folded auxiliary amplifier (PMOS pair, NMOS and PMOS mirrors): its output holds the cascode gate at 0.90 V at slow_cold (auxloop operating point) | `auxloop` at every corner, the project's row `aux_phase_margin` (at least 45 deg) | `aux_pm_deg` in auxloop's post.log | met at every corner (sign-off run) |
 | DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv); osc then reads frequency and duty on CLK after READY | osc with the logic in the loop | ran only in a scratch copy on the schematic (slow_hot: READY at 250.9 ns, duty 44.8%): the logic's transistor-level run is too slow for the extracted osc (design notes, the logic in the loop) | open, `DR7` and `logic_in_loop` in signoff/pending |
 | DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check | handled at the logic's level: 0 failures of 3.75 million checks, SIGNOFF PASS; at transistor level in the loop open with `logic_in_loop` |
-| DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled if the sign-off run shows the model_agreement row met (scratch runs of each corner: 0.156 to 0.219%, row 0.5%) |
+| DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled: model_agreement met at every corner in the CI sign-off run of 0d56633, 0.156 to 0.219% (row 0.5%) |
 
 ## Second review of the plan (cases filed by a person; nothing was simulated there)
 
