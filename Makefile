@@ -75,8 +75,7 @@ plots: deps layout
 
 # The README's and the datasheet's tables of results, from the last sign-off run's logs (tools/results.py).
 results:
-	python3 tools/results.py --schematic build/schematic-loop README.md
-	python3 tools/results.py --schematic build/schematic-loop docs/datasheet.md
+	python3 tools/results.py --schematic build/schematic-loop README.md docs/datasheet.md
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
-"""Writes the README's table of results from the last sign-off run (generator of the table between
-the README's "results" markers; run by `make results` after `signoff run signoff/lawsaw.toml`).
+"""Writes the table of results from the last sign-off run (generator of the table between the
+"results" markers of the README and the datasheet; run by `make results` after `signoff run
+signoff/lawsaw.toml`).
 
-    python3 tools/results.py [--runs DIR] [README.md]
+    python3 tools/results.py [--runs DIR] [--schematic SDIR] [FILE ...]
 
 DIR is the sign-off run's spec folder (default build/signoff/lawsaw/spec, or that folder in a clone
-where CI ran); without README.md the table is printed. With --schematic SDIR (the spec folder of
+where CI ran); the table is written between the results markers of each FILE (the README, the
+datasheet), or printed when none is given. With --schematic SDIR (the spec folder of
 `signoff sim signoff/lawsaw.toml loopgain --samples 30 --schematic`, which `make schematic-loop`
 keeps in build/schematic-loop), each loop row's cell also gives the schematic's figure beside the
 extracted one.
@@ -109,16 +111,15 @@ def main():
         out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
                    + " | ".join(cells) + " |")
     table = "\n".join(out)
-    if args:                                   # write into the README between the markers
-        path = args[0]
+    begin, end = "<!-- results: begin -->", "<!-- results: end -->"
+    for path in args:                          # write into each file between the markers
         text = open(path).read()
-        begin, end = "<!-- results: begin -->", "<!-- results: end -->"
         if begin not in text or end not in text:
             sys.exit(f"{path} has no results markers")
         head, rest = text.split(begin, 1)
         tail = rest.split(end, 1)[1]
         open(path, "w").write(f"{head}{begin}\n{table}\n{end}{tail}")
-    else:
+    if not args:
         print(table)
 
 
