@@ -10,7 +10,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test deps pytest layout layout-png ctrl signoff loopgain schematic-loop results plots model clean
+.PHONY: sim test deps pytest layout layout-png ctrl extracted signoff loopgain schematic-loop results plots model clean
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -20,20 +20,33 @@ $(VENV)/.done: requirements.txt
 deps: $(VENV)/.done
 
 # The main job: the oscillator at tt, no mismatch, with its plot.
-sim: deps layout
+sim: deps layout extracted ctrl
 	LAWSAW_PLOT=1 signoff sim $(CONFIG) osc --corner tt --samples 0
 	cp build/signoff/lawsaw.sim.osc/spec/osc/tt/startup.png build/startup.png
 	@echo "plot: build/startup.png"
 
 # One more while designing: the broken loop at tt with its per-stage table.
-loopgain: deps
+loopgain: deps layout extracted ctrl
 	signoff sim $(CONFIG) loopgain --corner tt --samples 0
 
 # The control logic through OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk), all under
 # build/flow, never committed: netlist, layout and the netlist with supplies (write_cdl).
-ctrl: $(FLOW_OUT)/6_final.cdl
+# build/ctrl/lawsaw_ctrl.sp is that netlist for ngspice (tools/ctrl_netlist.py), the top's lawsaw_ctrl.
+ctrl: build/ctrl/lawsaw_ctrl.sp
 $(FLOW_OUT)/6_final.cdl: rtl/lawsaw_ctrl.sv $(wildcard flow/*)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/flow) NUM_CORES=2 finish $(abspath $(FLOW_OUT))/6_final.cdl
+build/ctrl/lawsaw_ctrl.sp: $(FLOW_OUT)/6_final.cdl tools/ctrl_netlist.py
+	mkdir -p build/ctrl
+	python3 tools/ctrl_netlist.py $< $@
+
+# The drawn cells' extraction that the top's benches simulate: Magic's (signoff extract, after the
+# cell's own configuration), each transistor's fingers merged into one device (tools/merge_fingers.py).
+extracted: layout
+	signoff extract signoff/lawsaw_core.toml lawsaw_core
+	signoff extract signoff/lawsaw_bias.toml lawsaw_bias
+	for c in lawsaw_core lawsaw_bias; do \
+	  python3 tools/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; \
+	done
 
 # The drawn cells (lawsaw_core, lawsaw_bias) as GDS under build/layout/, never committed.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -49,7 +62,7 @@ layout-png: layout
 pytest: deps
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-signoff: deps layout ctrl
+signoff: deps layout extracted ctrl
 	signoff run signoff/lawsaw_core.toml
 	signoff run signoff/lawsaw_bias.toml
 	signoff run signoff/lawsaw_ctrl.toml
@@ -59,17 +72,17 @@ test: pytest signoff
 
 # The loop rows on the schematic netlists (30 samples at each corner), kept beside the sign-off
 # run's extracted figures in the README's table.
-schematic-loop: deps
+schematic-loop: deps ctrl
 	signoff sim $(CONFIG) loopgain --samples 30 --schematic
 	rm -rf build/schematic-loop && cp -r build/signoff/lawsaw.sim.loopgain/spec build/schematic-loop
 
 # The model's fit, model/fit.json (committed, generated): loopgain, drive and noise runs on the
 # extracted core and bias at the four corners (signoff/lawsaw_fit.toml), then the fit.
-model: deps layout
+model: deps layout extracted ctrl
 	$(PY) model/fit.py
 
 # The datasheet's loop-gain plot from one loopgain run a corner (extracted, no mismatch).
-plots: deps layout
+plots: deps layout extracted ctrl
 	for c in tt slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) loopgain --corner $$c --samples 0 || exit 1; done
 	$(PY) tools/plot_loop.py build/signoff/lawsaw.sim.loopgain/spec docs/loopgain_corners.png
 

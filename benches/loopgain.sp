@@ -23,18 +23,23 @@ ib2     vdd ib2 50u
 * --- the cut ---
 vt      t 0 dc 0 ac 1
 cbig    t xin 1
-* the IP under test
-xbias1  vdd 0 en ib1 ena1 enab1 vbn1 vbp1 vref1                 lawsaw_bias
+* the IP under test, with its logic: the bias block's enable is the logic's en_analog (EN OR
+* gate-open), printed at the operating point as en_analog_v with the bias block's ENA (RR5)
+xpor1   vdd 0 por1                                              lawsaw_por
+xctrl1  clkn1 clk_raw1 en en_a1 por1 ready1 vdd 0               lawsaw_ctrl
+xbias1  vdd 0 en_a1 ib1 ena1 enab1 vbn1 vbp1 vref1              lawsaw_bias
 xcore1  vdd 0 ena1 enab1 vbn1 vbp1 vref1 xin xout               lawsaw_core
-xsq1    vdd 0 ena1 xout clk                                     lawsaw_squarer
+xsq1    vdd 0 ena1 xout clk_raw1 clkn1 clk                      lawsaw_squarer
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno
 cwr     xr 0 20f
 * --- the replica of the amplifier's input, loaded as the real one ---
-xbias2  vdd 0 en ib2 ena2 enab2 vbn2 vbp2 vref2                 lawsaw_bias
+* (its bias takes the same en_analog; its squarer's driver takes its own CLK_RAW, the gate open:
+* the replica is there for its XIN, which the logic's load on CLK_RAW does not reach)
+xbias2  vdd 0 en_a1 ib2 ena2 enab2 vbn2 vbp2 vref2              lawsaw_bias
 xcore2  vdd 0 ena2 enab2 vbn2 vbp2 vref2 xr xoutr               lawsaw_core
-xsq2    vdd 0 ena2 xoutr clkr                                   lawsaw_squarer
+xsq2    vdd 0 ena2 xoutr clkr_raw clkr_raw clkr                 lawsaw_squarer
 cclr    clkr 0 50f
 cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno
@@ -45,7 +50,10 @@ set num_threads=1
 save xin xr xout xcore1.xpre.gn1 xcore1.xpre.o1 xcore1.xpre.gn2 xcore1.xpre.o2
 + xcore1.xpre.gn3 xcore1.pre_out xcore1.xgain.g1 xcore1.xgain.o1
 + xcore1.xgain.g2 xcore1.xgain.o2 xcore1.xgain.g3 xcore1.gain_out
-+ xcore1.xdrv.g1
++ xcore1.xdrv.g1 en_a1 ena1
+op
+echo "en_analog_v = $&v(en_a1)"
+echo "ena_v = $&v(ena1)"
 ac dec 2500 10e6 20e9
 let t  = v(xr) / v(xin)
 let s1 = v(xcore1.xpre.o1) / v(xcore1.xpre.gn1)

@@ -3,7 +3,7 @@ transient of the oscillator, at one corner (the architecture, Model; design revi
 
 A command bench: signoff runs it once a corner with SIGNOFF_CORNER, _VDD, _DIR, _HEADER and
 _NETLIST set. It runs benches/model_osc.sp (the osc deck's circuit, 250 ns) on $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in $SIGNOFF_DIR, reads the frequency of CLK over the last 100 ns
+$SIGNOFF_NETLIST in $SIGNOFF_DIR, reads the frequency of XOUT (its crossings of its own mean) over the last 100 ns
 (benches/measure.py, as the osc bench does), evaluates the model at the corner and prints:
   osc_f_ghz           the transistors' frequency
   model_f_ghz         the model's (large-signal Barkhausen), model_gain_db its small-signal loop gain
@@ -39,10 +39,11 @@ def main():
     run_ngspice(deck)
     path = work / "model_osc.dat"
     d = load_wrdata(path)
-    t, clk = column(d, "time", path), column(d, "v(clk)", path)
+    t, xout = column(d, "time", path), column(d, "v(xout)", path)
     if t[-1] < T_RUN * 0.999:
         raise MeasureError(f"{path} ends at {t[-1] * 1e9:.1f} ns, not {T_RUN * 1e9:.0f} ns")
-    f_tr = frequency(t, clk, vdd / 2, WINDOW)
+    # XOUT's crossings of its own mean: CLK is gated until READY, near the end of this run
+    f_tr = frequency(t, xout, xout[t >= t[-1] - WINDOW].mean(), WINDOW)
 
     fig = lm.figures(lm.load(corner))
     print(f"osc_f_ghz = {f_tr / 1e9:.6f}")

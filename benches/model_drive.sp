@@ -17,7 +17,7 @@
 .param fd=1.402e9
 vdd     vdd 0 {vdd}
 ib      vdd ibias 50u
-xdut    vdd 0 vdd ibias xin xout clk lawsaw
+xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno

@@ -20,13 +20,13 @@ ib2     vdd ib2 50u
 vt      t 0 dc 0 ac 1
 xrin    t xin 0 saw_zno
 cwi     xin 0 20f
-xdut1   vdd 0 vdd ib1 xin xout clk lawsaw
+xdut1   vdd 0 vdd ib1 xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno
 cwr     xr 0 20f
 * --- the replica of the amplifier's input ---
-xdut2   vdd 0 vdd ib2 xr xoutr clkr lawsaw
+xdut2   vdd 0 vdd ib2 xr xoutr clkr readyr lawsaw
 cclr    clkr 0 50f
 cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno

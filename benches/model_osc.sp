@@ -11,7 +11,7 @@ vdd     vdd 0 pwl(0 0 10n {vdd})
 vbs     vbs 0 pwl(0 0 10n {vdd})
 ib      vbs ibx 50u
 vib     ibx ibias 0
-xdut    vdd 0 vdd ibias xin xout clk lawsaw
+xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xin 0 saw_zno

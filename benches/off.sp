@@ -12,7 +12,7 @@ vdd     vdd 0 pwl(0 0 10n {vdd})
 ven     en 0 0
 vbs     vbs 0 pwl(0 0 10n {vdd})
 ib      vbs ibias 50u
-xdut    vdd 0 en ibias xin xout clk lawsaw
+xdut    vdd 0 en ibias xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xin 0 saw_zno

@@ -2,10 +2,10 @@
 * The IP with the resonator closing the loop XOUT -> resonator -> XIN, 20 fF of wiring at each,
 * CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
 * Nothing else starts it: the supply ramp is the only kick.
-* 400 ns transient (start-up takes 40 to 120 ns at the corners and the frequency is steady 50 ns
-* after it; the extracted core makes each nanosecond about ten times dearer than the schematic);
-* writes osc.dat (time, XOUT, CLK, supply and bias-pin currents, bias-pin voltage); the post
-* script prints startup_ns, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
+* 1.2 us transient (the architecture, Logic; DR7): start-up takes 40 to 120 ns at the corners, READY
+* comes 256 cycles of CLK_RAW later, and CLK is read after it. Writes osc.dat (time, XOUT, CLK,
+* READY, supply and bias-pin currents, bias-pin voltage); the post script prints startup_ns,
+* ready_ns, clk_before_ready_v, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
 
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
@@ -16,7 +16,7 @@ vdd     vdd 0 pwl(0 0 10n {vdd})
 vbs     vbs 0 pwl(0 0 10n {vdd})
 ib      vbs ibx 50u
 vib     ibx ibias 0
-xdut    vdd 0 vdd ibias xin xout clk lawsaw
+xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xin 0 saw_zno
@@ -24,10 +24,10 @@ cwi     xin 0 20f
 
 .control
 set num_threads=1
-save xout clk ibias i(vdd) i(vib)
-tran 5p 400n 0 10p
+save xout clk ready ibias i(vdd) i(vib)
+tran 5p 1200n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat v(xout) v(clk) i(vdd) i(vib) v(ibias)
+wrdata osc.dat v(xout) v(clk) v(ready) i(vdd) i(vib) v(ibias)
 .endc
 .end

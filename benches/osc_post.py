@@ -1,7 +1,10 @@
 """osc post script: start-up, frequency, duty, amplitude and power from osc.dat.
 
 osc.dat (the osc deck, wrdata with wr_singlescale and wr_vecnames): time, v(xout), v(clk),
-i(vdd), i(vib), v(ibias). The supply ramp starts at t = 0. Set LAWSAW_PLOT for startup.png.
+v(ready), i(vdd), i(vib), v(ibias). The supply ramp starts at t = 0. CLK is gated until READY
+(the architecture, Logic; DR7): frequency, duty and power are read on the whole CLK cycles from
+5 ns after READY's rise to the end of the run, and clk_before_ready_v is CLK's highest value
+before READY rises (the gate shut). Set LAWSAW_PLOT for startup.png.
 """
 import os
 
@@ -9,6 +12,7 @@ from measure import (MeasureError, column, crossings, duty, final_amplitude, fre
                      load_wrdata, mean_over, report, startup_time)
 
 F0, WINDOW = 1.402e9, 100e-9
+AFTER_READY, MIN_WINDOW = 5e-9, 100e-9
 
 
 def main():
@@ -16,12 +20,21 @@ def main():
     path = os.path.join(run, "osc.dat")
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = load_wrdata(path)
-    t, xout, clk = (column(d, n, path) for n in ("time", "v(xout)", "v(clk)"))
+    t, xout, clk, ready = (column(d, n, path) for n in ("time", "v(xout)", "v(clk)", "v(ready)"))
 
+    up = crossings(t, ready, vdd / 2, "rise")
+    if len(up) != 1:
+        raise MeasureError(f"READY rises {len(up)} times, not once")
+    if ready[-1] < vdd / 2:
+        raise MeasureError("READY is low at the end of the run")
+    t_ready = up[0]
+    win = t[-1] - (t_ready + AFTER_READY)          # CLK after READY, to the end of the run
+    if win < MIN_WINDOW:
+        raise MeasureError(f"only {win * 1e9:.1f} ns of CLK after READY ({t_ready * 1e9:.1f} ns)")
     mid = xout[t >= t[-1] - WINDOW].mean()        # XOUT's centre over the last 100 ns
-    f = frequency(t, clk, vdd / 2, WINDOW)
+    f = frequency(t, clk, vdd / 2, win)
     r = crossings(t, clk, vdd / 2, "rise")
-    r = r[r >= t[-1] - WINDOW]                    # whole CLK cycles of the last 100 ns
+    r = r[r >= t[-1] - win]                       # whole CLK cycles after READY
     i_supply = -mean_over(t, column(d, "i(vdd)", path), r[0], r[-1])
     if not i_supply > 0:
         raise MeasureError("the supply source vdd delivers no current")
@@ -30,9 +43,11 @@ def main():
     p_bias = abs(mean_over(t, column(d, "v(ibias)", path) * column(d, "i(vib)", path), r[0], r[-1]))
 
     print(f"startup_ns = {startup_time(t, xout, mid, 0.0, 0.10, WINDOW) * 1e9:.2f}")
+    print(f"ready_ns = {t_ready * 1e9:.2f}")
+    print(f"clk_before_ready_v = {clk[t < t_ready].max():.4f}")
     print(f"freq_ghz = {f / 1e9:.6f}")
     print(f"freq_err_pct = {abs(f - F0) / F0 * 100:.4f}")
-    print(f"duty_pct = {duty(t, clk, vdd / 2, WINDOW) * 100:.2f}")
+    print(f"duty_pct = {duty(t, clk, vdd / 2, win) * 100:.2f}")
     print(f"amp_vpp = {final_amplitude(t, xout, mid, WINDOW):.4f}")
     print(f"power_mw = {(vdd * i_supply + p_bias) * 1e3:.4f}")
 
@@ -46,6 +61,7 @@ def main():
         last = t >= t[-1] - 5e-9                      # the last 5 ns: a few cycles
         end.plot(t[last] * 1e9, xout[last], label="XOUT")
         end.plot(t[last] * 1e9, clk[last], label="CLK")
+        whole.plot(t * 1e9, ready, lw=0.8, label="READY")
         end.set_xlabel("time (ns)")
         for ax in (whole, end):
             ax.set_ylabel("V")

@@ -7,7 +7,7 @@
 * 90 ns after its step (the settle bench: every bias node settles within about 60 ns at tt).
 * One run with steps, not three from power-up, because the drawn core's extraction makes each
 * nanosecond of transient about ten times dearer than the schematic's (design notes: the drawn
-* core). Writes push.dat (time, CLK); the post script prints f120_ghz, f132_ghz, f108_ghz and
+* core). Writes push.dat (time, XOUT); the post script prints f120_ghz, f132_ghz, f108_ghz and
 * pushing_pct.
 
 .include cells/lawsaw.sp
@@ -15,7 +15,7 @@
 
 vdd     vdd 0 pwl(0 0 10n 1.2 200n 1.2 210n 1.32 350n 1.32 360n 1.08 500n 1.08)
 ib      vdd ibias 50u
-xdut    vdd 0 vdd ibias xin xout clk lawsaw
+xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xin 0 saw_zno
@@ -25,8 +25,8 @@ cwi     xin 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk
+save xout
 tran 5p 500n 100n 10p
-wrdata push.dat v(clk)
+wrdata push.dat v(xout)
 .endc
 .end

@@ -1,8 +1,9 @@
-"""pushing post script: CLK frequency at 1.2, 1.32 and 1.08 V and the pushing across them.
+"""pushing post script: the oscillation frequency at 1.2, 1.32 and 1.08 V and the pushing across them.
 
-push.dat (the pushing deck, wrdata with wr_singlescale and wr_vecnames): time, v(clk), with the
+push.dat (the pushing deck, wrdata with wr_singlescale and wr_vecnames): time, v(xout), with the
 supply at 1.2 V until 200 ns, 1.32 V from 210 to 350 ns and 1.08 V from 360 to 500 ns. Each
-frequency is read over the last 50 ns of its plateau at half its own supply.
+frequency is read over the last 50 ns of its plateau, on XOUT's crossings of its own mean there:
+CLK is gated until READY, which comes near 250 ns, inside the first plateaus.
 """
 import os
 
@@ -17,11 +18,12 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(run, "push.dat")
     d = load_wrdata(path)
-    t, clk = column(d, "time", path), column(d, "v(clk)", path)
+    t, xout = column(d, "time", path), column(d, "v(xout)", path)
     freqs = []
     for tag, (vdd, end) in PLATEAUS.items():          # supply order, low to high
         keep = t <= end
-        f = frequency(t[keep], clk[keep], vdd / 2, WINDOW)
+        mid = xout[keep & (t >= end - WINDOW)].mean()
+        f = frequency(t[keep], xout[keep], mid, WINDOW)
         freqs.append(f)
         print(f"f{tag}_ghz = {f / 1e9:.6f}")
     print(f"pushing_pct = {pushing(freqs):.4f}")

@@ -1,10 +1,11 @@
 * lawsaw runt: start-up runts into the first flops of the ripple counter (second review, case 2;
 * the architecture, Logic).
-* Four sg13g2_dfrbp_1 flops of the kit's standard cells (transistor level, their SPICE from the kit)
-* in a ripple chain, each Q_N fed back to its D so that it toggles: CLK_RAW clocks only the first,
-* each later one is clocked by the Q_N of the one before (it toggles when that bit falls), so the
-* 4-bit count Q3..Q0 goes up by one on each rising edge of CLK_RAW. This chain stands for the
-* synthesised counter until the flow's netlist exists. 2 fF of wire on every Q and Q_N.
+* The control logic as the flow placed it (lawsaw_ctrl: make ctrl's write_cdl netlist on the kit's
+* standard-cell SPICE, transistor level), EN high: CLK_RAW enters at its clk_raw pin and reaches the
+* counter's first flop through the flow's clock buffers, as in the IP; each later flop is clocked
+* through an inverter from the Q of the one before (it toggles when that bit falls), so the count's
+* four low bits Q3..Q0 (the logic's nets q[3:0]) go up by one on each rising edge that reaches the
+* first flop. The flow's netlist has no wire capacitance.
 * CLK_RAW: 84 groups, one every 3 ns (tg), each two normal 1.402 GHz pulses (period 713.3 ps,
 * high 356.7 ps, 20 ps edges) with one runt between them (10 ps edges, width wr at half height):
 *   rg_low  a high runt in the low phase after the first pulse, 30 ps after it (pos = 0), 30 ps
@@ -15,12 +16,10 @@
 * minimum clock pulse of sg13g2_dfrbp_1 is 112 ps high and 131 ps low at typical); groups 77 to
 * 82: high runts of half and 0.7 of VDD, 40, 100 and 200 ps wide. Groups 0 and 83 are controls
 * (rg_low with amp = 0, no runt). After each group CLK_RAW stays low for 1.6 ns, so the ripple
-* settles before the count is read. RESET_B is low for the first 1 ns. The source drives the
-* first flop's CLK directly: its runts arrive with the full edge rate, the harsher case.
-* 254 ns transient (84 groups after 2 ns of reset); writes runt.dat (time, CLK_RAW, Q0..Q3); the
+* settles before the count is read. POR_N is low for the first 1 ns. The source drives clk_raw
+* with 10 ps edges, steeper than the squarer's, so the runts reach the clock buffers at full height.
+* 254 ns transient (84 groups after 2 ns of reset); writes runt.dat (time, CLK_RAW, q0..q3); the
 * post script prints runt_max_step and runt_bad.
-
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tper=713.3p th=356.65p tr=20p trr=10p gap=30p tg=3n tstart=2n
 
@@ -132,26 +131,20 @@ xg81 c82 c81 rg_low gi=81 wr=100p pos=0.5 amp=0.7
 xg82 c83 c82 rg_low gi=82 wr=200p pos=0.5 amp=0.7
 xg83 clk c83 rg_low gi=83 wr=100p pos=0 amp=0
 
-* the ripple counter
-x0      q0 qb0 clk qb0 rstb vdd 0 sg13g2_dfrbp_1
-x1      q1 qb1 qb0 qb1 rstb vdd 0 sg13g2_dfrbp_1
-x2      q2 qb2 qb1 qb2 rstb vdd 0 sg13g2_dfrbp_1
-x3      q3 qb3 qb2 qb3 rstb vdd 0 sg13g2_dfrbp_1
-cq0     q0 0 2f
-cq1     q1 0 2f
-cq2     q2 0 2f
-cq3     q3 0 2f
-cb0     qb0 0 2f
-cb1     qb1 0 2f
-cb2     qb2 0 2f
-cb3     qb3 0 2f
+* the control logic: clk clk_raw en en_analog por_n ready VDD VSS
+xctrl   clkn clk vdd ena rstb ready vdd 0 lawsaw_ctrl
+cclkn   clkn 0 2f
 
 .control
 set num_threads=1
-save clk q0 q1 q2 q3
+save clk xctrl.q_0_ xctrl.q_1_ xctrl.q_2_ xctrl.q_3_
 tran 2p 254n 0 2p
+let q0 = v(xctrl.q_0_)
+let q1 = v(xctrl.q_1_)
+let q2 = v(xctrl.q_2_)
+let q3 = v(xctrl.q_3_)
 set wr_singlescale
 set wr_vecnames
-wrdata runt.dat v(clk) v(q0) v(q1) v(q2) v(q3)
+wrdata runt.dat v(clk) q0 q1 q2 q3
 .endc
 .end

@@ -1,6 +1,6 @@
 """runt post script: how far each start-up runt moves the ripple counter's count.
 
-runt.dat (the runt deck, wrdata with wr_singlescale and wr_vecnames): time, v(clk), v(q0)..v(q3).
+runt.dat (the runt deck, wrdata with wr_singlescale and wr_vecnames): time, v(clk), q0..q3.
 CLK_RAW comes in groups, each two normal pulses and at most one runt, with a quiet low gap after
 each. A group starts at a rise of CLK_RAW through VDD / 2 after at least QUIET of low; the
 count Q3..Q0 is read READ_BEFORE ahead of each group's start and at the end of the run, when
@@ -64,7 +64,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = load_wrdata(path)
     t, clk = column(d, "time", path), column(d, "v(clk)", path)
-    qs = [column(d, f"v(q{i})", path) for i in range(BITS)]
+    qs = [column(d, f"q{i}", path) for i in range(BITS)]
     starts = group_starts(t, clk, vdd)
     if t[-1] - starts[-1] < QUIET:
         raise MeasureError("the run ends less than 1 ns after the last group starts")

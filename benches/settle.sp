@@ -18,7 +18,9 @@ vdd     vdd 0 pwl(0 0 10n {vdd})
 ib      vdd ibias 50u
 xbias   vdd 0 vdd ibias ena enab vbn vbp vref                  lawsaw_bias
 xcore   vdd 0 ena enab vbn vbp vref xin xout                    lawsaw_core
-xsq     vdd 0 ena xout clk                                      lawsaw_squarer
+* the squarer loads XOUT as in the IP; without the logic here its output driver takes CLK_RAW
+* (the gate open), and the bias enable is the supply, as the logic's EN OR gate-open is with EN high
+xsq     vdd 0 ena xout clk_raw clk_raw clk                      lawsaw_squarer
 ccl     clk 0 50f
 * resonator on XIN, its input port returned through 500 ohm
 xresi   rin xin 0 saw_zno

@@ -1,6 +1,8 @@
 * lawsaw_squarer block bench: duty, swing and current at 0.5 Vpp, then off current with ENA low
 * The sign-off run supplies the models, the temperature and {vdd}. XOUT is modelled as a 1.402 GHz sine
 * of 0.5 Vpp around 0.65 V from 400 ohm; ENA at VDD; CLK loaded by 50 fF (counter input and wire).
+* The logic's gate is a kit nand2_1 between CLK_RAW and the output driver, as in the IP, its other
+* input (the gate latch) high in run 1 and low in run 2 (the logic shuts the gate before ENA falls).
 * Run 1, 60 ns: duty_pct (time above VDD/2 over 20 whole cycles after 40 ns), clk_swing_v (min to max
 * of CLK, 40 to 60 ns), idd_ma (mean supply current, 40 to 60 ns).
 * Run 2, 20 ns, ENA low and the sine at rest: off_ua (mean supply current, 10 to 20 ns), clk_off_v
@@ -9,10 +11,12 @@
 .csparam vh={vdd/2}
 vdd vdd 0 {vdd}
 vena ena 0 {vdd}
+vgate gate 0 {vdd}
 * XOUT as the squarer sees it: 1.402 GHz sine around 0.65 V from 400 ohm
 vin src 0 dc 0.65 sin(0.65 {vin_pp/2} 1.402g)
 rsrc src in 400
-xsq vdd 0 ena in clk lawsaw_squarer
+xsq vdd 0 ena in clk_raw clkn clk lawsaw_squarer
+xg clkn clk_raw gate vdd 0 sg13g2_nand2_1
 cclk clk 0 50f
 .options method=gear reltol=1e-4
 .control
@@ -57,6 +61,7 @@ let duty_pct = 100 * clk_high_frac
 echo "duty_pct = $&duty_pct"
 * ENA low, XOUT at rest (the amplifier is off with it): leakage only, CLK held low
 alter vena dc=0
+alter vgate dc=0
 alter @vin[sin] = [ 0.65 0 1.402g ]
 tran 10p 20n
 let ioff = 1e9

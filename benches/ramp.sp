@@ -1,0 +1,49 @@
+* lawsaw ramp: power-on with every register of the logic set (second review, case 1; RR4).
+* The supply stands at 0.6 V, where the kit's flops keep a state (the runt bench's chain works
+* from 0.575 V at worst) and the power-on reset holds POR_N low (por bench: release at 0.80 V or
+* more); every register is forced there by .ic to its set state (the count at 255, the terminal
+* stage, both synchroniser flops and READY set, the gate latch open: the state in which CLK would
+* pass at once), and the supply then ramps to {vdd} in 10 ns with EN high. The osc bench's
+* circuit otherwise (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias). 450 ns: the
+* start-up takes 40 to 120 ns and READY comes 256 cycles of CLK_RAW later. Writes ramp.dat (time,
+* CLK, READY, CLK_RAW, POR_N); the post script prints por_n_start_v, ready_ns, ready_cycles (CLK_RAW
+* rising edges from POR_N's release to READY's rise), ready_before_v and clk_before_ready_v (the
+* highest READY and CLK before READY's rise).
+
+.include cells/lawsaw.sp
+.include resonator/saw_zno.sp
+
+.param v0=0.6
+vdd     vdd 0 pwl(0 {v0} 10n {vdd})
+vbs     vbs 0 pwl(0 {v0} 10n {vdd})
+ib      vbs ibias 50u
+xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
+ccl     clk 0 50f
+cwo     xout 0 20f
+xres    xout xin 0 saw_zno
+cwi     xin 0 20f
+
+* every register set at 0.6 V: each flop's master (net4 high, net6 low) and slave (net5, which Q
+* follows, high; net2 low), and the gate latch's store (qint high, qint_b low: the gate open)
+.ic v(xdut.xctrl.xu_cnt0.net5)=0.6 v(xdut.xctrl.xu_cnt0.net2)=0 v(xdut.xctrl.xu_cnt0.net4)=0.6 v(xdut.xctrl.xu_cnt0.net6)=0
+.ic v(xdut.xctrl.xu_cnt1.net5)=0.6 v(xdut.xctrl.xu_cnt1.net2)=0 v(xdut.xctrl.xu_cnt1.net4)=0.6 v(xdut.xctrl.xu_cnt1.net6)=0
+.ic v(xdut.xctrl.xu_cnt2.net5)=0.6 v(xdut.xctrl.xu_cnt2.net2)=0 v(xdut.xctrl.xu_cnt2.net4)=0.6 v(xdut.xctrl.xu_cnt2.net6)=0
+.ic v(xdut.xctrl.xu_cnt3.net5)=0.6 v(xdut.xctrl.xu_cnt3.net2)=0 v(xdut.xctrl.xu_cnt3.net4)=0.6 v(xdut.xctrl.xu_cnt3.net6)=0
+.ic v(xdut.xctrl.xu_cnt4.net5)=0.6 v(xdut.xctrl.xu_cnt4.net2)=0 v(xdut.xctrl.xu_cnt4.net4)=0.6 v(xdut.xctrl.xu_cnt4.net6)=0
+.ic v(xdut.xctrl.xu_cnt5.net5)=0.6 v(xdut.xctrl.xu_cnt5.net2)=0 v(xdut.xctrl.xu_cnt5.net4)=0.6 v(xdut.xctrl.xu_cnt5.net6)=0
+.ic v(xdut.xctrl.xu_cnt6.net5)=0.6 v(xdut.xctrl.xu_cnt6.net2)=0 v(xdut.xctrl.xu_cnt6.net4)=0.6 v(xdut.xctrl.xu_cnt6.net6)=0
+.ic v(xdut.xctrl.xu_cnt7.net5)=0.6 v(xdut.xctrl.xu_cnt7.net2)=0 v(xdut.xctrl.xu_cnt7.net4)=0.6 v(xdut.xctrl.xu_cnt7.net6)=0
+.ic v(xdut.xctrl.xu_cnt8.net5)=0.6 v(xdut.xctrl.xu_cnt8.net2)=0 v(xdut.xctrl.xu_cnt8.net4)=0.6 v(xdut.xctrl.xu_cnt8.net6)=0
+.ic v(xdut.xctrl.xu_sync1.net5)=0.6 v(xdut.xctrl.xu_sync1.net2)=0 v(xdut.xctrl.xu_sync1.net4)=0.6 v(xdut.xctrl.xu_sync1.net6)=0
+.ic v(xdut.xctrl.xu_ready.net5)=0.6 v(xdut.xctrl.xu_ready.net2)=0 v(xdut.xctrl.xu_ready.net4)=0.6 v(xdut.xctrl.xu_ready.net6)=0
+.ic v(xdut.xctrl.xu_gate.qint)=0.6 v(xdut.xctrl.xu_gate.qint_b)=0
+
+.control
+set num_threads=1
+save clk ready xdut.clk_raw xdut.por_n
+tran 5p 450n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat v(clk) v(ready) v(xdut.clk_raw) v(xdut.por_n)
+.endc
+.end
