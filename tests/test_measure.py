@@ -366,18 +366,23 @@ def post(script, folder, vdd="1.2"):
 
 
 def test_osc_post(tmp_path):
-    tau, t0 = 40e-9, 10e-9
+    # CLK is gated until READY rises at 300 ns; frequency, duty and power are read after it
+    tau, t0, t_ready = 40e-9, 10e-9, 300e-9
     t = np.linspace(0, 800e-9, 800 * 100)
     env = 0.35 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
     xout = 0.6 + env * np.sin(2 * np.pi * F * t)
-    clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
-    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk,
-                                     "i(vdd)": np.full_like(t, -5e-3),
+    ready = np.where(t < t_ready, 0.0, 1.2)
+    clk = np.where(t < t_ready + 0.2e-9, 0.0, 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t)))
+    i_vdd = np.where(t < t_ready, -9e-3, -5e-3)          # only the current after READY counts
+    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk, "v(ready)": ready,
+                                     "i(vdd)": i_vdd,
                                      "i(vib)": np.full_like(t, 50e-6),
                                      "v(ibias)": np.full_like(t, 0.5)})
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["startup_ns"] == pytest.approx(t0 * 1e9 + tau * 1e9 * np.log(10), abs=1.5)
+    assert fig["ready_ns"] == pytest.approx(300, abs=0.02)
+    assert fig["clk_before_ready_v"] == 0
     assert fig["freq_ghz"] == pytest.approx(1.4, rel=1e-5)
     assert fig["freq_err_pct"] == pytest.approx(0.002 / 1.402 * 100, rel=1e-3)
     assert fig["duty_pct"] == pytest.approx(50, abs=0.1)
@@ -385,11 +390,23 @@ def test_osc_post(tmp_path):
     assert fig["power_mw"] == pytest.approx(1.2 * 5 + 0.5 * 0.05, rel=1e-4)
 
 
+def test_osc_post_ready_too_late_fails(tmp_path):
+    # READY at 750 ns leaves under 100 ns of CLK to read
+    t = np.linspace(0, 800e-9, 800 * 100)
+    clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
+    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": clk, "v(clk)": clk,
+                                     "v(ready)": np.where(t < 750e-9, 0.0, 1.2),
+                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
+                                     "v(ibias)": 0.5 + 0 * t})
+    run, fig = post("osc_post.py", tmp_path)
+    assert run.returncode != 0 and "after READY" in run.stderr
+
+
 def test_osc_post_without_oscillation_fails(tmp_path):
     t = np.linspace(0, 800e-9, 8001)
     flat = np.full_like(t, 0.6)
     write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": flat, "v(clk)": 0 * t,
-                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
+                                     "v(ready)": 0 * t, "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
                                      "v(ibias)": 0.5 + 0 * t})
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode != 0 and "measure error" in run.stderr
@@ -428,13 +445,13 @@ def test_loopgain_post(tmp_path):
 
 def test_pushing_post(tmp_path):
     # the pushing deck's one run: 1.2 V until 200 ns, 1.32 V from 210 ns, 1.08 V from 360 ns,
-    # data from 100 ns; CLK swings to its own supply at each plateau's frequency
+    # data from 100 ns; XOUT swings about a centre that moves with the supply
     t = np.linspace(100e-9, 500e-9, 400 * 200)         # 5 ps, the deck's step
     f = np.where(t < 205e-9, 1.402e9, np.where(t < 355e-9, 1.405e9, 1.400e9))
     vdd = np.where(t < 205e-9, 1.2, np.where(t < 355e-9, 1.32, 1.08))
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(f[:-1] * np.diff(t))))
-    clk = vdd / 2 * (1 + np.tanh(3 * np.sin(phase)))
-    write_dat(tmp_path / "push.dat", {"time": t, "v(clk)": clk})
+    xout = 0.45 * vdd + 0.4 * np.sin(phase)
+    write_dat(tmp_path / "push.dat", {"time": t, "v(xout)": xout})
     run, fig = post("pushing_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["f108_ghz"] == pytest.approx(1.400, rel=1e-5)

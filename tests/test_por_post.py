@@ -133,7 +133,7 @@ def runt_dat(folder, groups, extra_toggles=(), unsettled_at=None):
     if unsettled_at is not None:                        # bit 3 held at VDD / 2 over a read
         q[3] = np.where(np.abs(t - unsettled_at) < 0.3e-9, VDD / 2, q[3])
     write_dat(folder / "runt.dat", {"time": t, "v(clk)": trapezoids(t, pulses),
-                                    **{f"v(q{i})": q[i] for i in range(4)}})
+                                    **{f"q{i}": q[i] for i in range(4)}})
 
 
 NORMAL = [0.0, TPER]                       # both normal pulses counted
@@ -190,11 +190,58 @@ def test_runt_post_a_bit_not_settled(tmp_path):
 def test_runt_post_without_groups_fails(tmp_path):
     t = np.linspace(0, 20e-9, 2001)
     write_dat(tmp_path / "runt.dat", {"time": t, "v(clk)": 0 * t,
-                                      **{f"v(q{i})": 0 * t for i in range(4)}})
+                                      **{f"q{i}": 0 * t for i in range(4)}})
     run, _ = post("runt_post.py", tmp_path)
     assert run.returncode != 0 and "groups" in run.stderr
 
 
 def test_runt_post_without_its_file_fails(tmp_path):
     run, _ = post("runt_post.py", tmp_path)
+    assert run.returncode != 0 and "measure error" in run.stderr
+
+
+# --- ramp_post --------------------------------------------------------------------------------
+
+def ramp_dat(folder, n_cycles=256, ready_glitch=False, clk_leak=0.0):
+    """POR_N released at 20 ns, CLK_RAW at 1.4 GHz from 30 ns, READY rising half a period after
+    the n_cycles-th rising edge of CLK_RAW after the release, CLK passing only after READY."""
+    t = np.linspace(0, 450e-9, 450 * 200 + 1)          # 5 ps
+    por = VDD * np.clip((t - 20e-9) / 1e-9 + 0.5, 0, 1)
+    raw = np.where(t < 30e-9, 0.0, VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * 1.4e9 * (t - 30e-9)))))
+    t_ready = 30e-9 + (n_cycles - 0.5) / 1.4e9          # CLK_RAW rises through VDD / 2 at 30 ns + k / f
+    ready = VDD * np.clip((t - t_ready) / 20e-12 + 0.5, 0, 1)
+    if ready_glitch:
+        ready = ready + VDD * ((t > 100e-9) & (t < 100.1e-9))
+    clk = np.where(t < t_ready + 0.3e-9, clk_leak, raw)
+    write_dat(folder / "ramp.dat", {"time": t, "v(clk)": clk, "v(ready)": ready,
+                                    "v(xdut.clk_raw)": raw, "v(xdut.por_n)": por})
+    return t_ready
+
+
+def test_ramp_post_known_answers(tmp_path):
+    t_ready = ramp_dat(tmp_path)
+    run, fig = post("ramp_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["ready_cycles"] == 256
+    assert fig["ready_ns"] == pytest.approx(t_ready * 1e9, abs=0.01)
+    assert fig["por_n_start_v"] == 0
+    assert fig["clk_before_ready_v"] == 0
+
+
+def test_ramp_post_early_ready_and_clk_leak(tmp_path):
+    ramp_dat(tmp_path, n_cycles=3, clk_leak=0.3)
+    run, fig = post("ramp_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["ready_cycles"] == 3
+    assert fig["clk_before_ready_v"] == pytest.approx(0.3)
+
+
+def test_ramp_post_ready_rising_twice_fails(tmp_path):
+    ramp_dat(tmp_path, ready_glitch=True)
+    run, _ = post("ramp_post.py", tmp_path)
+    assert run.returncode != 0 and "READY rises 2 times" in run.stderr
+
+
+def test_ramp_post_without_its_file_fails(tmp_path):
+    run, _ = post("ramp_post.py", tmp_path)
     assert run.returncode != 0 and "measure error" in run.stderr

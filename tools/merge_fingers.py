@@ -9,11 +9,11 @@ source exchanged) and have the same w and l; each group becomes one device with 
 mean of the group's ad, as, pd and ps. That is the same circuit: the kit's PSP device
 multiplies currents, charges and junctions by m, and a junction's charge is linear in area and
 perimeter at one voltage, so N times the mean is the sum. What changes is the cost: the
-extracted core has 668 fingers and 66 transistors, and a transient evaluates every device
-at every step. Mismatch: the kit scales the threshold's sigma by 1/sqrt(m w l), as for N
-fingers averaged; its width and length offsets are drawn once for the group (a larger spread
-of those two than N independent fingers give). Capacitors, resistors and every other line are
-copied unchanged. OUT is a generated build file (never committed).
+extracted core has 629 fingers that merge into 44 devices (the bias block 29 into 12), and a
+transient evaluates every device at every step. Mismatch: the kit scales the threshold's sigma
+by 1/sqrt(m w l), as for N fingers averaged; its width and length offsets are drawn once for the
+group (a larger spread of those two than N independent fingers give). Capacitors, resistors and
+every other line are copied unchanged. OUT is a generated build file (never committed).
 """
 import sys
 from collections import OrderedDict
@@ -32,6 +32,8 @@ def num(v):
 def merge(lines):
     out, groups = [], None
     for line in lines:
+        if line.startswith('+'):
+            raise SystemExit('merge_fingers: a continued line (+), which this reader does not join')
         t = line.split()
         if t and t[0].lower() == '.subckt':
             groups = OrderedDict()
