@@ -2,8 +2,12 @@
 * The IP with the resonator closing the loop XOUT -> resonator -> XIN, 20 fF of wiring at each,
 * CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
 * Nothing else starts it: the supply ramp is the only kick.
-* 1.2 us transient (the architecture, Logic; DR7): start-up takes 40 to 120 ns at the corners, READY
-* comes 256 cycles of CLK_RAW later, and CLK is read after it. Writes osc.dat (time, XOUT, CLK,
+* 400 ns transient: POR_N releases 20 to 60 ns after the ramp starts, READY comes 256 cycles of
+* CLK_RAW (about 185 ns) plus the two synchroniser flops after it, and CLK is read from 5 ns after
+* READY to the end of the run, at least 100 ns (the post script fails with less). The
+* architecture's 1.2 us is not run: with the logic at transistor level each nanosecond costs about
+* 2.8 s (design notes, the logic in the loop), so 1.2 us takes about 56 minutes a corner, past a
+* bench's 30 minutes and CI's 40. Writes osc.dat (time, XOUT, CLK,
 * READY, supply and bias-pin currents, bias-pin voltage); the post script prints startup_ns,
 * ready_ns, clk_before_ready_v, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
 
@@ -25,7 +29,7 @@ cwi     xin 0 20f
 .control
 set num_threads=1
 save xout clk ready ibias i(vdd) i(vib)
-tran 5p 1200n 0 10p
+tran 5p 400n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata osc.dat v(xout) v(clk) v(ready) i(vdd) i(vib) v(ibias)

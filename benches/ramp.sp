@@ -4,8 +4,9 @@
 * more); every register is forced there by .ic to its set state (the count at 255, the terminal
 * stage, both synchroniser flops and READY set, the gate latch open: the state in which CLK would
 * pass at once), and the supply then ramps to {vdd} in 10 ns with EN high. The osc bench's
-* circuit otherwise (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias). 450 ns: the
-* start-up takes 40 to 120 ns and READY comes 256 cycles of CLK_RAW later. Writes ramp.dat (time,
+* circuit otherwise (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias). 320 ns: POR_N
+* releases 20 to 60 ns after the ramp starts and READY comes 256 cycles of CLK_RAW (about 185 ns) and
+* the two synchroniser flops later (205.6 ns at tt). Writes ramp.dat (time,
 * CLK, READY, CLK_RAW, POR_N); the post script prints por_n_start_v, ready_ns, ready_cycles (CLK_RAW
 * rising edges from POR_N's release to READY's rise), ready_before_v and clk_before_ready_v (the
 * highest READY and CLK before READY's rise).
@@ -41,7 +42,7 @@ cwi     xin 0 20f
 .control
 set num_threads=1
 save clk ready xdut.clk_raw xdut.por_n
-tran 5p 450n 0 10p
+tran 5p 320n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(clk) v(ready) v(xdut.clk_raw) v(xdut.por_n)

@@ -202,14 +202,16 @@ def test_runt_post_without_its_file_fails(tmp_path):
 
 # --- ramp_post --------------------------------------------------------------------------------
 
-def ramp_dat(folder, n_cycles=256, ready_glitch=False, clk_leak=0.0):
-    """POR_N released at 20 ns, CLK_RAW at 1.4 GHz from 30 ns, READY rising half a period after
-    the n_cycles-th rising edge of CLK_RAW after the release, CLK passing only after READY."""
-    t = np.linspace(0, 450e-9, 450 * 200 + 1)          # 5 ps
+def ramp_dat(folder, n_cycles=256, ready_glitch=False, clk_leak=0.0, forced_until=2e-9):
+    """POR_N released at 20 ns, CLK_RAW at 1.4 GHz from 30 ns, READY at the forced 0.6 V until
+    forced_until (the clear), then rising half a period after the n_cycles-th rising edge of
+    CLK_RAW after the release, CLK passing only after READY."""
+    t = np.linspace(0, 320e-9, 320 * 200 + 1)          # 5 ps
     por = VDD * np.clip((t - 20e-9) / 1e-9 + 0.5, 0, 1)
     raw = np.where(t < 30e-9, 0.0, VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * 1.4e9 * (t - 30e-9)))))
     t_ready = 30e-9 + (n_cycles - 0.5) / 1.4e9          # CLK_RAW rises through VDD / 2 at 30 ns + k / f
     ready = VDD * np.clip((t - t_ready) / 20e-12 + 0.5, 0, 1)
+    ready = np.where(t < forced_until, 0.6, ready)
     if ready_glitch:
         ready = ready + VDD * ((t > 100e-9) & (t < 100.1e-9))
     clk = np.where(t < t_ready + 0.3e-9, clk_leak, raw)
@@ -225,7 +227,17 @@ def test_ramp_post_known_answers(tmp_path):
     assert fig["ready_cycles"] == 256
     assert fig["ready_ns"] == pytest.approx(t_ready * 1e9, abs=0.01)
     assert fig["por_n_start_v"] == 0
+    assert fig["ready_clear_ns"] == pytest.approx(2.0, abs=0.01)   # the forced READY cleared
+    assert fig["ready_before_v"] == 0                               # judged from the ramp's end
     assert fig["clk_before_ready_v"] == 0
+
+
+def test_ramp_post_ready_not_cleared_by_the_ramps_end(tmp_path):
+    ramp_dat(tmp_path, forced_until=15e-9)         # the forced 0.6 V held 5 ns past the ramp
+    run, fig = post("ramp_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["ready_clear_ns"] == pytest.approx(15.0, abs=0.01)
+    assert fig["ready_before_v"] == pytest.approx(0.6)
 
 
 def test_ramp_post_early_ready_and_clk_leak(tmp_path):

@@ -11,23 +11,27 @@ buffer (squarer). The resonator is a bench model of the published ZnO equivalent
 ## Block diagram
 
 ```
-             +-------------------------- lawsaw (cells/lawsaw.sp) -------------------+
-  EN --------+--> lawsaw_bias: IBIAS diode, VBN / VBP / VREF, ENA / ENAB buffers      |
-  IBIAS 50uA-+          | bias lines to every block                                   |
-  XIN <------+-- lawsaw_core: lawsaw_preamp (3 split-gate R-feedback inverters)      |
-   ^         |     -> lawsaw_gain (3 CS, PMOS sources, RL, RF) -> lawsaw_driver ------+--> XOUT
-   |         |        (regulated cascode, folded aux amp)                             |  |
-   |         |   lawsaw_squarer (AC-coupled self-biased inverter, 2 inverters) <- XOUT|  |
-   |         |     --> CLK (held low when EN is low)                                  |  |
-   |         +------------------------------------------------------------------------+  |
-   +---- OUT [ saw_zno resonator bench model, resonator/saw_zno.sp ] IN <-----------------+
+             +-------------------------- lawsaw (cells/lawsaw.sp) ----------------------+
+  VDD -------+--> lawsaw_por (supply detector) -- POR_N --> lawsaw_ctrl (flow netlist) --+--> READY
+  EN --------+------------------------------------------->  256-cycle count, latch gate |
+             |                        ENA = EN OR gate-open <--+   ^ CLK_RAW   | CLKN     |
+  IBIAS 50uA-+--> lawsaw_bias: IBIAS diode, VBN / VBP / VREF,  |   |           |          |
+             |    ENA / ENAB buffers; bias lines to every block    |           |          |
+  XIN <------+-- lawsaw_core: lawsaw_preamp (3 split-gate R-feedback inverters)           |
+   ^         |     -> lawsaw_gain (3 CS, PMOS sources, RL, RF) -> lawsaw_driver ----------+--> XOUT
+   |         |        (regulated cascode, folded aux amp)          |           |          |    |
+   |         |   lawsaw_squarer: XOUT -> AC-coupled self-biased inverter -> CLK_RAW;      |    |
+   |         |     CLKN -> output driver (3 inverters, 50 fF) -> CLK, low until READY ----+--> CLK
+   |         +-----------------------------------------------------------------------------+    |
+   +---- OUT [ saw_zno resonator bench model, resonator/saw_zno.sp ] IN <------------------------+
 ```
 
 Seven inverting stages (3 + 3 + 1) make the amplifier inverting; with the resonator's -108 deg the
 loop closes at zero phase near 1.402 GHz. The control logic (`rtl/lawsaw_ctrl.sv`: READY after 256
-cycles, a latch clock gate, the analog enable) and its power-on reset (`cells/lawsaw_por.sp`) are
-built and checked alone, and are not yet wired into the top (`logic_in_loop` in
-`signoff/pending`). The datasheet is `docs/datasheet.md`.
+cycles, a latch clock gate, the analog enable) runs in the top as the flow's own netlist with its
+supplies (`make ctrl`) on the kit's standard-cell SPICE, cleared by its power-on reset
+(`cells/lawsaw_por.sp`), so every loop bench simulates the oscillator with its logic at transistor
+level. The datasheet is `docs/datasheet.md`.
 
 ## Results
 

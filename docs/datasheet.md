@@ -16,7 +16,8 @@ bias unless it says schematic.
 | IBIAS | input | 50 uA into the pin | bench bias current into an NMOS diode (about 0.64 V at tt); with EN low the pin is held at VSS by a triode switch and the 50 uA flows there |
 | XIN | input | held at VSS inside (rhigh, about 300 kohm) | the resonator's output (its receiving transducer); AC-coupled inside |
 | XOUT | output | swings about 0.1 to 1.05 V at tt | the amplifier's output into the resonator's input transducer |
-| CLK | output | CMOS, drives 50 fF | the clock to the counter |
+| CLK | output | CMOS, drives 50 fF | the clock to the counter: low until READY, then whole cycles of the oscillation |
+| READY | output | CMOS | high once 256 cycles of the oscillation have passed since EN rose or the supply became valid |
 
 ## Operating conditions
 
