@@ -45,6 +45,9 @@ cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno
 cwrr    xrr 0 20f
 
+* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
+* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+.option klu
 .control
 set num_threads=1
 save xin xr xout xcore1.xpre.gn1 xcore1.xpre.o1 xcore1.xpre.gn2 xcore1.xpre.o2

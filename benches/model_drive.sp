@@ -29,6 +29,9 @@ vamp    amp 0 pwl(0 1e-4 25n 1e-4 25.5n 0.5e-3 50n 0.5e-3 50.5n 1e-3 75n 1e-3 75
 +                 100n 1.5e-3 100.5n 2e-3 125n 2e-3 125.5n 3e-3 150n 3e-3 150.5n 4.5e-3 175n 4.5e-3)
 bdrv    xin 0 v = v(amp) * sin({2*pi*fd}*time)
 
+* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
+* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+.option klu
 .control
 set num_threads=1
 save xin xout

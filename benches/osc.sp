@@ -26,6 +26,9 @@ cwo     xout 0 20f
 xres    xout xin 0 saw_zno
 cwi     xin 0 20f
 
+* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
+* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+.option klu
 .control
 set num_threads=1
 save xout clk ready ibias i(vdd) i(vib)

@@ -4,7 +4,10 @@ osc.dat (the osc deck, wrdata with wr_singlescale and wr_vecnames): time, v(xout
 v(ready), i(vdd), i(vib), v(ibias). The supply ramp starts at t = 0. CLK is gated until READY
 (the architecture, Logic; DR7): frequency, duty and power are read on the whole CLK cycles from
 5 ns after READY's rise to the end of the run, and clk_before_ready_v is CLK's highest value
-before READY rises (the gate shut). Set LAWSAW_PLOT for startup.png.
+from the supply ramp's end (RAMP_END, the deck's 10 ns) to READY's rise (the gate shut, the supply
+in its operating range). During the ramp the cells run below their thresholds and no level is
+driven: clk_ramp_v, CLK's highest value before RAMP_END, is printed as information (no row).
+Set LAWSAW_PLOT for startup.png.
 """
 import os
 
@@ -13,6 +16,7 @@ from measure import (MeasureError, column, crossings, duty, final_amplitude, fre
 
 F0, WINDOW = 1.402e9, 100e-9
 AFTER_READY, MIN_WINDOW = 5e-9, 100e-9
+RAMP_END = 10e-9                                   # the deck's supply ramp
 
 
 def main():
@@ -44,7 +48,11 @@ def main():
 
     print(f"startup_ns = {startup_time(t, xout, mid, 0.0, 0.10, WINDOW) * 1e9:.2f}")
     print(f"ready_ns = {t_ready * 1e9:.2f}")
-    print(f"clk_before_ready_v = {clk[t < t_ready].max():.4f}")
+    print(f"clk_ramp_v = {clk[t < RAMP_END].max():.4f}")
+    gated = (t >= RAMP_END) & (t < t_ready)
+    if not gated.any():
+        raise MeasureError(f"READY rises at {t_ready * 1e9:.1f} ns, before the supply ramp ends")
+    print(f"clk_before_ready_v = {clk[gated].max():.4f}")
     print(f"freq_ghz = {f / 1e9:.6f}")
     print(f"freq_err_pct = {abs(f - F0) / F0 * 100:.4f}")
     print(f"duty_pct = {duty(t, clk, vdd / 2, win) * 100:.2f}")

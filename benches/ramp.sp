@@ -39,6 +39,9 @@ cwi     xin 0 20f
 .ic v(xdut.xctrl.xu_ready.net5)=0.6 v(xdut.xctrl.xu_ready.net2)=0 v(xdut.xctrl.xu_ready.net4)=0.6 v(xdut.xctrl.xu_ready.net6)=0
 .ic v(xdut.xctrl.xu_gate.qint)=0.6 v(xdut.xctrl.xu_gate.qint_b)=0
 
+* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
+* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+.option klu
 .control
 set num_threads=1
 save clk ready xdut.clk_raw xdut.por_n

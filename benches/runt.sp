@@ -135,6 +135,9 @@ xg83 clk c83 rg_low gi=83 wr=100p pos=0 amp=0
 xctrl   clkn clk vdd ena rstb ready vdd 0 lawsaw_ctrl
 cclkn   clkn 0 2f
 
+* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
+* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+.option klu
 .control
 set num_threads=1
 save clk xctrl.q_0_ xctrl.q_1_ xctrl.q_2_ xctrl.q_3_

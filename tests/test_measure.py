@@ -373,6 +373,7 @@ def test_osc_post(tmp_path):
     xout = 0.6 + env * np.sin(2 * np.pi * F * t)
     ready = np.where(t < t_ready, 0.0, 1.2)
     clk = np.where(t < t_ready + 0.2e-9, 0.0, 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t)))
+    clk = np.where((t > 4e-9) & (t < 6e-9), 0.19, clk)  # undriven during the 10 ns supply ramp
     i_vdd = np.where(t < t_ready, -9e-3, -5e-3)          # only the current after READY counts
     write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk, "v(ready)": ready,
                                      "i(vdd)": i_vdd,
@@ -382,12 +383,30 @@ def test_osc_post(tmp_path):
     assert run.returncode == 0, run.stderr
     assert fig["startup_ns"] == pytest.approx(t0 * 1e9 + tau * 1e9 * np.log(10), abs=1.5)
     assert fig["ready_ns"] == pytest.approx(300, abs=0.02)
+    assert fig["clk_ramp_v"] == pytest.approx(0.19)
     assert fig["clk_before_ready_v"] == 0
     assert fig["freq_ghz"] == pytest.approx(1.4, rel=1e-5)
     assert fig["freq_err_pct"] == pytest.approx(0.002 / 1.402 * 100, rel=1e-3)
     assert fig["duty_pct"] == pytest.approx(50, abs=0.1)
     assert fig["amp_vpp"] == pytest.approx(0.7, rel=1e-3)
     assert fig["power_mw"] == pytest.approx(1.2 * 5 + 0.5 * 0.05, rel=1e-4)
+
+
+def test_osc_post_clk_leak_after_the_ramp(tmp_path):
+    # CLK at 0.3 V for 2 ns at 150 ns, after the supply ramp and before READY at 300 ns
+    t = np.linspace(0, 800e-9, 800 * 100)
+    run_clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
+    clk = np.where(t < 300.2e-9, 0.0, run_clk)
+    clk = np.where((t > 150e-9) & (t < 152e-9), 0.3, clk)
+    xout = 0.6 + 0.35 * (1 - np.exp(-t / 40e-9)) * np.sin(2 * np.pi * F * t)
+    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk,
+                                     "v(ready)": np.where(t < 300e-9, 0.0, 1.2),
+                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
+                                     "v(ibias)": 0.5 + 0 * t})
+    run, fig = post("osc_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["clk_ramp_v"] == 0
+    assert fig["clk_before_ready_v"] == pytest.approx(0.3)
 
 
 def test_osc_post_ready_too_late_fails(tmp_path):

@@ -4,7 +4,10 @@ lawsaw is a boosted Pierce sustaining amplifier in IHP SG13G2 (sg13_lv devices o
 1.402 GHz CMOS-MEMS SAW resonator (ZnO, about 65 dB of insertion loss in 50 ohm as published)
 oscillating, and gives the counter of a condition-monitoring chip a CMOS clock. The core (preamp,
 gain, driver) and the bias network are drawn; every figure below is from the extracted core and
-bias unless it says schematic.
+bias unless it says schematic (each extracted transistor's fingers merged into one device, the
+same circuit at a tenth of the cost: design notes, the logic in the loop). The squarer, the
+power-on reset and the control logic are simulated from their netlists (the logic as its flow
+placed it, on the kit's standard-cell SPICE).
 
 ## Pins
 
@@ -122,8 +125,14 @@ the gate in a low phase before the analog turns off; a supply detector (`cells/l
 releasing at 0.80 to 0.96 V at the four corners, no current after release) clears every register.
 Through OpenROAD-flow-scripts on ihp-sg13g2: 40 cells on a 75 x 75 um die, setup slack 0.000 ns at
 0.70 ns on the slow corner, hold slack 0.101 ns, DRC and LVS clean, 0.72 mW (`signoff run
-signoff/lawsaw_ctrl.toml`, SIGNOFF PASS). It is not yet wired into the top: CLK is, for now, the
-squarer's output gated by the analog enable, without READY (`logic_in_loop` in the pending list).
+signoff/lawsaw_ctrl.toml`, SIGNOFF PASS). In the top it runs as that flow's own netlist with its
+supplies (OpenROAD's write_cdl, `make ctrl`) on the kit's standard-cell SPICE, so every loop bench
+simulates the oscillator with its logic at transistor level. From the supply ramp with EN high and
+every flop forced to mid-rail (ramp bench), READY and CLK stay low until 256 or more cycles of
+CLK_RAW have passed (rows ready_wait, ready_low_at_powerup, clk_low_at_powerup in the table of
+rows above, sign-off run). The osc bench runs 400 ns,
+not the architecture's 1.2 us, for the transistor-level logic's cost (`osc_run_length` in the
+pending list).
 
 ## Layout
 

@@ -259,21 +259,50 @@ way to the configuration in flow/, each with its fix:
   delay loaded the first inverter, adding about 41 ns. Fix: two buffers before the RC and a shorter
   RC (20 um of rhigh, 14 ns): 0.955 V.
 
-**The logic in the loop: not wired yet, for the simulation's cost.** The top with the logic (the
+**The logic in the loop: first not wired, for the simulation's cost.** The top with the logic (the
 flow's write_cdl netlist on the kit's standard-cell SPICE, made readable for ngspice by replacing
 its escaped bus brackets), the power-on reset, EN OR gate-open into the bias block, and the
-squarer split into CLK_RAW (stage 2) and three output inverters after the logic's NAND (1/1.5,
-3.3/5, 10/15 um) ran in a scratch copy of the project on the schematic netlists: loopgain at tt
-15.8 dB at 1.4109 GHz with ENA at 1.2 V at the operating point; settle at tt 64.2 ns; osc at
-slow_hot +0.50%, duty 44.8% (52.1% before, on the extraction: the NAND's series NMOS and the
-output buffer add about 50 ps of asymmetry), READY at 250.9 ns, 256 cycles after CLK_RAW starts;
-the squarer bench with a NAND as the gate, duty 47.4% at tt (49.8% before). What stops it: the
-400 ns osc at slow_hot on the schematic took 1.0 minute without the logic and about 14 minutes
-with its 40 cells at transistor level (the scratch run shared the machine with other runs). On
-the extraction, whose osc runs already take 16 to 17.5 minutes, that passes the bench's
-30 minutes and the CI's 40. The logic stays out of `lawsaw` until a cheaper form of its
-transistor-level run is found (for example only the cells that CLK_RAW toggles at full rate at
-transistor level); `logic_in_loop` in the pending list.
+squarer split into CLK_RAW (stage 2) and three output inverters after the logic's NAND ran first
+in a scratch copy on the schematic netlists: osc at slow_hot took about 14 minutes for 400 ns
+against 1.0 without the logic, and the extracted osc already took 16 to 17.5 minutes: past the
+bench's 30 minutes and CI's 40. Fix, in two parts:
+- The extraction's fingers are merged into one device each (tools/merge_fingers.py, `make
+  extracted`): 629 fingers of the core become 44 devices, 29 of the bias block 12. A 60 ns osc
+  at tt on the extracted core, scratch runs of both netlists: XOUT 0.9472 against 0.9473 Vpp,
+  supply 14.446 against 14.436 mA, loopgain 14.460 dB both; 69 s against 7.4 s. Mismatch: the
+  kit draws the width and length offsets once for a merged group, a larger spread than that of
+  independent fingers (the loop rows' mismatch samples are the harder case).
+- What is left is the logic: about 2.3 to 2.8 s a nanosecond on one thread (scratch runs of the
+  logic alone with an ideal 1.4 GHz clock: about 2.3 ms a Newton iteration for its ~400 PSP
+  devices; KLU saves 12%, device bypass 8%, reltol 1e-3 27%, which would cost the frequency's
+  accuracy and was not taken). KLU is set in every deck that carries the logic but the noise deck
+(which KLU breaks): loopgain at tt, scratch copies of the sign-off deck, 43.2 s against 12.3 s with
+the same post figures (XOUT, XIN and every stage's node within 1e-5); 60 ns of osc at slow_hot
+71.1 s against 63.8 s, XOUT within 10 nV. The osc bench runs 400 ns instead of the architecture's 1.2 us
+  (which its first run, at tt, took past signoff's 30 minutes and was stopped with no figures):
+  osc at tt took 18.5 minutes for 400 ns (`signoff sim ... osc --corner tt`). `osc_run_length`
+  in the pending list.
+
+**READY forced high by the ramp's .ic read as an early READY.** The ramp bench forces every flop
+and READY to 0.6 V at t = 0 (the architecture: the flops' states forced by .ic); its first post
+counted READY's fall and rise as two rises and failed. Fix: READY is judged from the supply ramp's
+end (10 ns), and `ready_clear_ns` prints when the forced READY first fell under 10% of VDD (tt
+2.2 ns, slow_hot 3.0 ns, both inside the ramp; a READY still high at the ramp's end is read as
+high before READY and misses ready_low_at_powerup).
+
+**CLK at 0.19 V during the supply ramp (osc at tt).** The first osc post read CLK before READY
+from t = 0 and missed clk_gated_before_ready (0.06 V) with 0.19 V at 6 ns, where the supply is
+0.72 V: every cell is below its thresholds and the gate's latch is not yet cleared (POR_N holds
+the logic from the ramp's end to about 20 ns). After the ramp CLK stays at 0.1 mV until READY.
+Fix: the row is judged from the supply ramp's end, as the ramp bench's; `clk_ramp_v` prints the
+ramp's peak as information (0.19 V is 27% of the supply at that instant, under a CMOS input's
+threshold).
+
+**The gate's NAND skewed the duty.** With the logic's NAND (two NMOS in series) before the output
+inverters, the squarer bench's duty fell from 49.8 to 47.4% at tt (scratch), osc's to 44.8% at
+slow_hot. Fix: the first output inverter's P/N moved to 0.8/1.8 um, which re-centres CLK's
+threshold after the NAND's slow fall: squarer duty 50.3% at tt, osc 48.6% at tt
+(`signoff sim ... squarer --corner tt`, `... osc --corner tt`).
 
 ## The model
 

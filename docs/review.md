@@ -16,20 +16,20 @@ pass yet says so and stands in `signoff/pending`.
 | DR4 the phase and settling budgets did not close | lead from the coupling high-passes (0.4 to 0.9 GHz) instead of more stages; bias time constants of a few ns | `loopgain` at all four corners printing `f0_ghz`; `settle` at slow_cold | `f0_ghz` in loopgain's post.log; `settle_ns` | settling met; the phase is not centred within +-20 deg across corners (the zero-phase frequency spreads from about -1.2% to +1.3%), because most of the lead comes from several coupling networks rather than one: open, `phase_spread` in signoff/pending |
 | DR5 the spurious-mode mask was relative | the absolute rule in `spur_loss` (measure.py): every other zero-phase crossing from 10 MHz to 20 GHz, else the Re T bound outside +-10% | `loopgain` at fast_cold with 30 mismatch samples (`spurious_loop_loss` row); tests on synthetic T(f) with a known spurious crossing and with none | `spur_loss_db` and the `# spur_loss_db rule` line in loopgain's post.log; `tests/test_measure.py` (pytest in `make test`) | see the README's table |
 | DR6 a one-stage PMOS-input auxiliary amplifier cannot drive the cascode gate | folded auxiliary amplifier (PMOS pair, NMOS and PMOS mirrors): its output holds the cascode gate at 0.90 V at slow_cold (auxloop operating point) | `auxloop` at every corner, the project's row `aux_phase_margin` (at least 45 deg) | `aux_pm_deg` in auxloop's post.log | met at every corner (sign-off run) |
-| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv); osc then reads frequency and duty on CLK after READY | osc with the logic in the loop | ran only in a scratch copy on the schematic (slow_hot: READY at 250.9 ns, duty 44.8%): the logic's transistor-level run is too slow for the extracted osc (design notes, the logic in the loop) | open, `DR7` and `logic_in_loop` in signoff/pending |
-| DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check | handled at the logic's level: 0 failures of 3.75 million checks, SIGNOFF PASS; at transistor level in the loop open with `logic_in_loop` |
+| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv) in the top at transistor level (the flow's netlist); osc runs 400 ns and reads frequency and duty on CLK from 5 ns after READY to the end (at least 100 ns), and CLK's highest value between the supply ramp's end and READY | `osc` at every corner (sign-off run), rows frequency, duty_cycle, clk_gated_before_ready | `ready_ns`, `freq_err_pct`, `duty_pct`, `clk_before_ready_v` in osc's post.log | handled: at tt READY at 225.5 ns, duty 48.6%, +0.07%, CLK 0.1 mV before READY (`signoff sim signoff/lawsaw.toml osc --corner tt`); every corner in the sign-off run (README's table). The architecture's 1.2 us run is not made (`osc_run_length` in signoff/pending) |
+| DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches; in the loop, `off` at every corner (CLK held low with EN low, the logic at transistor level) | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check; `clk_off_v` in off's run.log | handled: 0 failures of 3.75 million checks, SIGNOFF PASS; off at slow_hot with the logic: CLK 86.5 nV, 0.048 uA (`signoff sim signoff/lawsaw.toml off --corner slow_hot`). EN falling during oscillation is checked at the logic's level only, not at transistor level |
 | DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled: model_agreement met at every corner in the CI sign-off run of 0d56633, 0.156 to 0.219% (row 0.5%) |
 
 ## Second review of the plan (cases filed by a person; nothing was simulated there)
 
-Both cases concern the control logic. Each held for the plan as written:
-the rule it asks for is in the logic's description (rtl/README.md, "lawsaw_ctrl"), and each case
-stands in `signoff/pending` until its transistor-level run with the logic in the loop exists.
+Both cases concern the control logic. Each held for the plan as written: the rule it asks for is
+in the logic's description (rtl/README.md, "lawsaw_ctrl"), and each has a transistor-level bench
+with the flow's netlist of the logic.
 
-| case | what it found, in short | handled by | run that will show it | state |
-|---|---|---|---|---|
-| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | cells/lawsaw_por.sp, a supply detector whose POR_N clears every register of lawsaw_ctrl | the por bench at every corner (rows por_release, por_held_low, por_current); the logic's bench forcing all 4096 register states before a power-on reset | partly: the detector and the RTL case hold; the transistor-level ramp with forced states waits for the logic in the loop: `R2.1` in signoff/pending |
-| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop) in rtl/lawsaw_ctrl.sv | the runt bench (kit flops as a ripple chain at transistor level, runts of 20 to 200 ps) at every corner, rows runt_step and runt_corrupt; the logic's bench with runts | partly: at most one step per runt on the kit-cell chain; the flow's own counter at transistor level open: `R2.2` in signoff/pending |
+| case | what it found, in short | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|---|
+| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | cells/lawsaw_por.sp, a supply detector whose POR_N clears every register of lawsaw_ctrl | the por bench at every corner (rows por_release, por_held_low, por_current); the logic's bench forcing all 4096 register states before a power-on reset; `ramp` at every corner (sign-off run): the top at transistor level, EN high, every flop and READY forced to 0.6 V by .ic, rows ready_wait, ready_low_at_powerup, clk_low_at_powerup | `ready_cycles`, `ready_before_v`, `clk_before_ready_v`, `ready_clear_ns` in ramp's post.log | handled: slow_hot READY after 263 CLK_RAW cycles, READY 2.3 mV and CLK 0.1 mV from the ramp's end to READY, the forced READY cleared at 3.0 ns (`signoff sim signoff/lawsaw.toml ramp --corner slow_hot`); every corner in the sign-off run |
+| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop) in rtl/lawsaw_ctrl.sv | the runt bench at every corner (sign-off run), on the flow's own netlist of the logic at transistor level (runts of 20 to 200 ps into clk_raw through the flow's clock buffers), rows runt_step and runt_corrupt; the logic's bench with runts | `runt_max_step`, `runt_bad` in runt's post.log | RUNT_STATE |
 
 ## Review of the first cut (RV1 to RV6)
 
@@ -53,5 +53,5 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR1 lag and lead both move with the corner; cancelling one with the other doubles the spread | the plan as written tried first (attempt 1), then split loads and counted lead networks (attempts 2, 3), each with its cause in the design notes (margin at the corners); none kept, the first cut's phase plan goes on | scratch AC runs of the loopgain deck at the four corners for each attempt (not kept); `loopgain` at the four corners for the kept circuit | the lead and lag table in loopgain's post.log | open: the spread is the first cut's, `phase_spread` in signoff/pending |
 | RR2 a self-biased inverter has no poly load to set its pole | split rppd loads to a decoupled copy of the bias point (attempt 2): about 30 deg less lag, not enough gain-bandwidth, not kept | the lead and lag table at slow_cold and fast_cold (`stage1..3_lag_deg`) | loopgain's post.log at slow_cold and fast_cold | open with RR1 (`phase_spread`) |
 | RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
-| RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns) | the timing check of build/signoff/lawsaw_ctrl/report.json | partly: the supply ramp with forced flop states at transistor level waits for the logic in the loop (`RR4`) |
-| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`); en_analog = EN OR gate-open in the RTL | the top with the logic, in a scratch copy on the schematic: loopgain at tt printed ENA 1.2 V at the operating point | not in the committed benches | open with `logic_in_loop` |
+| RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns); `ramp` at every corner (sign-off run) with forced flop states | the timing check of build/signoff/lawsaw_ctrl/report.json; ramp's post.log | handled with R2.1 |
+| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: ENA 1.2 V at tt (`signoff sim signoff/lawsaw.toml loopgain --corner tt`); every corner in the sign-off run |
