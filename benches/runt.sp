@@ -141,7 +141,10 @@ cclkn   clkn 0 2f
 .control
 set num_threads=1
 save clk xctrl.q_0_ xctrl.q_1_ xctrl.q_2_ xctrl.q_3_
-tran 2p 254n 0 2p
+* maximum step 5 ps: every runt's corners are breakpoints of its source, so each edge is stepped
+* through; at fast_cold (the corner where runts count) 5 ps and 2 ps read the same count at all 85
+* read points, 8.7 against 16.6 minutes (scratch copy of the sign-off deck; design notes)
+tran 2p 254n 0 5p
 let q0 = v(xctrl.q_0_)
 let q1 = v(xctrl.q_1_)
 let q2 = v(xctrl.q_2_)

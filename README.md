@@ -109,13 +109,13 @@ GHz), S21 15.3 dB under the peak at -10% and 17.9 dB under it at +10% (hand figu
 18 dB). In a 50 ohm system this model loses 6.5 dB less than the published -65 dB insertion loss
 (the stretch row records the peak against -65 dB). Run: `signoff sim signoff/lawsaw.toml resonator`.
 
-State: the core and the bias network are drawn, checked and extracted, and every row of the
-specification that has a bench is met on the extraction at every corner (the loop rows worst of 30
-mismatch samples). The model, the control logic (through its flow, SIGNOFF PASS alone), the
-power-on reset and the datasheet are built. Open, in `signoff/pending`: the logic in the loop (and
-with it DR7, RR5 and the transistor-level parts of R2.1, R2.2, RR4), the osc bench's time step
-(`osc_step`: at 2 ps fast_cold reads +1.52%), the phase-noise stretch row at three corners, and
-the frequency budget of the corners (`phase_spread`).
+State: the core and the bias network are drawn, checked and extracted, the control logic runs in
+the top as its flow's netlist at transistor level with the power-on reset, and every row of the
+specification that has a bench is met at every corner in the sign-off run above (the loop rows
+worst of 30 mismatch samples). Open, in `signoff/pending`: the osc bench's run length (400 ns, not
+the architecture's 1.2 us, for the transistor-level logic's cost: `osc_run_length`), its time step
+(`osc_step`: at 2 ps fast_cold reads +1.52%), the phase-noise stretch row at three corners, and the
+frequency budget of the corners (`phase_spread`).
 
 ![XOUT and CLK from the supply ramp at tt](docs/startup_tt.png)
 
@@ -149,7 +149,7 @@ table above from the last sign-off run, with the schematic's loop figures beside
 | `cells/` | the five blocks (`lawsaw_preamp`, `lawsaw_gain`, `lawsaw_driver`, `lawsaw_bias`, `lawsaw_squarer`), `lawsaw_core`, the top `lawsaw` and the power-on reset `lawsaw_por` |
 | `layout/` | the drawn cells: `draw.py` (`make layout` writes `build/layout/lawsaw_core.gds` and `lawsaw_bias.gds`, never committed), one script a block (`preamp.py`, `gain.py`, `driver.py`, `bias.py`) on shared pieces in `common.py`, and `render.py` (`make layout-png` writes the two PNGs in `docs/`) |
 | `resonator/saw_zno.sp` | the resonator bench model (not part of the IP) |
-| `benches/` | ngspice decks (`loopgain`, `osc`, `pushing`, `settle`, `auxloop`, `squarer`, `off`, `por`, `runt`, and the model's), the resonator and model command benches, the logic's function bench (`ctrl_bench.py`, Icarus), post scripts and `measure.py` |
+| `benches/` | ngspice decks (`loopgain`, `osc`, `ramp`, `pushing`, `settle`, `auxloop`, `squarer`, `off`, `por`, `runt`, and the model's), the resonator and model command benches, the logic's function bench (`ctrl_bench.py`, Icarus), post scripts and `measure.py` |
 | `tests/` | tests of the measurements on synthetic data with known answers; `tests/faults/` the planted test bugs |
 | `signoff/` | `lawsaw.limits.toml` (the specification's rows, locked), `lawsaw.toml` (benches, cells, own rows, faults), `lawsaw_core.toml` and `lawsaw_bias.toml` (each drawn cell alone: DRC, LVS, extraction and one row on it), `pending` (open items) |
 | `docs/` | `review.md` (each review finding and the run that shows it handled), `design-notes.md` (design failures: cause and fix), the start-up plot and the two layout PNGs |
@@ -159,3 +159,5 @@ table above from the last sign-off run, with the schematic's loop figures beside
 | `docs/datasheet.md` | the datasheet |
 | `tools/results.py` | generator of the tables of results (README, datasheet) |
 | `tools/plot_loop.py` | generator of the datasheet's loop-gain plot (`make plots`) |
+| `tools/ctrl_netlist.py` | makes the flow's write_cdl netlist of the logic readable for ngspice (`make ctrl` writes `build/ctrl/lawsaw_ctrl.sp`) |
+| `tools/merge_fingers.py` | merges each extracted transistor's fingers into one device (`make extracted`; design notes, the logic in the loop) |

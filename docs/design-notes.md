@@ -278,7 +278,9 @@ bench's 30 minutes and CI's 40. Fix, in two parts:
   accuracy and was not taken). KLU is set in every deck that carries the logic but the noise deck
 (which KLU breaks): loopgain at tt, scratch copies of the sign-off deck, 43.2 s against 12.3 s with
 the same post figures (XOUT, XIN and every stage's node within 1e-5); 60 ns of osc at slow_hot
-71.1 s against 63.8 s, XOUT within 10 nV. The osc bench runs 400 ns instead of the architecture's 1.2 us
+71.1 s against 63.8 s, XOUT within 10 nV. The runt bench's maximum step went from 2 to 5 ps (its
+runts' corners are breakpoints of the source): at fast_cold the same count at all 85 read points,
+runt_max_step 1 and runt_bad 0 both ways, 16.6 against 8.7 minutes. The osc bench runs 400 ns instead of the architecture's 1.2 us
   (which its first run, at tt, took past signoff's 30 minutes and was stopped with no figures):
   osc at tt took 18.5 minutes for 400 ns (`signoff sim ... osc --corner tt`). `osc_run_length`
   in the pending list.

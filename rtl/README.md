@@ -5,11 +5,10 @@ gate. Its sequential and clock-path cells are the kit's standard cells, instanti
 that the ripple structure is the one written and the flow's constraints can name each stage.
 
 State: built, through its flow (`make ctrl`) and signed off alone (`signoff run
-signoff/lawsaw_ctrl.toml`: function bench, timing at 0.70 ns, DRC, LVS). It is not yet in the top
-`lawsaw`: its transistor-level run is too slow for the extracted oscillator benches (the design
-notes, the logic in the loop; `logic_in_loop` in signoff/pending). Until then CLK is the
-squarer's output gated by the analog enable, and what follows describes the logic as it will
-join the top.
+signoff/lawsaw_ctrl.toml`: function bench, timing at 0.70 ns, DRC, LVS). In the top `lawsaw` it
+runs as the flow's own netlist with its supplies (write_cdl, made readable for ngspice by
+tools/ctrl_netlist.py) on the kit's standard-cell SPICE, with the power-on reset
+(cells/lawsaw_por.sp) on por_n: every loop bench simulates it at transistor level.
 
 ```
  en ----+------------------------------------------------------------+-- OR -- en_analog
