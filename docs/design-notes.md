@@ -300,6 +300,16 @@ Fix: the row is judged from the supply ramp's end, as the ramp bench's; `clk_ram
 ramp's peak as information (0.19 V is 27% of the supply at that instant, under a CMOS input's
 threshold).
 
+**The oscillation at fast_cold moved up 0.1% with the logic in the loop (not isolated).** osc at
+fast_cold reads 1.42232 GHz (+1.45%; `signoff sim ... osc --corner fast_cold`, the same over
+300 to 400 ns and over 220 to 400 ns) against 1.42094 GHz (+1.35%) in the sign-off run before the
+logic; tt 1.40300 against 1.40239 GHz, slow_hot 1.3829 both. The small-signal loop did not move:
+loopgain at fast_cold crosses zero phase at 1.4218 GHz, the model fit's unmerged run without the
+logic at 1.42175. So the shift is in the large-signal oscillation; what changed there is the
+squarer's load (CLK_RAW drives the logic's clock buffers instead of the 10/15 um output stage)
+and the merged fingers at large amplitude (checked at tt only). Not isolated: each osc run at
+fast_cold costs 23 minutes. The row (1.5%) is met at 10 ps; the step's own error is `osc_step`.
+
 **The gate's NAND skewed the duty.** With the logic's NAND (two NMOS in series) before the output
 inverters, the squarer bench's duty fell from 49.8 to 47.4% at tt (scratch), osc's to 44.8% at
 slow_hot. Fix: the first output inverter's P/N moved to 0.8/1.8 um, which re-centres CLK's
