@@ -62,11 +62,16 @@ layout-png: layout
 pytest: deps
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
+# The four sign-off runs are independent (each its own folder under build/signoff/) and run at
+# once: the three small ones share the machine with the top's long transients instead of
+# delaying them (CI's 40 minutes); each run's output is printed whole when it ends.
+SIGNOFF_RUNS = lawsaw_core lawsaw_bias lawsaw_ctrl $(basename $(notdir $(CONFIG)))
+
 signoff: deps layout extracted ctrl
-	signoff run signoff/lawsaw_core.toml
-	signoff run signoff/lawsaw_bias.toml
-	signoff run signoff/lawsaw_ctrl.toml
-	signoff run $(CONFIG)
+	$(MAKE) -j4 --output-sync=target $(addprefix signoff-,$(SIGNOFF_RUNS))
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test: pytest signoff
 

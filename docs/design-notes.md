@@ -285,6 +285,22 @@ runt_max_step 1 and runt_bad 0 both ways, 16.6 against 8.7 minutes. The osc benc
   osc at tt took 18.5 minutes for 400 ns (`signoff sim ... osc --corner tt`). `osc_run_length`
   in the pending list.
 
+**CI took 48.6 minutes with the logic in the loop (budget 40).** `.ci/run` on a clean clone of
+3035740 with an empty HOME: green, every configuration SIGNOFF PASS, 2914 s. From the run folders'
+times: the top's benches used 264 CPU-minutes (loopgain 71, osc 59, ramp 44, model 34, runt 30,
+pushing 21, the rest 5), 33 minutes on 8 cores, but the run took 44: signoff starts the benches
+in the order of the rows that name them, and the ramp rows came last, so ramp at fast_cold (17
+minutes) started 25 minutes into the run and ended it alone; the three small configurations ran
+first, one after another, for 4.5 minutes. Fix: the ramp and runt rows stand first among the
+project's rows, and `make signoff` runs the four configurations at once. Not fixed: at tt with
+mismatch, 15 of the 30 loopgain samples find their operating point only after gmin and source
+stepping fail, by ngspice's transient fallback (about 3 minutes each, 48 of loopgain's 71
+CPU-minutes). Without the logic the same sample converges at once (0.6 s, scratch copy of
+tt_sample_10); CLK_RAW sits at mid-rail at the operating point (the squarer's stage 2 at its trip
+point), and the clock buffers and flops behind it make the Newton step ill-conditioned.
+Node-sets of every register's state, rshunt, itl1 and optran settings (nine scratch variants)
+did not help.
+
 **READY forced high by the ramp's .ic read as an early READY.** The ramp bench forces every flop
 and READY to 0.6 V at t = 0 (the architecture: the flops' states forced by .ic); its first post
 counted READY's fall and rise as two rises and failed. Fix: READY is judged from the supply ramp's
