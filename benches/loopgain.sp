@@ -48,16 +48,21 @@ cwrr    xrr 0 20f
 * KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
 * about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
 .option klu
+* keepopinfo: the operating point that the AC analysis finds is kept (plot op1) and read for ENA,
+* instead of a separate op before it: one operating point a run, not two (same figures; design notes)
+.option keepopinfo
 .control
 set num_threads=1
 save xin xr xout xcore1.xpre.gn1 xcore1.xpre.o1 xcore1.xpre.gn2 xcore1.xpre.o2
 + xcore1.xpre.gn3 xcore1.pre_out xcore1.xgain.g1 xcore1.xgain.o1
 + xcore1.xgain.g2 xcore1.xgain.o2 xcore1.xgain.g3 xcore1.gain_out
 + xcore1.xdrv.g1 en_a1 ena1
-op
+ac dec 2500 10e6 20e9
+* the AC analysis's own operating point (kept by keepopinfo as the plot op1): the logic's enable
+setplot op1
 echo "en_analog_v = $&v(en_a1)"
 echo "ena_v = $&v(ena1)"
-ac dec 2500 10e6 20e9
+setplot ac1
 let t  = v(xr) / v(xin)
 let s1 = v(xcore1.xpre.o1) / v(xcore1.xpre.gn1)
 let s2 = v(xcore1.xpre.o2) / v(xcore1.xpre.gn2)

@@ -4,9 +4,10 @@
 * more); every register is forced there by .ic to its set state (the count at 255, the terminal
 * stage, both synchroniser flops and READY set, the gate latch open: the state in which CLK would
 * pass at once), and the supply then ramps to {vdd} in 10 ns with EN high. The osc bench's
-* circuit otherwise (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias). 320 ns: POR_N
+* circuit otherwise (resonator loop, 20 fF wiring, CLK into 50 fF, 50 uA bias). 280 ns: POR_N
 * releases 20 to 60 ns after the ramp starts and READY comes 256 cycles of CLK_RAW (about 185 ns) and
-* the two synchroniser flops later (205.6 ns at tt). Writes ramp.dat (time,
+* the two synchroniser flops later (197.8 ns at fast_cold to 224.7 ns at slow_cold in the CI run of
+* 3035740, which ran 320 ns). Writes ramp.dat (time,
 * CLK, READY, CLK_RAW, POR_N); the post script prints por_n_start_v, ready_ns, ready_cycles (CLK_RAW
 * rising edges from POR_N's release to READY's rise), ready_before_v and clk_before_ready_v (the
 * highest READY and CLK before READY's rise).
@@ -45,7 +46,7 @@ cwi     xin 0 20f
 .control
 set num_threads=1
 save clk ready xdut.clk_raw xdut.por_n
-tran 5p 320n 0 10p
+tran 5p 280n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(clk) v(ready) v(xdut.clk_raw) v(xdut.por_n)

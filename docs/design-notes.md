@@ -299,7 +299,11 @@ CPU-minutes). Without the logic the same sample converges at once (0.6 s, scratc
 tt_sample_10); CLK_RAW sits at mid-rail at the operating point (the squarer's stage 2 at its trip
 point), and the clock buffers and flops behind it make the Newton step ill-conditioned.
 Node-sets of every register's state, rshunt, itl1 and optran settings (nine scratch variants)
-did not help.
+did not help. What did: the deck ran that slow operating point twice, once for its `op` (ENA) and
+once inside the AC analysis; with `.option keepopinfo` the AC analysis's own operating point is
+kept and ENA is read from it, one operating point a run (tt_sample_10: 96 s against about 190 s,
+the same gain_db, f0_ghz and spur_loss_db). And the ramp bench runs 280 ns instead of 320 (READY
+at 224.7 ns at the latest, slow_cold, in that CI run).
 
 **READY forced high by the ramp's .ic read as an early READY.** The ramp bench forces every flop
 and READY to 0.6 V at t = 0 (the architecture: the flops' states forced by .ic); its first post
