@@ -303,7 +303,8 @@ did not help. What did: the deck ran that slow operating point twice, once for i
 once inside the AC analysis; with `.option keepopinfo` the AC analysis's own operating point is
 kept and ENA is read from it, one operating point a run (tt_sample_10: 96 s against about 190 s,
 the same gain_db, f0_ghz and spur_loss_db). And the ramp bench runs 280 ns instead of 320 (READY
-at 224.7 ns at the latest, slow_cold, in that CI run).
+at 224.7 ns at the latest, slow_cold, in that CI run). CI on clean clones, green each time:
+52cb510 (the scheduling alone) 2526 s; 5d4d926 (with keepopinfo and the 280 ns ramp) 1943 s.
 
 **READY forced high by the ramp's .ic read as an early READY.** The ramp bench forces every flop
 and READY to 0.6 V at t = 0 (the architecture: the flops' states forced by .ic); its first post
@@ -329,6 +330,13 @@ logic at 1.42175. So the shift is in the large-signal oscillation; what changed 
 squarer's load (CLK_RAW drives the logic's clock buffers instead of the 10/15 um output stage)
 and the merged fingers at large amplitude (checked at tt only). Not isolated: each osc run at
 fast_cold costs 23 minutes. The row (1.5%) is met at 10 ps; the step's own error is `osc_step`.
+
+**READY pulses during the supply ramp (found in the start-up plot; not fixed).** In the osc
+bench's power-up (CI sign-off run of 5d4d926, osc.dat read by a scratch script) READY reaches
+0.445 V at 6.6 ns at tt, where the supply is 0.79 V, and 0.487 V at 0.92 V at slow_cold, and falls
+under 10% of VDD within 0.07 ns: until the supply is high enough for the flops' asynchronous clear
+to win, the READY flop's output follows whatever state it woke in. The rows judge READY from the
+ramp's end; this stands as `ready_during_ramp` in the pending list.
 
 **The gate's NAND skewed the duty.** With the logic's NAND (two NMOS in series) before the output
 inverters, the squarer bench's duty fell from 49.8 to 47.4% at tt (scratch), osc's to 44.8% at

@@ -16,9 +16,9 @@ pass yet says so and stands in `signoff/pending`.
 | DR4 the phase and settling budgets did not close | lead from the coupling high-passes (0.4 to 0.9 GHz) instead of more stages; bias time constants of a few ns | `loopgain` at all four corners printing `f0_ghz`; `settle` at slow_cold | `f0_ghz` in loopgain's post.log; `settle_ns` | settling met; the phase is not centred within +-20 deg across corners (the zero-phase frequency spreads from about -1.2% to +1.3%), because most of the lead comes from several coupling networks rather than one: open, `phase_spread` in signoff/pending |
 | DR5 the spurious-mode mask was relative | the absolute rule in `spur_loss` (measure.py): every other zero-phase crossing from 10 MHz to 20 GHz, else the Re T bound outside +-10% | `loopgain` at fast_cold with 30 mismatch samples (`spurious_loop_loss` row); tests on synthetic T(f) with a known spurious crossing and with none | `spur_loss_db` and the `# spur_loss_db rule` line in loopgain's post.log; `tests/test_measure.py` (pytest in `make test`) | see the README's table |
 | DR6 a one-stage PMOS-input auxiliary amplifier cannot drive the cascode gate | folded auxiliary amplifier (PMOS pair, NMOS and PMOS mirrors): its output holds the cascode gate at 0.90 V at slow_cold (auxloop operating point) | `auxloop` at every corner, the project's row `aux_phase_margin` (at least 45 deg) | `aux_pm_deg` in auxloop's post.log | met at every corner (sign-off run) |
-| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv) in the top at transistor level (the flow's netlist); osc runs 400 ns and reads frequency and duty on CLK from 5 ns after READY to the end (at least 100 ns), and CLK's highest value between the supply ramp's end and READY | `osc` at every corner (sign-off run), rows frequency, duty_cycle, clk_gated_before_ready | `ready_ns`, `freq_err_pct`, `duty_pct`, `clk_before_ready_v` in osc's post.log | handled: at tt READY at 225.5 ns, duty 48.6%, +0.07%, CLK 0.1 mV before READY (`signoff sim signoff/lawsaw.toml osc --corner tt`); every corner in the sign-off run (README's table). The architecture's 1.2 us run is not made (`osc_run_length` in signoff/pending) |
-| DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches; in the loop, `off` at every corner (CLK held low with EN low, the logic at transistor level) | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check; `clk_off_v` in off's run.log | handled: 0 failures of 3.75 million checks, SIGNOFF PASS; off at slow_hot with the logic: CLK 86.5 nV, 0.048 uA (`signoff sim signoff/lawsaw.toml off --corner slow_hot`). EN falling during oscillation is checked at the logic's level only, not at transistor level |
-| DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled: model_agreement met at every corner in the CI sign-off run of 0d56633, 0.156 to 0.219% (row 0.5%) |
+| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv) in the top at transistor level (the flow's netlist); osc runs 400 ns and reads frequency and duty on CLK from 5 ns after READY to the end (at least 100 ns), and CLK's highest value between the supply ramp's end and READY | `osc` at every corner (sign-off run), rows frequency, duty_cycle, clk_gated_before_ready | `ready_ns`, `freq_err_pct`, `duty_pct`, `clk_before_ready_v` in osc's post.log | handled: CI sign-off run of 5d4d926: READY at 225.5 ns (tt), 255.7 (slow_cold), 272.5 (slow_hot), 214.6 (fast_cold); duty 48.4 to 49.8%; CLK at most 0.2 mV from the supply ramp's end to READY; frequency +0.07% to +1.45% (README's table). The architecture's 1.2 us run is not made (`osc_run_length` in signoff/pending) |
+| DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches; in the loop, `off` at every corner (CLK held low with EN low, the logic at transistor level) | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check; `clk_off_v` in off's run.log | handled: 0 failures of 3.75 million checks, SIGNOFF PASS; off at every corner with the logic (CI sign-off run of 5d4d926): CLK at most 87 nV, supply 0.004 to 0.048 uA. EN falling during oscillation is checked at the logic's level only, not at transistor level |
+| DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled: model_agreement met at every corner in the CI sign-off run of 5d4d926 (the logic in the loop), 0.080 to 0.252% (row 0.5%) |
 
 ## Second review of the plan (cases filed by a person; nothing was simulated there)
 
@@ -28,8 +28,8 @@ with the flow's netlist of the logic.
 
 | case | what it found, in short | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|---|
-| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | cells/lawsaw_por.sp, a supply detector whose POR_N clears every register of lawsaw_ctrl | the por bench at every corner (rows por_release, por_held_low, por_current); the logic's bench forcing all 4096 register states before a power-on reset; `ramp` at every corner (sign-off run): the top at transistor level, EN high, every flop and READY forced to 0.6 V by .ic, rows ready_wait, ready_low_at_powerup, clk_low_at_powerup | `ready_cycles`, `ready_before_v`, `clk_before_ready_v`, `ready_clear_ns` in ramp's post.log | handled: slow_hot READY after 263 CLK_RAW cycles, READY 2.3 mV and CLK 0.1 mV from the ramp's end to READY, the forced READY cleared at 3.0 ns (`signoff sim signoff/lawsaw.toml ramp --corner slow_hot`); every corner in the sign-off run |
-| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop) in rtl/lawsaw_ctrl.sv | the runt bench at every corner (sign-off run), on the flow's own netlist of the logic at transistor level (runts of 20 to 200 ps into clk_raw through the flow's clock buffers), rows runt_step and runt_corrupt; the logic's bench with runts | `runt_max_step`, `runt_bad` in runt's post.log | RUNT_STATE |
+| R2.1 no reset when the supply rises with EN already high | lawsaw_ctrl's only inputs are EN and CLK_RAW; with EN tied high nothing clears READY, the gate latch or the count at power-up, so runts can pass with READY high | cells/lawsaw_por.sp, a supply detector whose POR_N clears every register of lawsaw_ctrl | the por bench at every corner (rows por_release, por_held_low, por_current); the logic's bench forcing all 4096 register states before a power-on reset; `ramp` at every corner (sign-off run): the top at transistor level, EN high, every flop and READY forced to 0.6 V by .ic, rows ready_wait, ready_low_at_powerup, clk_low_at_powerup | `ready_cycles`, `ready_before_v`, `clk_before_ready_v`, `ready_clear_ns` in ramp's post.log | handled: CI sign-off run of 5d4d926: READY after 261 (tt), 263 (slow_cold, slow_hot) and 260 (fast_cold) CLK_RAW cycles; READY at most 3.0 mV and CLK 0.1 mV from the ramp's end to READY; the forced READY cleared 1.7 to 3.8 ns into the ramp |
+| R2.2 start-up runts can make the LFSR skip most of the 256-cycle wait | a runt near the flops' minimum width shifts some LFSR flops and not others, so the state can jump anywhere in the sequence and READY can rise early | a ripple counter (CLK_RAW clocks only the first flop) in rtl/lawsaw_ctrl.sv | the runt bench at every corner (sign-off run), on the flow's own netlist of the logic at transistor level (runts of 20 to 200 ps into clk_raw through the flow's clock buffers), rows runt_step and runt_corrupt; the logic's bench with runts | `runt_max_step`, `runt_bad` in runt's post.log | handled: at most one count step per runt at every corner, none corrupted (CI sign-off run of 5d4d926: runt_max_step 0 at tt, slow_cold and slow_hot, 1 at fast_cold; of 82 runts, steps of -1 / 0 / +1: tt 7 / 75 / 0, slow_cold and slow_hot 23 / 59 / 0, fast_cold 0 / 80 / 2) |
 
 ## Review of the first cut (RV1 to RV6)
 
@@ -39,11 +39,11 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| RV1 the excess phase is made by lossy coupling leads that move with the corner | the loopgain post prints each coupling network's gain and lead apart from each stage's gain and lag, and their sums; three phase plans tried and recorded (design notes, margin at the corners); the drawn core's wiring moves every corner down by about 0.85% | `loopgain` at the four corners (sign-off run, extracted; schematic loop run) | `couplingN_gain_db`, `couplingN_lead_deg`, `stageN_gain_db`, `stageN_lag_deg`, `couplings_*`, `stages_*` in loopgain's post.log | the table is printed; the frequency budget of +-0.8% is not met: zero-phase frequency over 30 samples on the extraction tt +0.04 to +0.17%, slow_cold -1.20 to -0.93%, slow_hot -1.40 to -1.16%, fast_cold +1.27 to +1.48% (schematic loop run: -0.44% at slow_hot to +2.38% at fast_cold); osc (no mismatch) +0.03% tt, -1.12% slow_cold, -1.36% slow_hot, +1.35% fast_cold, inside the frequency row's +-1.5%; open, `phase_spread` in signoff/pending |
-| RV2 slow_hot had 0.9 dB of loop gain to spare | the ideal bottom-plate capacitors removed (RV4), the preamp's inverters 4/3 wider and the common-source stages' sources 1.5x (design notes, the drawn core), the core compacted | `loopgain` with 30 samples at each corner, schematic loop run and sign-off run (extracted) | `gain_db` of each sample in loopgain's post.log; the README's table gives the worst of 30, extracted and schematic | the row (3 dB) is met at every corner on the extraction, worst of 30: tt 13.31 dB, slow_cold 9.69, slow_hot 4.87, fast_cold 12.85; the 7 dB budget on the schematic: met, worst of 30 (schematic loop run): tt 14.15 dB, slow_cold 13.59, slow_hot 9.27, fast_cold 10.98 |
+| RV1 the excess phase is made by lossy coupling leads that move with the corner | the loopgain post prints each coupling network's gain and lead apart from each stage's gain and lag, and their sums; three phase plans tried and recorded (design notes, margin at the corners); the drawn core's wiring moves every corner down by about 0.85% | `loopgain` at the four corners (sign-off run, extracted; schematic loop run) | `couplingN_gain_db`, `couplingN_lead_deg`, `stageN_gain_db`, `stageN_lag_deg`, `couplings_*`, `stages_*` in loopgain's post.log | the table is printed; the frequency budget of +-0.8% is not met: zero-phase frequency over 30 samples and the nominal run on the extraction (CI sign-off run of 5d4d926, fingers merged, the logic in the loop) tt +0.06 to +0.21%, slow_cold -1.14 to -0.86%, slow_hot -1.36 to -1.10%, fast_cold +1.30 to +1.54% (schematic loop run of 5d4d926 with the logic: -0.44% at slow_hot to +2.36% at fast_cold); osc (no mismatch, same run) +0.07% tt, -1.11% slow_cold, -1.36% slow_hot, +1.45% fast_cold, inside the frequency row's +-1.5%; open, `phase_spread` in signoff/pending |
+| RV2 slow_hot had 0.9 dB of loop gain to spare | the ideal bottom-plate capacitors removed (RV4), the preamp's inverters 4/3 wider and the common-source stages' sources 1.5x (design notes, the drawn core), the core compacted | `loopgain` with 30 samples at each corner, schematic loop run and sign-off run (extracted) | `gain_db` of each sample in loopgain's post.log; the README's table gives the worst of 30, extracted and schematic | the row (3 dB) is met at every corner on the extraction, worst of 31, the nominal run and 30 samples (CI sign-off run of 5d4d926): tt 13.55 dB, slow_cold 9.55, slow_hot 4.71, fast_cold 12.85; the 7 dB budget on the schematic: met, worst of 31 (schematic loop run of 5d4d926 with the logic): tt 14.85 dB, slow_cold 13.97, slow_hot 9.71, fast_cold 11.40 |
 | RV3 the gate-bias resistors are not the specification's | kept as a departure (the dividers and drain-to-gate resistors are the stages' shunt feedback and set the coupling leads), with its reason and the run in the design notes (margin at the corners, gate-bias resistors) | `settle` at the four corners (sign-off run, extracted bias and core); attempt 1 of the phase plan (tens of kilohms: no crossing near resonance at the slow corners) | `settle_ns` and its `# slowest_node` in settle's post.log | every bias node settled within the 100 ns row: 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate (`xcore.xdrv_d1`) at every corner; the departure goes in the datasheet (pending, `datasheet`) |
 | RV4 ideal capacitors inside product cells | every ideal capacitor removed from the cells; the drawn core and bias carry only the kit's MIMs, and the C-only extraction supplies the plates' and wires' capacitance | DRC and LVS of `lawsaw_core` and `lawsaw_bias` (`signoff run signoff/lawsaw_core.toml`, `signoff run signoff/lawsaw_bias.toml`, both in `make signoff`); `loopgain` on the extraction | the drc and lvs lines of each run's output (build/signoff/lawsaw_core/, build/signoff/lawsaw_bias/) | handled: DRC and LVS clean, both cells SIGNOFF PASS |
-| RV5 power 13.5 mW at tt, 22 mW at fast_cold | power printed at every corner by the osc post (`power_mw`); the row (20 mW) is at tt only | `osc` at the four corners (sign-off run, extracted) | `power_mw` in osc's post.log | the row is met: 17.2 mW at tt; 9.4 (slow_cold), 10.1 (slow_hot), 28.2 (fast_cold) printed with no limit; the issue's budget (at most 13.5 mW at tt) is not: the current bought the slow corners' gain-bandwidth (design notes, the drawn core) |
+| RV5 power 13.5 mW at tt, 22 mW at fast_cold | power printed at every corner by the osc post (`power_mw`); the row (20 mW) is at tt only | `osc` at the four corners (sign-off run, extracted) | `power_mw` in osc's post.log | the row is met: 17.8 mW at tt with the logic (CI sign-off run of 5d4d926); 9.8 (slow_cold), 10.5 (slow_hot), 28.9 (fast_cold) printed with no limit; the issue's budget (at most 13.5 mW at tt) is not: the current bought the slow corners' gain-bandwidth (design notes, the drawn core) |
 | RV6 XOUT is clipped rail to rail | the model's large-signal phase and gain term, fitted from benches/model_drive.sp (XIN driven with a staircase up to 4.5 mV at the oscillation's frequency); Leeson counts the phase half of the noise only | the model bench against a fresh transient at every corner (sign-off run) | `model_ls_phase_deg`, `freq_err_pct` in the model bench's command.log | handled with DR9; the transient's own 10 ps step reads about 0.15% low (`osc_step` in signoff/pending) |
 
 ## Review of the revised plan (RR1 to RR5)
@@ -54,4 +54,4 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR2 a self-biased inverter has no poly load to set its pole | split rppd loads to a decoupled copy of the bias point (attempt 2): about 30 deg less lag, not enough gain-bandwidth, not kept | the lead and lag table at slow_cold and fast_cold (`stage1..3_lag_deg`) | loopgain's post.log at slow_cold and fast_cold | open with RR1 (`phase_spread`) |
 | RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
 | RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns); `ramp` at every corner (sign-off run) with forced flop states | the timing check of build/signoff/lawsaw_ctrl/report.json; ramp's post.log | handled with R2.1 |
-| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: ENA 1.2 V at tt (`signoff sim signoff/lawsaw.toml loopgain --corner tt`); every corner in the sign-off run |
+| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: CI sign-off run of 5d4d926: ENA at the supply in all 31 runs of each corner (1.2 V tt, 1.08 V slow_cold and slow_hot, 1.32 V fast_cold) |
