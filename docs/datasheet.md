@@ -143,7 +143,7 @@ Through OpenROAD-flow-scripts on ihp-sg13g2: 40 cells on a 75 x 75 um die, setup
 signoff/lawsaw_ctrl.toml`, SIGNOFF PASS). In the top it runs as that flow's own netlist with its
 supplies (OpenROAD's write_cdl, `make ctrl`) on the kit's standard-cell SPICE, so every loop bench
 simulates the oscillator with its logic at transistor level. From the supply ramp with EN high and
-every flop forced to mid-rail (ramp bench), READY and CLK stay low until 256 or more cycles of
+every register forced set at a 0.6 V supply (ramp bench), READY and CLK stay low from the ramp's end until 256 or more cycles of
 CLK_RAW have passed (rows ready_wait, ready_low_at_powerup, clk_low_at_powerup in the table of
 rows above, sign-off run). The osc bench runs 400 ns,
 not the architecture's 1.2 us, for the transistor-level logic's cost (`osc_run_length` in the
