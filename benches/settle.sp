@@ -31,8 +31,9 @@ cwo     xout 0 20f
 xreso   xout rout 0 saw_zno
 rout    rout 0 500
 
-* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
-* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+* KLU, the sparse solver, as in the decks that carry the logic (design notes, the logic in the
+* loop); this deck has no logic, and its settle_ns was the same with it (66.39 ns at tt, CI runs
+* of 0d56633 without KLU and of 5d4d926 with it)
 .option klu
 .control
 set num_threads=1

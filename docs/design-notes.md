@@ -276,7 +276,8 @@ bench's 30 minutes and CI's 40. Fix, in two parts:
   logic alone with an ideal 1.4 GHz clock: about 2.3 ms a Newton iteration for its ~400 PSP
   devices; KLU saves 12%, device bypass 8%, reltol 1e-3 27%, which would cost the frequency's
   accuracy and was not taken). KLU is set in every deck that carries the logic but the noise deck
-(which KLU breaks): loopgain at tt, scratch copies of the sign-off deck, 43.2 s against 12.3 s with
+(which KLU breaks), and in settle (no logic; the same settle_ns with it at every corner): loopgain
+at tt, scratch copies of the sign-off deck, 43.2 s against 12.3 s with
 the same post figures (XOUT, XIN and every stage's node within 1e-5); 60 ns of osc at slow_hot
 71.1 s against 63.8 s, XOUT within 10 nV. The runt bench's maximum step went from 2 to 5 ps (its
 runts' corners are breakpoints of the source): at fast_cold the same count at all 85 read points,
