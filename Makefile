@@ -10,7 +10,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim test deps pytest layout layout-png ctrl extracted signoff loopgain schematic-loop results plots model clean
+.PHONY: sim osc test deps pytest layout layout-png ctrl extracted signoff loopgain schematic-loop results plots model clean
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -19,11 +19,20 @@ $(VENV)/.done: requirements.txt
 
 deps: $(VENV)/.done
 
-# The main job: the oscillator at tt, no mismatch, with its plot.
+# The main job: the oscillator at tt on the extracted core and bias, no mismatch, at the frequency
+# bench's converged step (the analog loop with the logic's input load; about 2 minutes), with its
+# plot. The whole IP with its logic at transistor level is the osc bench (about 15 minutes):
+# `make osc`.
 sim: deps layout extracted ctrl
-	LAWSAW_PLOT=1 signoff sim $(CONFIG) osc --corner tt --samples 0
-	cp build/signoff/lawsaw.sim.osc/spec/osc/tt/startup.png build/startup.png
+	LAWSAW_PLOT=1 signoff sim $(CONFIG) frequency --corner tt --samples 0
+	cp build/signoff/lawsaw.sim.frequency/spec/frequency/tt/startup.png build/startup.png
 	@echo "plot: build/startup.png"
+
+# The whole IP from the supply ramp with its logic at transistor level, at tt, with its plot.
+osc: deps layout extracted ctrl
+	LAWSAW_PLOT=1 signoff sim $(CONFIG) osc --corner tt --samples 0
+	cp build/signoff/lawsaw.sim.osc/spec/osc/tt/startup.png build/osc_startup.png
+	@echo "plot: build/osc_startup.png"
 
 # One more while designing: the broken loop at tt with its per-stage table.
 loopgain: deps layout extracted ctrl

@@ -9,8 +9,10 @@
 * held at VDD (the gate shut, CLK low): it loads CLKN's driver only, not CLK_RAW. Why: the logic
 * moved the extracted fast_cold loop's frequency at a 2 ps step by under 0.01% (1.42329 GHz with
 * and without it; design review RV19), and its ~400 devices cost about 18 times the loop alone.
-* 250 ns at a 2 ps maximum step (the design notes' step study: halving it moves the frequency by
-* under 0.02%); the frequency is XOUT's, from its crossings of its own mean over the last 100 ns.
+* 250 ns with the trapezoidal method at a 5 ps maximum step (the design notes' step study: halving
+* the step moves the frequency by 0.013% at tt and at fast_cold, where gear at the configuration's
+* 10 ps read it 0.18% low); the frequency is XOUT's, from its crossings of its own mean over the
+* last 100 ns (steady from about 100 ns at tt and fast_cold).
 * Writes frequency.dat (time, XOUT, CLK_RAW); the post script prints freq_ghz and freq_err_pct.
 
 .include resonator/saw_zno.sp
@@ -27,11 +29,14 @@ cwo     xout 0 20f
 xres    xout xin 0 saw_zno
 cwi     xin 0 20f
 
+* KLU, the sparse solver (design notes, the logic in the loop); the trapezoidal method in place of
+* the configuration's gear, whose numerical damping lowers the frequency at every step
 .option klu
+.option method=trap
 .control
 set num_threads=1
 save xout clk_raw
-tran 1p 250n 0 2p
+tran 1p 250n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata frequency.dat v(xout) v(clk_raw)

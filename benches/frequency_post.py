@@ -13,14 +13,20 @@ from measure import column, final_amplitude, frequency, load_wrdata, report
 F0, WINDOW = 1.402e9, 100e-9
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run, "frequency.dat")
+def oscillation(path):
+    """(t, XOUT, CLK_RAW, f): the run's data and XOUT's frequency over the last 100 ns (the model
+    bench reads the same figure from its own run of this deck)."""
     d = load_wrdata(path)
     t, xout, clk_raw = (column(d, n, path) for n in ("time", "v(xout)", "v(clk_raw)"))
+    mid = xout[t >= t[-1] - WINDOW].mean()
+    return t, xout, clk_raw, frequency(t, xout, mid, WINDOW)
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    t, xout, clk_raw, f = oscillation(os.path.join(run, "frequency.dat"))
     last = t >= t[-1] - WINDOW
     mid = xout[last].mean()
-    f = frequency(t, xout, mid, WINDOW)
     print(f"freq_ghz = {f / 1e9:.6f}")
     print(f"freq_err_pct = {abs(f - F0) / F0 * 100:.4f}")
     print(f"amp_vpp = {final_amplitude(t, xout, mid, WINDOW):.4f}")

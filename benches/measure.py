@@ -71,6 +71,20 @@ def duty(t, v, level, window=100e-9):
     return high / (r[-1] - r[0])
 
 
+def first_toggle(t, v, lo, hi, t0=0.0):
+    """Time of the first full swing of v after t0: its first rise through hi that follows a fall
+    through lo (a logic signal toggling, not one that only followed its supply up)."""
+    falls = crossings(t, v, lo, "fall")
+    falls = falls[falls >= t0]
+    if len(falls) == 0:
+        raise MeasureError(f"no fall through {lo:.4g} V after {t0 * 1e9:g} ns: no toggle")
+    rises = crossings(t, v, hi, "rise")
+    rises = rises[rises > falls[0]]
+    if len(rises) == 0:
+        raise MeasureError(f"no rise through {hi:.4g} V after the first fall: no toggle")
+    return rises[0]
+
+
 def cycle_pp(t, v, level):
     """Per-cycle peak-to-peak, a cycle running between two rising crossings of level.
     Returns (end time of each cycle, its peak-to-peak)."""

@@ -2,10 +2,11 @@
 transient of the oscillator, at one corner (the architecture, Model; design review DR9, review RV6).
 
 A command bench: signoff runs it once a corner with SIGNOFF_CORNER, _VDD, _DIR, _HEADER and
-_NETLIST set. It runs benches/model_osc.sp (the osc deck's circuit, 250 ns) on $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in $SIGNOFF_DIR, reads the frequency of XOUT (its crossings of its own mean) over the last 100 ns
-(benches/measure.py, as the osc bench does), evaluates the model at the corner and prints:
-  osc_f_ghz           the transistors' frequency
+_NETLIST set. It runs the frequency bench's own deck, benches/frequency.sp (the analog loop at its
+converged step, 250 ns; design review RV7), on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+$SIGNOFF_DIR, reads XOUT's frequency over the last 100 ns with the frequency bench's own
+measurement (benches/frequency_post.py), evaluates the model at the corner and prints:
+  osc_f_ghz           the transistors' frequency (the frequency bench's figure)
   model_f_ghz         the model's (large-signal Barkhausen), model_gain_db its small-signal loop gain
   freq_err_pct        |f_model - f_transistors| / f_transistors * 100      (row model_agreement)
   pn_1mhz_dbc         Leeson's L at 1 MHz offset (stretch row phase_noise); a small-signal estimate
@@ -24,26 +25,24 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import MeasureError, column, frequency, load_wrdata  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from frequency_post import oscillation  # noqa: E402
 import lawsaw_model as lm  # noqa: E402
 from fit import FitError, run_ngspice, write_deck  # noqa: E402
 
-T_RUN, WINDOW = 250e-9, 100e-9
+T_RUN = 250e-9                     # the frequency deck's run
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    deck = write_deck("benches/model_osc.sp", work, os.environ["SIGNOFF_HEADER"],
+    deck = write_deck("benches/frequency.sp", work, os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"])
     run_ngspice(deck)
-    path = work / "model_osc.dat"
-    d = load_wrdata(path)
-    t, xout = column(d, "time", path), column(d, "v(xout)", path)
+    path = work / "frequency.dat"
+    t, _, _, f_tr = oscillation(path)
     if t[-1] < T_RUN * 0.999:
         raise MeasureError(f"{path} ends at {t[-1] * 1e9:.1f} ns, not {T_RUN * 1e9:.0f} ns")
-    # XOUT's crossings of its own mean: CLK is gated until READY, near the end of this run
-    f_tr = frequency(t, xout, xout[t >= t[-1] - WINDOW].mean(), WINDOW)
 
     fig = lm.figures(lm.load(corner))
     print(f"osc_f_ghz = {f_tr / 1e9:.6f}")

@@ -9,15 +9,20 @@
 * architecture's budget; the loopgain runs give about 110 fF with 0.9 kohm, but the model uses the
 * drive only as a ratio to its small-signal step, in which XOUT's load cancels to first order).
 * EN tied to the supply, 50 uA into IBIAS, the supply at DC (the run starts from the operating
-* point). model/fit.py puts $SIGNOFF_HEADER and $SIGNOFF_NETLIST after this line.
+* point). The analog IP without the logic's transistors, as in the frequency bench: CLK_RAW
+* carries the logic's input load (two buf_2 inputs, 5.2 fF), the bias block's enable is EN (the
+* logic's en_analog with EN high), CLKN is held at VDD (design review RV12). model/fit.py puts
+* $SIGNOFF_HEADER and $SIGNOFF_NETLIST after this line.
 
-.include cells/lawsaw.sp
 .include resonator/saw_zno.sp
 
 .param fd=1.402e9
 vdd     vdd 0 {vdd}
 ib      vdd ibias 50u
-xdut    vdd 0 vdd ibias xin xout clk ready lawsaw
+xbias   vdd 0 vdd ibias ena enab vbn vbp vref                 lawsaw_bias
+xcore   vdd 0 ena enab vbn vbp vref xin xout                  lawsaw_core
+xsq     vdd 0 ena xout clk_raw vdd clk                        lawsaw_squarer
+ccraw   clk_raw 0 5.2f
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno
@@ -29,8 +34,7 @@ vamp    amp 0 pwl(0 1e-4 25n 1e-4 25.5n 0.5e-3 50n 0.5e-3 50.5n 1e-3 75n 1e-3 75
 +                 100n 1.5e-3 100.5n 2e-3 125n 2e-3 125.5n 3e-3 150n 3e-3 150.5n 4.5e-3 175n 4.5e-3)
 bdrv    xin 0 v = v(amp) * sin({2*pi*fd}*time)
 
-* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
-* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+* KLU, the sparse solver (design notes, the logic in the loop)
 .option klu
 .control
 set num_threads=1

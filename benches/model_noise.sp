@@ -8,9 +8,11 @@
 * (No .save: a save list leaves .noise without its data in ngspice 45.)
 * A second .noise checks that the kit's poly resistors make thermal noise: a current source into an
 * rppd and an rhigh to VSS, their output noise against 4kTR with R read from the same run's AC.
+* The analog IP without the logic's transistors, as in the loopgain deck: each CLK_RAW carries the
+* logic's input load (two buf_2 inputs, 5.2 fF), each bias block's enable is EN (the logic's
+* en_analog with EN high), CLKN is held at VDD (design review RV12).
 * model/fit.py puts $SIGNOFF_HEADER and $SIGNOFF_NETLIST after this line.
 
-.include cells/lawsaw.sp
 .include resonator/saw_zno.sp
 
 vdd     vdd 0 {vdd}
@@ -20,13 +22,19 @@ ib2     vdd ib2 50u
 vt      t 0 dc 0 ac 1
 xrin    t xin 0 saw_zno
 cwi     xin 0 20f
-xdut1   vdd 0 vdd ib1 xin xout clk ready lawsaw
+xbias1  vdd 0 vdd ib1 ena1 enab1 vbn1 vbp1 vref1              lawsaw_bias
+xcore1  vdd 0 ena1 enab1 vbn1 vbp1 vref1 xin xout               lawsaw_core
+xsq1    vdd 0 ena1 xout clk_raw1 vdd clk                        lawsaw_squarer
+ccraw1  clk_raw1 0 5.2f
 ccl     clk 0 50f
 cwo     xout 0 20f
 xres    xout xr 0 saw_zno
 cwr     xr 0 20f
 * --- the replica of the amplifier's input ---
-xdut2   vdd 0 vdd ib2 xr xoutr clkr readyr lawsaw
+xbias2  vdd 0 vdd ib2 ena2 enab2 vbn2 vbp2 vref2              lawsaw_bias
+xcore2  vdd 0 ena2 enab2 vbn2 vbp2 vref2 xr xoutr               lawsaw_core
+xsq2    vdd 0 ena2 xoutr clk_raw2 vdd clkr                      lawsaw_squarer
+ccraw2  clk_raw2 0 5.2f
 cclr    clkr 0 50f
 cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno

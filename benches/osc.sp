@@ -1,15 +1,17 @@
 * lawsaw osc: the whole oscillator from a 10 ns supply ramp (the architecture, benches: osc).
-* The IP with the resonator closing the loop XOUT -> resonator -> XIN, 20 fF of wiring at each,
-* CLK into 50 fF (a counter input and its wire), EN tied to the supply, 50 uA into IBIAS.
-* Nothing else starts it: the supply ramp is the only kick.
-* 400 ns transient: POR_N releases 20 to 60 ns after the ramp starts, READY comes 256 cycles of
-* CLK_RAW (about 185 ns) plus the two synchroniser flops after it, and CLK is read from 5 ns after
-* READY to the end of the run, at least 100 ns (the post script fails with less). The
-* architecture's 1.2 us is not run: with the logic at transistor level each nanosecond costs about
-* 2.8 s (design notes, the logic in the loop), so 1.2 us takes about 56 minutes a corner, past a
-* bench's 30 minutes and CI's 40. Writes osc.dat (time, XOUT, CLK,
-* READY, supply and bias-pin currents, bias-pin voltage); the post script prints startup_ns,
-* ready_ns, clk_before_ready_v, freq_ghz, freq_err_pct, duty_pct, amp_vpp, power_mw.
+* The IP with its logic at transistor level (the rows here judge the logic too: CLK gated until
+* READY, duty on whole CLK cycles, the analog enable), the resonator closing the loop XOUT ->
+* resonator -> XIN, 20 fF of wiring at each, CLK into 50 fF (a counter input and its wire), EN tied
+* to the supply, 50 uA into IBIAS. Nothing else starts it: the supply ramp is the only kick.
+* 400 ns (the architecture's run: at least 100 ns of CLK after READY): POR_N releases 20 to 60 ns
+* after the ramp starts, READY comes 256 cycles of CLK_RAW (about 185 ns) plus the two
+* synchroniser flops after it, and CLK is read from 5 ns after READY to the end of the run (the
+* post script fails with less than 100 ns). The 10 ps maximum step reads the frequency 0.1 to
+* 0.2% low (design notes, the step study): the frequency row is the frequency bench's, and this
+* bench prints none. Writes osc.dat (time, XOUT, CLK, READY, CLK_RAW, the logic's en_analog, supply
+* and bias-pin currents, bias-pin voltage); the post script prints startup_ns, clk_raw_ns,
+* ready_ns, ready_before_v, clk_ramp_v, clk_before_ready_v, en_analog_v, duty_pct, amp_vpp and
+* power_mw.
 
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
@@ -31,10 +33,10 @@ cwi     xin 0 20f
 .option klu
 .control
 set num_threads=1
-save xout clk ready ibias i(vdd) i(vib)
+save xout clk ready xdut.clk_raw xdut.en_analog ibias i(vdd) i(vib)
 tran 5p 400n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata osc.dat v(xout) v(clk) v(ready) i(vdd) i(vib) v(ibias)
+wrdata osc.dat v(xout) v(clk) v(ready) v(xdut.clk_raw) v(xdut.en_analog) i(vdd) i(vib) v(ibias)
 .endc
 .end

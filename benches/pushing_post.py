@@ -2,8 +2,8 @@
 
 push.dat (the pushing deck, wrdata with wr_singlescale and wr_vecnames): time, v(xout), with the
 supply at 1.2 V until 200 ns, 1.32 V from 210 to 350 ns and 1.08 V from 360 to 500 ns. Each
-frequency is read over the last 50 ns of its plateau, on XOUT's crossings of its own mean there:
-CLK is gated until READY, which comes near 250 ns, inside the first plateaus.
+frequency is read over the last 50 ns of its plateau, on XOUT's crossings of its own mean there
+(the deck, as the frequency bench, holds CLK low: there is no CLK to read).
 """
 import os
 

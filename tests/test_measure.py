@@ -365,58 +365,83 @@ def post(script, folder, vdd="1.2"):
     return run, figures
 
 
+def osc_columns(t, xout, clk, ready, clk_raw=None, en_a=None, i_vdd=None):
+    """The osc deck's osc.dat columns; CLK_RAW toggling from 30 ns, en_analog at 1.2 V by default."""
+    if clk_raw is None:
+        clk_raw = np.where(t < 30e-9, 0.6, 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t)))
+    return {"time": t, "v(xout)": xout, "v(clk)": clk, "v(ready)": ready,
+            "v(xdut.clk_raw)": clk_raw,
+            "v(xdut.en_analog)": np.full_like(t, 1.2) if en_a is None else en_a,
+            "i(vdd)": np.full_like(t, -1e-3) if i_vdd is None else i_vdd,
+            "i(vib)": np.full_like(t, 50e-6), "v(ibias)": np.full_like(t, 0.5)}
+
+
 def test_osc_post(tmp_path):
-    # CLK is gated until READY rises at 300 ns; frequency, duty and power are read after it
+    # CLK is gated until READY rises at 300 ns; duty and power are read after it; CLK and READY
+    # are judged from t = 0, the supply ramp included
     tau, t0, t_ready = 40e-9, 10e-9, 300e-9
     t = np.linspace(0, 800e-9, 800 * 100)
     env = 0.35 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
     xout = 0.6 + env * np.sin(2 * np.pi * F * t)
     ready = np.where(t < t_ready, 0.0, 1.2)
+    ready = np.where((t > 6e-9) & (t < 6.5e-9), 0.04, ready)   # a small pulse in the ramp
     clk = np.where(t < t_ready + 0.2e-9, 0.0, 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t)))
     clk = np.where((t > 4e-9) & (t < 6e-9), 0.19, clk)  # undriven during the 10 ns supply ramp
     i_vdd = np.where(t < t_ready, -9e-3, -5e-3)          # only the current after READY counts
-    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk, "v(ready)": ready,
-                                     "i(vdd)": i_vdd,
-                                     "i(vib)": np.full_like(t, 50e-6),
-                                     "v(ibias)": np.full_like(t, 0.5)})
+    en_a = np.where(t < 12e-9, 0.0, 1.2)
+    en_a = np.where((t > 50e-9) & (t < 51e-9), 1.1, en_a)
+    write_dat(tmp_path / "osc.dat", osc_columns(t, xout, clk, ready, en_a=en_a, i_vdd=i_vdd))
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["startup_ns"] == pytest.approx(t0 * 1e9 + tau * 1e9 * np.log(10), abs=1.5)
     assert fig["ready_ns"] == pytest.approx(300, abs=0.02)
+    assert fig["ready_before_v"] == pytest.approx(0.04)
     assert fig["clk_ramp_v"] == pytest.approx(0.19)
-    assert fig["clk_before_ready_v"] == 0
-    assert fig["freq_ghz"] == pytest.approx(1.4, rel=1e-5)
-    assert fig["freq_err_pct"] == pytest.approx(0.002 / 1.402 * 100, rel=1e-3)
+    assert fig["clk_before_ready_v"] == pytest.approx(0.19)
+    # the first full toggle: the first rise through 1.08 V after 30 ns, a fall through 0.12 V first
+    period = 1 / F
+    assert 30 < fig["clk_raw_ns"] < 30 + 1.1 * period * 1e9
+    assert fig["en_analog_v"] == 0        # the ramp's end is 10 ns: the enable still low till 12 ns
     assert fig["duty_pct"] == pytest.approx(50, abs=0.1)
     assert fig["amp_vpp"] == pytest.approx(0.7, rel=1e-3)
     assert fig["power_mw"] == pytest.approx(1.2 * 5 + 0.5 * 0.05, rel=1e-4)
+    assert "freq_err_pct" not in fig      # the frequency row is the frequency bench's
 
 
-def test_osc_post_clk_leak_after_the_ramp(tmp_path):
-    # CLK at 0.3 V for 2 ns at 150 ns, after the supply ramp and before READY at 300 ns
+def test_osc_post_enable_dip(tmp_path):
+    # the analog enable dips to 1.1 V for 1 ns at 50 ns; CLK leaks 0.3 V for 2 ns at 150 ns
     t = np.linspace(0, 800e-9, 800 * 100)
     run_clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
     clk = np.where(t < 300.2e-9, 0.0, run_clk)
     clk = np.where((t > 150e-9) & (t < 152e-9), 0.3, clk)
     xout = 0.6 + 0.35 * (1 - np.exp(-t / 40e-9)) * np.sin(2 * np.pi * F * t)
-    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": xout, "v(clk)": clk,
-                                     "v(ready)": np.where(t < 300e-9, 0.0, 1.2),
-                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
-                                     "v(ibias)": 0.5 + 0 * t})
+    en_a = np.where((t > 50e-9) & (t < 51e-9), 1.1, 1.2)
+    write_dat(tmp_path / "osc.dat", osc_columns(t, xout, clk, np.where(t < 300e-9, 0.0, 1.2),
+                                                en_a=en_a))
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["clk_ramp_v"] == 0
     assert fig["clk_before_ready_v"] == pytest.approx(0.3)
+    assert fig["en_analog_v"] == pytest.approx(1.1)
+
+
+def test_osc_post_clk_raw_never_toggles_fails(tmp_path):
+    # CLK_RAW follows the supply up and stays high: no full swing, no clk_raw_ns
+    t = np.linspace(0, 800e-9, 800 * 100)
+    clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
+    xout = 0.6 + 0.35 * np.sin(2 * np.pi * F * t) * (1 - np.exp(-t / 40e-9))
+    write_dat(tmp_path / "osc.dat", osc_columns(t, xout, np.where(t < 300.2e-9, 0, clk),
+                                                np.where(t < 300e-9, 0.0, 1.2),
+                                                clk_raw=np.minimum(t / 10e-9, 1) * 1.2))
+    run, fig = post("osc_post.py", tmp_path)
+    assert run.returncode != 0 and "no toggle" in run.stderr
 
 
 def test_osc_post_ready_too_late_fails(tmp_path):
     # READY at 750 ns leaves under 100 ns of CLK to read
     t = np.linspace(0, 800e-9, 800 * 100)
     clk = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * F * t))
-    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": clk, "v(clk)": clk,
-                                     "v(ready)": np.where(t < 750e-9, 0.0, 1.2),
-                                     "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
-                                     "v(ibias)": 0.5 + 0 * t})
+    write_dat(tmp_path / "osc.dat", osc_columns(t, clk, clk, np.where(t < 750e-9, 0.0, 1.2)))
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode != 0 and "after READY" in run.stderr
 
@@ -424,16 +449,29 @@ def test_osc_post_ready_too_late_fails(tmp_path):
 def test_osc_post_without_oscillation_fails(tmp_path):
     t = np.linspace(0, 800e-9, 8001)
     flat = np.full_like(t, 0.6)
-    write_dat(tmp_path / "osc.dat", {"time": t, "v(xout)": flat, "v(clk)": 0 * t,
-                                     "v(ready)": 0 * t, "i(vdd)": -1e-3 + 0 * t, "i(vib)": 5e-5 + 0 * t,
-                                     "v(ibias)": 0.5 + 0 * t})
+    write_dat(tmp_path / "osc.dat", osc_columns(t, flat, 0 * t, 0 * t))
     run, fig = post("osc_post.py", tmp_path)
     assert run.returncode != 0 and "measure error" in run.stderr
 
 
+def test_first_toggle():
+    t = np.linspace(0, 100e-9, 100001)
+    # follows a 10 ns ramp up to 1.2 V, holds, then toggles at 1 GHz from 40 ns
+    v = np.where(t < 40e-9, np.minimum(t / 10e-9, 1) * 1.2,
+                 0.6 + 0.6 * np.cos(2 * np.pi * 1e9 * (t - 40e-9)))
+    # the first fall through 0.12 V is at 40.4 ns (cos at 0.1 of its swing), the rise through
+    # 1.08 V after it at 40.9 ns
+    lo = 40e-9 + np.arccos(-0.8) / (2 * np.pi * 1e9)
+    hi = 40e-9 + (2 * np.pi - np.arccos(0.8)) / (2 * np.pi * 1e9)
+    assert m.first_toggle(t, v, 0.12, 1.08) == pytest.approx(hi, abs=2e-12)
+    assert lo < hi
+    with pytest.raises(m.MeasureError):
+        m.first_toggle(t, np.minimum(t / 10e-9, 1) * 1.2, 0.12, 1.08)
+
+
 def test_post_without_its_file_fails(tmp_path):
-    for script in ("osc_post.py", "loopgain_post.py", "pushing_post.py", "settle_post.py",
-                   "auxloop_post.py"):
+    for script in ("osc_post.py", "frequency_post.py", "loopgain_post.py", "pushing_post.py",
+                   "settle_post.py", "auxloop_post.py"):
         run, _ = post(script, tmp_path)
         assert run.returncode != 0 and "measure error" in run.stderr, script
 
@@ -498,3 +536,17 @@ def test_auxloop_post(tmp_path):
     assert run.returncode == 0, run.stderr
     assert 50 < fig["aux_pm_deg"] < 55
     assert 0.07 < fig["aux_ugf_ghz"] < 0.08
+
+
+def test_frequency_post(tmp_path):
+    # XOUT at 1.4 GHz around 0.65 V after a 10 ns start-up; CLK_RAW squared from it
+    t = np.linspace(0, 250e-9, 250 * 200)
+    xout = 0.65 + 0.45 * (1 - np.exp(-t / 10e-9)) * np.sin(2 * np.pi * F * t)
+    clk_raw = 0.6 + 0.6 * np.tanh(5 * np.sin(2 * np.pi * F * t))
+    write_dat(tmp_path / "frequency.dat", {"time": t, "v(xout)": xout, "v(clk_raw)": clk_raw})
+    run, fig = post("frequency_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["freq_ghz"] == pytest.approx(1.4, rel=1e-6)
+    assert fig["freq_err_pct"] == pytest.approx(0.002 / 1.402 * 100, rel=1e-3)
+    assert fig["amp_vpp"] == pytest.approx(0.9, rel=2e-3)
+    assert fig["clk_raw_vpp"] == pytest.approx(1.2, rel=1e-3)

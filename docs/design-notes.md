@@ -361,3 +361,50 @@ from 1.4038 to 1.4084 GHz (0.33%; design review DR9).
 **Phase noise.** Leeson from .noise (rppd and rhigh checked to make 4kTR): -78.5 dBc/Hz at 1 MHz at
 tt, -67.9 to -73.2 at the other corners, against the stretch row's -75. The flicker corner, 21 to
 25 MHz read from XOUT's baseband noise, costs about 14 dB; white noise alone gives -82 to -92.
+
+## The frequency at a converged step (design review RV7)
+
+**The frequency row read 0.1 to 0.2% low on the osc bench's 10 ps step.** The osc bench (gear, the
+configuration's method, 10 ps maximum step) read fast_cold at +1.45%, inside the 1.5% row, where a
+2 ps run read +1.52%. Cause: gear's numerical damping shortens the oscillation's phase per step; the
+error falls with the step squared. Fix: a `frequency` bench, the analog loop alone (bias, core,
+squarer, resonator; the logic's input load on CLK_RAW in place of its transistors), read where
+halving the step moves the figure by under 0.02%. The step study, `signoff sim` of copies of that
+deck (each its own scratch configuration) on the extracted core and bias, no mismatch, 250 ns,
+frequency of XOUT over the last 100 ns, in GHz, with each run's wall time (8 runs at once on
+8 cores, signoff's extraction step included):
+
+| method, maximum step | tt | time | fast_cold | time |
+|---|---|---|---|---|
+| gear 10 ps | 1.402326 | 137 s | 1.420908 | 146 s |
+| gear 5 ps | 1.404037 | 155 s | 1.422540 | 146 s |
+| gear 2 ps | 1.404806 | 326 s | 1.423289 | 310 s |
+| gear 1 ps | 1.404918 | 538 s | 1.423406 | 531 s |
+| trapezoidal 10 ps | 1.404107 | 64 s | | |
+| trapezoidal 5 ps | 1.404722 | 116 s | 1.423201 | 140 s |
+| trapezoidal 2.5 ps | 1.404896 | 236 s | 1.423381 | 240 s |
+| trapezoidal 2 ps | 1.404916 | 254 s | | |
+
+Gear's figure moves 0.055% from 5 to 2 ps and 0.008% from 2 to 1 ps at tt (0.053% and 0.008% at
+fast_cold); the trapezoidal method's by 0.044% from 10 to 5 ps and 0.012 to
+0.013% from 5 to 2.5 ps (tt, fast_cold). The kit's PSP devices ran with the trapezoidal method at
+every corner (five runs at 5 ps, none stopped). Chosen: the trapezoidal method at 5 ps, 2.2 times
+cheaper than gear at 2 ps, halving moving it by 0.013%. Its figures sit 0.014% under gear
+at 1 ps; extrapolating gear's h^2 error from 2 and 1 ps puts fast_cold's converged figure at
+1.42345 GHz, +1.53%. The frequency is steady from about 100 ns (gear 2 ps: the figure over 100 to
+200 ns within 0.0003% of that over 150 to 250 ns at tt and fast_cold), so 250 ns leaves the slow
+corners' later start-up room. At the other corners, trapezoidal 5 ps: slow_cold 1.389210 GHz
+(-0.91%), slow_hot 1.385893 (-1.15%), fast_hot 1.410444 (+0.60%).
+
+**fast_cold misses the frequency row at the converged step.** +1.51% at the bench's step
+(1.423201 GHz), +1.53% converged, against 1.5%: the amplifier's phase moves 88 deg across the
+corners (design review RV8), which the phase-plan issue redesigns. Pending (`lawsaw:spec:frequency`)
+with its figure; `osc_step` is closed by the bench.
+
+**The logic's transistors are not in the frequency bench.** At 2 ps on the extraction at
+fast_cold the loop read 1.42329 GHz with the logic at transistor level (design review RV19) and
+1.423289 GHz without it (the step study above), and the logic costs about 18 times the loop
+alone. The logic's clk_raw pin drives two sg13g2_buf_2 inputs (the flow's clock tree), 2.62 fF
+each in the kit's typical Liberty: CLK_RAW carries 5.2 fF in its place. CLKN, which only the
+logic's NAND drives, is held at VDD (CLK low). The osc bench keeps the logic (READY, gating, duty,
+power, the analog enable).
