@@ -20,10 +20,10 @@ $(VENV)/.done: requirements.txt
 deps: $(VENV)/.done
 
 # The main job: the oscillator at tt on the extracted core and bias, no mismatch, at the frequency
-# bench's converged step (the analog loop with the logic's input load; about 2 minutes), with its
-# plot. The whole IP with its logic at transistor level is the osc bench (about 15 minutes):
-# `make osc`.
-sim: deps layout extracted ctrl
+# bench's converged step (the analog loop with the logic's input load, so the logic's flow is not
+# needed; about 2.5 minutes), with its plot. The whole IP with its logic at transistor level is the
+# osc bench (about 15 minutes): `make osc`.
+sim: deps layout extracted
 	LAWSAW_PLOT=1 signoff sim $(CONFIG) frequency --corner tt --samples 0
 	cp build/signoff/lawsaw.sim.frequency/spec/frequency/tt/startup.png build/startup.png
 	@echo "plot: build/startup.png"
