@@ -4,9 +4,11 @@
 * XOUT drives the resonator, whose OUT port feeds the XIN of a second, identically biased core
 * (every Miller path of the real input included), whose XOUT sees a copy of the resonator.
 * Each core has its own lawsaw_bias (schematic, 50 uA into IBIAS, EN at the supply).
-* T = v(xr) / v(xin). 20 fF of wiring at each XIN and XOUT. AC 10 MHz to 20 GHz, 2500 points a
-* decade. Writes core_loop.dat (frequency, t); the post script prints core_gain_db (|T| at the
-* zero-phase crossing nearest 1.402 GHz), core_f0_ghz, and |T| and its phase at 1.402 GHz.
+* T = v(xr) / v(xin). 20 fF of wiring at each XIN and XOUT. The loopgain bench's two AC sweeps:
+* 10 MHz to 20 GHz at 200 points a decade, and 1.25 to 1.56 GHz at 5000 (0.046% steps). Writes
+* core_loop_coarse.dat and core_loop_fine.dat (frequency, t), which the post script merges
+* (measure.py, load_sweeps); it prints core_gain_db (|T| at the zero-phase crossing nearest
+* 1.402 GHz), core_f0_ghz, and |T| and its phase at 1.402 GHz.
 
 .include cells/lawsaw_bias.sp
 .include resonator/saw_zno.sp
@@ -30,13 +32,20 @@ cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno
 cwrr    xrr 0 20f
 
+.option klu
 .control
 set num_threads=1
 save xin xr
-ac dec 2500 10e6 20e9
-let t = v(xr) / v(xin)
+ac dec 200 10e6 20e9
+ac dec 5000 1.25e9 1.56e9
 set wr_singlescale
 set wr_vecnames
-wrdata core_loop.dat t
+* plot ac1 into core_loop_coarse.dat, ac2 into core_loop_fine.dat
+set sweeps = ( coarse fine )
+foreach n 1 2
+setplot ac{$n}
+let t = v(xr) / v(xin)
+wrdata core_loop_{$sweeps[$n]}.dat t
+end
 .endc
 .end

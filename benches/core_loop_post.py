@@ -1,17 +1,19 @@
 """core_loop post script: the core's broken-loop gain and phase (the core's own configuration).
 
-core_loop.dat (wrdata with wr_singlescale and wr_vecnames): frequency, then the complex t.
+core_loop_coarse.dat and core_loop_fine.dat (the deck's two AC sweeps, wrdata with wr_singlescale
+and wr_vecnames), merged by measure.load_sweeps: frequency, then the complex t.
 """
 import os
 
 import numpy as np
 
-from measure import at, column, load_wrdata, loop_gain, report
+from measure import at, column, load_sweeps, loop_gain, report
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "core_loop.dat")
-    d = load_wrdata(path)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    d = load_sweeps(*(os.path.join(folder, f"core_loop_{s}.dat") for s in ("coarse", "fine")))
+    path = "the core_loop sweeps"
     f, T = column(d, "frequency", path), column(d, "t", path)
     gain_db, fc = loop_gain(f, T)
     t0 = at(f, T, 1.402e9)

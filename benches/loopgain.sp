@@ -13,9 +13,13 @@
 * mid-rail CLK_RAW, 15 of 30 samples at tt found their operating point only by ngspice's transient
 * fallback and 2 of 30 at ss -40 C 1.32 V found none (design review RV12); the logic is judged at
 * transistor level where a row reads it (ramp, runt, osc).
-* AC from 10 MHz to 20 GHz at 2500 points a decade (0.09% steps near 1.402 GHz).
-* Writes loopgain.dat (frequency, T and the seven stage gains s1..s7); the post script prints
-* gain_db, f0_ghz, spur_loss_db and the per-stage table (DR3).
+* Two AC sweeps: 10 MHz to 20 GHz at 200 points a decade (the architecture's floor: nothing there
+* is sharp), and 1.25 to 1.56 GHz at 5000 points a decade (0.046% steps over the resonance and the
+* +-10% edges where the spurious bound is read); the post script merges them (measure.py,
+* load_sweeps). Design notes, five corners and affordable benches: the sweep against 2500 points a
+* decade. Writes loopgain_coarse.dat and loopgain_fine.dat (frequency, T, the seven stage gains
+* s1..s7 and the seven couplings c1..c7); the post script prints gain_db, f0_ghz, spur_loss_db
+* and the per-stage table (DR3).
 
 .include resonator/saw_zno.sp
 
@@ -51,8 +55,7 @@ cwor    xoutr 0 20f
 xresr   xoutr xrr 0 saw_zno
 cwrr    xrr 0 20f
 
-* KLU, the sparse solver: the same figures, faster than the default (design notes, five corners
-* and affordable benches)
+* KLU, the sparse solver: 1.8 s against 2.8 s a run at tt, 1.08 V, the data within 3e-10
 .option klu
 .control
 set num_threads=1
@@ -60,9 +63,14 @@ save xin xr xout xcore1.xpre.gn1 xcore1.xpre.o1 xcore1.xpre.gn2 xcore1.xpre.o2
 + xcore1.xpre.gn3 xcore1.pre_out xcore1.xgain.g1 xcore1.xgain.o1
 + xcore1.xgain.g2 xcore1.xgain.o2 xcore1.xgain.g3 xcore1.gain_out
 + xcore1.xdrv.g1
-ac dec 2500 10e6 20e9
+ac dec 200 10e6 20e9
+ac dec 5000 1.25e9 1.56e9
 set wr_singlescale
 set wr_vecnames
+* the same vectors from each sweep: plot ac1 into loopgain_coarse.dat, ac2 into loopgain_fine.dat
+set sweeps = ( coarse fine )
+foreach n 1 2
+setplot ac{$n}
 let t  = v(xr) / v(xin)
 let s1 = v(xcore1.xpre.o1) / v(xcore1.xpre.gn1)
 let s2 = v(xcore1.xpre.o2) / v(xcore1.xpre.gn2)
@@ -79,6 +87,7 @@ let c4 = v(xcore1.xgain.g1) / v(xcore1.pre_out)
 let c5 = v(xcore1.xgain.g2) / v(xcore1.xgain.o1)
 let c6 = v(xcore1.xgain.g3) / v(xcore1.xgain.o2)
 let c7 = v(xcore1.xdrv.g1) / v(xcore1.gain_out)
-wrdata loopgain.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7 v(xin) v(xout) v(xr)
+wrdata loopgain_{$sweeps[$n]}.dat t s1 s2 s3 s4 s5 s6 s7 c1 c2 c3 c4 c5 c6 c7 v(xin) v(xout) v(xr)
+end
 .endc
 .end

@@ -1,7 +1,8 @@
 """loopgain post script: loop gain at the main zero-phase crossing, spurious-loop loss, and the
 lead and lag table at the crossing frequency (design reviews DR3 and RV1).
 
-loopgain.dat (the loopgain deck, wrdata with wr_singlescale and wr_vecnames): frequency, then the
+loopgain_coarse.dat and loopgain_fine.dat (the loopgain deck's two AC sweeps, wrdata with
+wr_singlescale and wr_vecnames), merged into one sweep by measure.load_sweeps: frequency, then the
 complex vectors t (T = v(replica XIN) / v(XIN)), s1..s7 (each stage's output over its gate) and
 c1..c7 (each coupling network: the stage's gate over the previous stage's output, XIN for c1).
 All seven stages invert: a stage's excess lag is its phase below -180 degrees; a coupling's lead
@@ -12,14 +13,15 @@ import os
 
 import numpy as np
 
-from measure import at, column, load_wrdata, loop_gain, report, spur_loss
+from measure import at, column, load_sweeps, loop_gain, report, spur_loss
 
 STAGES = 7
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "loopgain.dat")
-    d = load_wrdata(path)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    d = load_sweeps(*(os.path.join(folder, f"loopgain_{s}.dat") for s in ("coarse", "fine")))
+    path = "the loopgain sweeps"
     f, T = column(d, "frequency", path), column(d, "t", path)
 
     gain_db, fc = loop_gain(f, T)

@@ -253,6 +253,38 @@ def load_wrdata(path):
     return out
 
 
+def merge_sweeps(*sweeps):
+    """One AC sweep from several of the same vectors ({name: array} with the scale "frequency", as
+    load_wrdata gives them), coarse first: each later sweep's points replace the points of the
+    sweeps before it within its own span, from its first frequency to its last (a fine sweep over
+    a resonance inside a coarse one). Sorted by frequency, strictly increasing."""
+    if not sweeps:
+        raise MeasureError("no sweep to merge")
+    names = set(sweeps[0])
+    if "frequency" not in names:
+        raise MeasureError(f"a sweep without the scale 'frequency' (it has {', '.join(sorted(names))})")
+    for s in sweeps:
+        if set(s) != names:
+            raise MeasureError(f"the sweeps hold other vectors: {sorted(set(s) ^ names)}")
+        if len(s["frequency"]) < 2 or np.any(np.diff(s["frequency"]) <= 0):
+            raise MeasureError("a sweep with fewer than two points or frequencies not increasing")
+    out = {name: np.asarray(sweeps[0][name]) for name in names}
+    for s in sweeps[1:]:
+        f = s["frequency"]
+        keep = (out["frequency"] < f[0]) | (out["frequency"] > f[-1])
+        out = {name: np.concatenate([out[name][keep], np.asarray(s[name])]) for name in names}
+    order = np.argsort(out["frequency"], kind="stable")
+    out = {name: a[order] for name, a in out.items()}
+    if np.any(np.diff(out["frequency"]) <= 0):
+        raise MeasureError("the merged frequencies are not strictly increasing")
+    return out
+
+
+def load_sweeps(*paths):
+    """merge_sweeps of the wrdata files at paths (coarse first, then the finer ones)."""
+    return merge_sweeps(*(load_wrdata(p) for p in paths))
+
+
 def column(data, name, path="the data file"):
     """data[name], or a MeasureError naming what the file holds."""
     if name not in data:

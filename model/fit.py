@@ -4,8 +4,9 @@
 
 For each corner, one at a time (one simulation process), it runs through signoff, on the drawn and
 extracted core and bias (the squarer is a schematic):
-  1. `signoff sim CONFIG loopgain --corner C --samples 0`: the loopgain AC run. From its
-     loopgain.dat, A = v(xout) / v(xin) is fitted as A0 prod(1 + s/z) / prod(1 + s/p) over 1.0 to
+  1. `signoff sim CONFIG loopgain --corner C --samples 0 --at vdd=V`, V the corner's own supply:
+     the loopgain AC run. From its two sweeps, loopgain_coarse.dat and loopgain_fine.dat merged by
+     measure.load_sweeps as the bench's post script merges them, A = v(xout) / v(xin) is fitted as A0 prod(1 + s/z) / prod(1 + s/p) over 1.0 to
      2.0 GHz (3 zeros, 5 poles), and the load at the resonator's OUT, read back through the
      resonator's own equations from H = v(xr) / v(xout), less the 20 fF of wiring, as XIN's input
      admittance Yin over 1.25 to 1.55 GHz (2 zeros, 1 pole);
@@ -25,6 +26,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -33,10 +35,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import MeasureError, column, load_wrdata  # noqa: E402
+from measure import MeasureError, column, load_sweeps, load_wrdata  # noqa: E402
 import lawsaw_model as lm  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+SWEEPS = ["loopgain_coarse.dat", "loopgain_fine.dat"]    # the loopgain deck's two AC sweeps
 W0 = 2 * np.pi * lm.F_REF                 # frequency scale of the fits
 AMP_BAND, AMP_ORDER = (1.0e9, 2.0e9), (3, 5)
 YIN_BAND, YIN_ORDER = (1.25e9, 1.55e9), (2, 1)
@@ -94,9 +97,10 @@ def load_from_h(f, h_meas):
     return (h0 / h_meas - 1) / zo
 
 
-def fit_loopgain(path):
-    """Amplifier and input admittance from one loopgain.dat."""
-    d = load_wrdata(path)
+def fit_loopgain(folder):
+    """Amplifier and input admittance from one loopgain run's two sweeps in folder."""
+    d = load_sweeps(*(Path(folder) / name for name in SWEEPS))
+    path = f"the loopgain sweeps in {folder}"
     f = column(d, "frequency", path)
     xin, xout, xr = (column(d, n, path) for n in ("v(xin)", "v(xout)", "v(xr)"))
     a = xout / xin
@@ -257,8 +261,9 @@ def bench():
 
 # --- the generator ---------------------------------------------------------------------------
 
-def signoff_sim(config, bench_name, corner, extra_env=None, samples0=False):
+def signoff_sim(config, bench_name, corner, extra_env=None, samples0=False, vdd=None):
     cmd = ["signoff", "sim", config, bench_name, "--corner", corner] + (["--samples", "0"] if samples0 else [])
+    cmd += ["--at", f"vdd={vdd:g}"] if vdd is not None else []
     env = dict(os.environ, **(extra_env or {}))
     print("running:", " ".join(cmd), *(f"{k}={v}" for k, v in (extra_env or {}).items()), flush=True)
     run = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
@@ -266,6 +271,15 @@ def signoff_sim(config, bench_name, corner, extra_env=None, samples0=False):
     if run.returncode != 0:
         raise FitError(f"{' '.join(cmd)}: exit {run.returncode}")
     return run.stdout
+
+
+def own_vdd(corner):
+    """The corner's own supply in the locked limits (the loop rows run at other supplies)."""
+    with open(ROOT / "signoff" / "lawsaw.limits.toml", "rb") as fh:
+        for c in tomllib.load(fh)["corner"]:
+            if c["name"] == corner:
+                return float(c["vdd"])
+    raise FitError(f"no corner {corner} in the locked limits")
 
 
 def run_folder(config, bench_name, corner):
@@ -304,10 +318,12 @@ def main():
     for corner in args.corners.split(","):
         keep = ROOT / "build" / "model" / corner
         keep.mkdir(parents=True, exist_ok=True)
+        vdd = own_vdd(corner)
         if not args.reuse:
-            signoff_sim(args.config, "loopgain", corner, samples0=True)
-            shutil.copy(run_folder(args.config, "loopgain", corner) / "loopgain.dat", keep)
-        fit, amp_err, y_err = fit_loopgain(keep / "loopgain.dat")
+            signoff_sim(args.config, "loopgain", corner, samples0=True, vdd=vdd)
+            for name in SWEEPS:      # signoff's folder of a run with --at: CORNER_vdd_V
+                shutil.copy(run_folder(args.config, "loopgain", f"{corner}_vdd_{vdd:g}") / name, keep)
+        fit, amp_err, y_err = fit_loopgain(keep)
         fd = float(f"{small_signal_f(fit):.6e}")       # as the drive deck gets it
         print(f"{corner}: A fit {amp_err[0]:.3f} dB {amp_err[1]:.3f} deg, Yin fit {y_err[0]:.3f} dB "
               f"{y_err[1]:.3f} deg; small-signal f {fd / 1e9:.6f} GHz", flush=True)
@@ -324,7 +340,7 @@ def main():
         out["corners"][corner] = fit
         out["runs"][corner] = ([f"refit (--reuse) from build/model/{corner}/, the copies of an earlier "
                                 "run's loopgain and model_fit data"] if args.reuse else
-                               [f"signoff sim {args.config} loopgain --corner {corner} --samples 0",
+                               [f"signoff sim {args.config} loopgain --corner {corner} --samples 0 --at vdd={vdd:g}",
                                 f"LAWSAW_DRIVE_HZ={fd:.6e} signoff sim {args.config} model_fit --corner {corner}"])
     Path(args.out).write_text(json.dumps(out, indent=1) + "\n")
     print(f"wrote {args.out}")

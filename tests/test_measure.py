@@ -255,6 +255,81 @@ def test_spur_loss_needs_the_main_crossing():
         m.spur_loss(f, 2 * H(f), 1.3e9)
 
 
+# --- merging a coarse and a fine sweep ---------------------------------------------------------
+
+def sweeps(per_decade=200, fine_per_decade=5000, fine=(1.25e9, 1.56e9)):
+    """The loop benches' two sweeps as the decks run them (ngspice's dec points from the start
+    frequency), of T = 2 H at the resonance and a broad spurious crossing, 0.1 H at 370 MHz with
+    Q = 3 (the amplifier's own phase, not a second resonator: nothing sharp outside the fine span)."""
+    def dec(lo, hi, n):
+        return lo * 10 ** (np.arange(int(np.floor(np.log10(hi / lo) * n + 1e-9)) + 1) / n)
+    def T(f):
+        return 2 * H(f) + 0.1 * H(f, 370e6, 3)
+    c = dec(10e6, 20e9, per_decade)
+    f = dec(*fine, fine_per_decade)
+    return ({"frequency": c, "t": T(c), "v(xin)": np.ones_like(c)},
+            {"frequency": f, "t": T(f), "v(xin)": np.ones_like(f)}, T)
+
+
+def test_merge_sweeps_takes_the_fine_points_inside_its_span():
+    coarse, fine, T = sweeps()
+    d = m.merge_sweeps(coarse, fine)
+    f = d["frequency"]
+    assert np.all(np.diff(f) > 0)
+    inside = (f >= fine["frequency"][0]) & (f <= fine["frequency"][-1])
+    assert f[inside] == pytest.approx(fine["frequency"], rel=1e-15)
+    outside = (coarse["frequency"] < fine["frequency"][0]) | (coarse["frequency"] > fine["frequency"][-1])
+    assert f[~inside] == pytest.approx(coarse["frequency"][outside], rel=1e-15)
+    assert d["t"] == pytest.approx(T(f), rel=1e-12)       # each value stays with its frequency
+    assert set(d) == {"frequency", "t", "v(xin)"}
+
+
+def test_merge_sweeps_order_of_the_fine_one_rules():
+    # the later sweep replaces within its span: a fine sweep given first is overwritten by the coarse
+    coarse, fine, _ = sweeps()
+    assert len(m.merge_sweeps(fine, coarse)["frequency"]) == len(coarse["frequency"])
+
+
+def test_merged_sweep_measures_as_a_dense_one():
+    # loop gain, zero-phase frequency and spurious loss on the merged sweep against the dense grid
+    coarse, fine, T = sweeps()
+    d = m.merge_sweeps(coarse, fine)
+    f_dense = grid()
+    g, fc = m.loop_gain(d["frequency"], d["t"])
+    g0, fc0 = m.loop_gain(f_dense, T(f_dense))
+    assert fc == pytest.approx(fc0, rel=1e-5)
+    assert g == pytest.approx(g0, abs=1e-3)
+    loss, rule = m.spur_loss(d["frequency"], d["t"], fc)
+    loss0, _ = m.spur_loss(f_dense, T(f_dense), fc0)
+    assert rule == "crossings"
+    assert loss == pytest.approx(loss0, abs=0.01)           # 0.006 dB: |T| linear over 1.16% steps
+    # the coarse sweep alone misses the resonance's crossing by far more
+    gc, fcc = m.loop_gain(coarse["frequency"], coarse["t"])
+    assert abs(fcc / fc0 - 1) > 10 * abs(fc / fc0 - 1)
+
+
+def test_merge_sweeps_refuses_what_is_not_one_circuit_s_sweeps():
+    coarse, fine, _ = sweeps()
+    with pytest.raises(m.MeasureError, match="other vectors"):
+        m.merge_sweeps(coarse, {"frequency": fine["frequency"], "t": fine["t"]})
+    with pytest.raises(m.MeasureError, match="scale"):
+        m.merge_sweeps({"t": coarse["t"]})
+    with pytest.raises(m.MeasureError, match="not increasing"):
+        m.merge_sweeps(coarse, {k: v[::-1] for k, v in fine.items()})
+    with pytest.raises(m.MeasureError):
+        m.merge_sweeps()
+
+
+def test_load_sweeps_reads_and_merges_files(tmp_path):
+    coarse, fine, T = sweeps()
+    write_dat(tmp_path / "a_coarse.dat", coarse)
+    write_dat(tmp_path / "a_fine.dat", fine)
+    d = m.load_sweeps(tmp_path / "a_coarse.dat", tmp_path / "a_fine.dat")
+    assert d["t"] == pytest.approx(T(d["frequency"]), rel=1e-9)
+    with pytest.raises(m.MeasureError):
+        m.load_sweeps(tmp_path / "a_coarse.dat", tmp_path / "missing.dat")
+
+
 # --- pushing, phase margin --------------------------------------------------------------------
 
 def test_pushing():
@@ -432,25 +507,28 @@ def test_osc_post_without_oscillation_fails(tmp_path):
 
 
 def test_post_without_its_file_fails(tmp_path):
-    for script in ("osc_post.py", "loopgain_post.py", "pushing_post.py", "settle_post.py",
-                   "auxloop_post.py"):
+    for script in ("osc_post.py", "loopgain_post.py", "core_loop_post.py", "pushing_post.py",
+                   "settle_post.py", "auxloop_post.py"):
         run, _ = post(script, tmp_path)
         assert run.returncode != 0 and "measure error" in run.stderr, script
 
 
 def test_loopgain_post(tmp_path):
-    f = grid()
+    # the deck's two sweeps, coarse and fine, which the post merges
     stage = -2.0 * np.exp(-1j * np.radians(10))        # inverting, gain 2, 10 deg of lag
     coupling = 0.9 * np.exp(1j * np.radians(5))         # each coupling: -0.9 dB, 5 deg of lead
-    write_dat(tmp_path / "loopgain.dat",
-              {"frequency": f, "t": 8.0 * H(f) ** 3,
-               **{f"s{n}": stage * np.ones_like(f) for n in range(1, 8)},
-               **{f"c{n}": coupling * np.ones_like(f) for n in range(1, 8)}})
+    coarse, fine, _ = sweeps()
+    for name, f in (("coarse", coarse["frequency"]), ("fine", fine["frequency"])):
+        write_dat(tmp_path / f"loopgain_{name}.dat",
+                  {"frequency": f, "t": 8.0 * H(f) ** 3,
+                   **{f"s{n}": stage * np.ones_like(f) for n in range(1, 8)},
+                   **{f"c{n}": coupling * np.ones_like(f) for n in range(1, 8)}})
     run, fig = post("loopgain_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["coupling2_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-3)
     assert fig["coupling2_lead_deg"] == pytest.approx(5, abs=1e-2)
-    assert fig["gain_db"] == pytest.approx(20 * np.log10(8), abs=1e-3)
+    # |T| = 8 |H|^3 interpolated between fine points 0.046% apart: at most 0.0035 dB low
+    assert fig["gain_db"] == pytest.approx(20 * np.log10(8), abs=4e-3)
     assert fig["f0_ghz"] == pytest.approx(1.402, rel=1e-6)
     assert "# spur_loss_db rule: mag_bound" in run.stdout
     assert fig["stage3_gain_db"] == pytest.approx(20 * np.log10(2), abs=1e-3)
@@ -460,6 +538,22 @@ def test_loopgain_post(tmp_path):
     assert fig["couplings_lead_deg"] == pytest.approx(35, abs=1e-2)
     assert fig["amp_gain_db"] == pytest.approx(7 * 20 * np.log10(2 * 0.9), abs=1e-3)
     assert fig["amp_lag_deg"] == pytest.approx(70 - 35, abs=1e-2)
+    # without its fine sweep the post fails rather than read the coarse one alone
+    (tmp_path / "loopgain_fine.dat").unlink()
+    run, _ = post("loopgain_post.py", tmp_path)
+    assert run.returncode != 0 and "measure error" in run.stderr
+
+
+def test_core_loop_post(tmp_path):
+    coarse, fine, _ = sweeps()
+    for name, f in (("coarse", coarse["frequency"]), ("fine", fine["frequency"])):
+        write_dat(tmp_path / f"core_loop_{name}.dat", {"frequency": f, "t": 8.0 * H(f) ** 3})
+    run, fig = post("core_loop_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["core_gain_db"] == pytest.approx(20 * np.log10(8), abs=4e-3)   # as above
+    assert fig["core_f0_ghz"] == pytest.approx(1.402, rel=1e-6)
+    # at(): real and imaginary parts interpolated, the chord of a turning phasor: 0.008 dB low
+    assert fig["core_t_1g402_db"] == pytest.approx(20 * np.log10(8), abs=0.012)
 
 
 def test_pushing_post(tmp_path):
