@@ -9,6 +9,8 @@ PYTHON  ?= python3
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
+# cores for the `signoff sim` runs below, e.g. make schematic-loop SIM_J="-j 3" (default: signoff's)
+SIM_J   ?=
 
 .PHONY: sim test deps pytest layout layout-png ctrl extracted signoff loopgain schematic-loop results plots model clean
 
@@ -75,10 +77,11 @@ signoff-%:
 
 test: pytest signoff
 
-# The loop rows on the schematic netlists (30 samples at each corner), kept beside the sign-off
+# The loop rows on the schematic netlists, as the rows run them: the lock's five corners, each at
+# the rows' two supplies (their at, 1.08 and 1.32 V), 30 samples each; kept beside the sign-off
 # run's extracted figures in the README's table.
 schematic-loop: deps ctrl
-	signoff sim $(CONFIG) loopgain --samples 30 --schematic
+	signoff sim $(CONFIG) loopgain --samples 30 --schematic $(SIM_J)
 	rm -rf build/schematic-loop && cp -r build/signoff/lawsaw.sim.loopgain/spec build/schematic-loop
 
 # The model's fit, model/fit.json (committed, generated): loopgain, drive and noise runs on the
@@ -86,9 +89,10 @@ schematic-loop: deps ctrl
 model: deps layout extracted ctrl
 	$(PY) model/fit.py
 
-# The datasheet's loop-gain plot from one loopgain run a corner (extracted, no mismatch).
+# The datasheet's loop-gain plot from one loopgain run a corner and supply (extracted, no
+# mismatch): the five corners at the loop rows' two supplies, in one signoff run.
 plots: deps layout extracted ctrl
-	for c in tt slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) loopgain --corner $$c --samples 0 || exit 1; done
+	signoff sim $(CONFIG) loopgain --samples 0 --at vdd=1.08,1.32 $(SIM_J)
 	$(PY) tools/plot_loop.py build/signoff/lawsaw.sim.loopgain/spec docs/loopgain_corners.png
 
 # The README's and the datasheet's tables of results, from the last sign-off run's logs (tools/results.py).
