@@ -17,7 +17,14 @@ gives per corner the worst over that corner's runs (mismatch samples too): the l
 with a lower limit, the greatest for one with an upper limit, and the range for a row with both. A run that printed no value for the
 figure is shown as "no value" with the first error line of its logs. Nothing here judges a row:
 the verdicts are signoff's.
+
+A row's runs at a corner are signoff's folders RUN = CORNER and CORNER_sample_N; for a row with
+`at` (the loop rows: at = {vdd = [1.08, 1.32]}) each combination of its conditions has its own
+folders, CORNER_vdd_1.08 and CORNER_vdd_1.08_sample_N (signoff's name of the run with the
+characters other than letters, digits and . + - made _), and the cell gives each combination's
+worst apart: "1.08 V: ...; 1.32 V: ...".
 """
+import itertools
 import os
 import re
 import sys
@@ -25,7 +32,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # default of --runs DIR
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
@@ -54,16 +61,28 @@ def figures(folder):
     return found, error
 
 
-def cell(runs_dir, row, corner):
+def conditions(row):
+    """The row's combinations of its `at` conditions: [(folder suffix, label)], [("", "")] without."""
+    at = row.get("at", {})
+    keys = list(at)
+    values = [v if isinstance(v, list) else [v] for v in at.values()]
+    unit = {"vdd": " V", "temp": " C"}
+    out = []
+    for combo in itertools.product(*values):
+        suffix = "".join(f"_{k}_{v}" for k, v in zip(keys, combo))
+        label = ", ".join(f"{v}{unit[k]}" if k in unit else f"{k}={v}" for k, v in zip(keys, combo))
+        out.append((re.sub(r"[^\w.+-]", "_", suffix), label))
+    return out or [("", "")]
+
+
+def cell(runs_dir, row, corner, suffix=""):
+    """The worst of the row's runs at the corner under one combination of conditions (suffix)."""
     bench, name = row["figure"].split(".", 1)
-    if "corners" in row and corner not in row["corners"]:
-        bound = " (no limit at this corner)"
-    else:
-        bound = ""
     folder = os.path.join(runs_dir, bench)
     if not os.path.isdir(folder):
         return "not run"
-    runs = [d for d in os.listdir(folder) if d == corner or d.startswith(corner + "_sample_")]
+    base = corner + suffix
+    runs = [d for d in os.listdir(folder) if d == base or d.startswith(base + "_sample_")]
     if not runs:
         return "-"
     values, errors = [], []
@@ -83,7 +102,21 @@ def cell(runs_dir, row, corner):
             text += f" (worst of {len(values)})"
     if errors:
         text += f" no value in {len(errors)} of {len(runs)} runs: {errors[0]}"
-    return (text + bound).strip()
+    return text.strip()
+
+
+def row_cell(runs_dir, schem_dir, row, corner):
+    """The table's cell: each combination of the row's conditions, with the schematic's beside."""
+    parts = []
+    for suffix, label in conditions(row):
+        text = cell(runs_dir, row, corner, suffix)
+        if schem_dir and row["figure"].startswith("loopgain."):
+            text += f"; schematic {cell(schem_dir, row, corner, suffix)}"
+        parts.append(f"{label}: {text}" if label else text)
+    text = " / ".join(parts)
+    if "corners" in row and corner not in row["corners"]:
+        text += " (no limit at this corner)"
+    return text
 
 
 def main():
@@ -102,12 +135,7 @@ def main():
         limit = " and ".join(f"{k} {row[k]}" for k in ("min", "max") if k in row)
         if row.get("stretch"):
             limit += " (stretch)"
-        cells = []
-        for c in CORNERS:
-            text = cell(runs_dir, row, c)
-            if schem_dir and row["figure"].startswith("loopgain."):
-                text += f"; schematic {cell(schem_dir, row, c)}"
-            cells.append(text.replace("|", "/"))
+        cells = [row_cell(runs_dir, schem_dir, row, c).replace("|", "/") for c in CORNERS]
         out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
                    + " | ".join(cells) + " |")
     table = "\n".join(out)
