@@ -79,10 +79,12 @@ test: pytest signoff
 
 # The loop rows on the schematic netlists, as the rows run them: the lock's five corners, each at
 # the rows' two supplies (their at, 1.08 and 1.32 V), 30 samples each; kept beside the sign-off
-# run's extracted figures in the README's table.
+# run's extracted figures in the README's table. The runs are kept even when a row is missed (the
+# table shows each figure, the verdicts are signoff's), and the target then fails with signoff's status.
 schematic-loop: deps ctrl
-	signoff sim $(CONFIG) loopgain --samples 30 --schematic $(SIM_J)
-	rm -rf build/schematic-loop && cp -r build/signoff/lawsaw.sim.loopgain/spec build/schematic-loop
+	signoff sim $(CONFIG) loopgain --samples 30 --schematic $(SIM_J); status=$$?; \
+	rm -rf build/schematic-loop && cp -r build/signoff/lawsaw.sim.loopgain/spec build/schematic-loop; \
+	exit $$status
 
 # The model's fit, model/fit.json (committed, generated): loopgain, drive and noise runs on the
 # extracted core and bias at the four corners (signoff/lawsaw_fit.toml), then the fit.
@@ -90,10 +92,12 @@ model: deps layout extracted ctrl
 	$(PY) model/fit.py
 
 # The datasheet's loop-gain plot from one loopgain run a corner and supply (extracted, no
-# mismatch): the five corners at the loop rows' two supplies, in one signoff run.
+# mismatch): the five corners at the loop rows' two supplies, in one signoff run. The plot is
+# drawn from whatever runs measured (a missing one is plot_loop's error), then signoff's status.
 plots: deps layout extracted ctrl
-	signoff sim $(CONFIG) loopgain --samples 0 --at vdd=1.08,1.32 $(SIM_J)
-	$(PY) tools/plot_loop.py build/signoff/lawsaw.sim.loopgain/spec docs/loopgain_corners.png
+	signoff sim $(CONFIG) loopgain --samples 0 --at vdd=1.08,1.32 $(SIM_J); status=$$?; \
+	$(PY) tools/plot_loop.py build/signoff/lawsaw.sim.loopgain/spec docs/loopgain_corners.png && \
+	exit $$status
 
 # The README's and the datasheet's tables of results, from the last sign-off run's logs (tools/results.py).
 results:

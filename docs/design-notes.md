@@ -361,3 +361,89 @@ from 1.4038 to 1.4084 GHz (0.33%; design review DR9).
 **Phase noise.** Leeson from .noise (rppd and rhigh checked to make 4kTR): -78.5 dBc/Hz at 1 MHz at
 tt, -67.9 to -73.2 at the other corners, against the stretch row's -75. The flicker corner, 21 to
 25 MHz read from XOUT's baseband noise, costs about 14 dB; white noise alone gives -82 to -92.
+
+## Five corners and affordable benches
+
+**The loop benches carried the logic's flops at a mid-rail clock (design review RV12).** With the
+logic's transistors in loopgain, CLK_RAW sat at mid-rail at the operating point: 15 of 30 samples
+at tt found it only by ngspice's transient fallback, 2 of 30 at ss -40 C 1.32 V found none. Fix:
+loopgain carries the logic's input load in its place, in both instances of the IP (the one under
+test and the replica): 5.2 fF on CLK_RAW (the flow's netlist drives two buf_2 inputs from
+clk_raw, 2.62 fF each in the kit's typical Liberty), EN straight into the bias block (the logic's
+en_analog, EN OR gate-open, is high with EN high), the squarer's CLKN at VDD (the gate shut), no
+power-on reset; en_analog_v and ena_v are no longer printed there. Against the deck with the
+logic, both at 2500 points a decade, no mismatch, extracted (scratch benches through `signoff sim`
+of the two decks): tt 1.2 V 14.500 and 14.500 dB, 1.403865 and 1.403863 GHz, spurious loss 14.311
+and 14.311 dB; slow_cold 1.32 V 21.940 and 21.940 dB, 1.399220 and 1.399218 GHz, 5.602 and
+5.603 dB; fast_hot 1.08 V 5.392 and 5.407 dB, 1.410035 and 1.410011 GHz (-0.002%), 24.167 and
+24.148 dB. The replica's squarer had its CLKN on its own CLK_RAW (the gate open); with it so, the
+figures move by under 0.0002 dB and 1 kHz at the same three points: its XIN does not see it.
+Every one of the 310 loop runs below found its operating point without the transient fallback.
+In each run.log: no "Transient op", no source stepping, no true gmin stepping, no "stepping
+failed", no error; both AC analyses' operating points (661 and 482 data rows, both written) came
+by plain Newton in 6 runs and by dynamic gmin stepping, completed, in 304 (its first Newton pass
+ends in a "singular matrix" warning, mostly at the driver's gate filter node f; the deck with the
+logic gives the same warning and stepping at nominal). `make schematic-loop`: the same in all 300
+runs (292 with dynamic gmin stepping).
+
+**The AC sweep: 1143 points in place of 8253.** loopgain and core_loop sweep 10 MHz to 20 GHz at
+200 points a decade (the architecture's floor) and 1.25 to 1.56 GHz at 5000 points a decade
+(0.046% steps, finer than the former 0.092%); the fine span holds the resonance, the +-10% edges
+where the spurious bound is read and the model's admittance band. The post scripts and the
+model's fit merge the two sweeps by one function (measure.py, merge_sweeps: the fine sweep's
+points replace the coarse ones within its span). Scratch benches of the same deck with five
+sweeps in one run (no mismatch, extracted), new against 2500 points a decade:
+tt 1.2 V 14.5004 against 14.4997 dB, 1.403864 against 1.403863 GHz, 14.3116 against 14.3112 dB;
+slow_cold 1.32 V 21.9427 against 21.9395 dB, 1.399224 against 1.399218 GHz, 5.6038 against
+5.6025 dB; fast_hot 1.08 V 5.4093 against 5.4066 dB, 1.410005 against 1.410011 GHz, 24.1485
+against 24.1475 dB. Over these, the other seven corner and supply points and 30 mismatch samples
+each at slow_cold 1.32 V and fast_hot 1.08 V: gain within 0.0041 dB, zero-phase frequency within
+0.0012%, spurious loss within 0.0014 dB of the 2500-point sweep; halving the fine step moves the
+gain by at most 0.0010 dB and the frequency by at most 0.0002%; halving the coarse step moves the
+spurious loss by at most 0.0014 dB. core_loop at the five corners: within 0.004 dB and 0.0012% of
+its 2500-point sweep (`signoff sim signoff/lawsaw_core.toml core_loop`, the old deck beside). A
+refit of the model's amplifier and admittance at tt from the merged sweep moves its small-signal
+zero-phase frequency by 0.0015% against model/fit.json (not regenerated here; its amplifier fit's
+largest error is 0.087 dB and 0.40 deg, the fine span weighing more, against 0.058 dB and 0.27 deg).
+
+**The loop rows at five corners and both supplies.** Extracted core and bias, worst of 31 (30
+mismatch samples, `signoff sim signoff/lawsaw.toml loopgain --samples 30 -j 3`, and the nominal
+run, `... --samples 0 --at vdd=1.08,1.32 -j 3`; signoff's rows with `at` run the 30 samples and
+no nominal, so a sign-off's cells are worst of 30):
+
+| corner | supply | loop gain (dB) | spurious loss (dB) | zero-phase frequency (GHz) |
+|---|---|---|---|---|
+| tt | 1.08 V | 9.24 | 16.21 | 1.39806 to 1.40061 (-0.28 to -0.10%) |
+| tt | 1.32 V | 14.93 | 11.14 | 1.40589 to 1.40818 (+0.28 to +0.44%) |
+| slow_cold | 1.08 V | 9.70 | 11.73 | 1.38508 to 1.38953 (-1.21 to -0.89%) |
+| slow_cold | 1.32 V | 20.56 | 4.00 | 1.39759 to 1.40040 (-0.31 to -0.11%) |
+| slow_hot | 1.08 V | 4.84 | 16.58 | 1.38204 to 1.38639 (-1.42 to -1.11%) |
+| slow_hot | 1.32 V | 13.59 | 10.69 | 1.39371 to 1.39631 (-0.59 to -0.41%) |
+| fast_cold | 1.08 V | 9.49 | 16.81 | 1.41034 to 1.41301 (+0.59 to +0.79%) |
+| fast_cold | 1.32 V | 12.37 | 12.59 | 1.41990 to 1.42348 (+1.28 to +1.53%) |
+| fast_hot | 1.08 V | 3.97 | 23.16 | 1.40870 to 1.41090 (+0.48 to +0.63%) |
+| fast_hot | 1.32 V | 6.03 | 19.94 | 1.41589 to 1.41849 (+0.99 to +1.18%) |
+
+The loop-gain row holds everywhere, by 0.97 dB at fast_hot 1.08 V (sample 19). On the schematic
+(`make schematic-loop`, worst of 30) the least gain is 4.00 dB there and the frequency spans
+-0.44% (slow_hot 1.08 V) to +2.39% (fast_cold 1.32 V).
+
+**The spurious loss misses at slow_cold 1.32 V (not fixed: the amplifier's redesign).** 4.00 dB
+at worst (sample 24) against the 6 dB row, 26 of 31 runs under 6 dB, the nominal 5.60 dB, median
+5.51 dB; schematic 2.86 dB at worst. Cause: the zero-phase crossing near 0.37 GHz (design review
+RV16), whose loop gain grows with the supply. The review's 4.85 dB at worst of 30 there came from
+other draws, not another circuit: a sample's mismatch depends on the devices ahead of the core in
+the deck, and the logic's transistors took draws of the same seed (scratch copies of the deck
+with the logic at slow_cold 1.32 V: sample 1 5.43 dB against 4.81 dB without them, sample 24
+4.99 against 4.00; the median then was 5.45).
+
+**The benches' cost.** loopgain: one run takes 1.6 to 2.6 s of ngspice on one thread (KLU; 2.8 s
+with the default solver at tt 1.08 V), 2.47 s of CPU with its post and signoff's share (752.9 s
+for the 305 runs of the samples call, 33.4 s for the 10 nominal runs): 12.9 CPU-minutes for the
+310 runs, 4.6 minutes on three cores. Before, loopgain took 71 CPU-minutes for its 124 runs at
+four corners (CI run of 3035740), 15 to 23 s a run with the logic where the operating point
+converged and about 3 minutes where it fell back to a transient. `make schematic-loop`: 567.7 s of
+CPU for 305 runs, 3.3 minutes on three cores. The cells' own configurations at five corners
+(`signoff run signoff/lawsaw_core.toml`, `signoff run signoff/lawsaw_bias.toml`): SIGNOFF PASS,
+core_loop_gain 5.53 dB at fast_hot (least of five), bias_block_settling 40.8 ns at fast_hot
+(59.8 ns at slow_cold, the slowest).
