@@ -377,7 +377,7 @@ of the two decks): tt 1.2 V 14.500 and 14.500 dB, 1.403865 and 1.403863 GHz, spu
 and 14.311 dB; slow_cold 1.32 V 21.940 and 21.940 dB, 1.399220 and 1.399218 GHz, 5.602 and
 5.603 dB; fast_hot 1.08 V 5.392 and 5.407 dB, 1.410035 and 1.410011 GHz (-0.002%), 24.167 and
 24.148 dB. The replica's squarer had its CLKN on its own CLK_RAW (the gate open); with it so, the
-figures move by under 0.0002 dB and 1 kHz at the same three points: its XIN does not see it.
+figures move by at most 0.0003 dB and 1 kHz at the same three points: its XIN does not see it.
 Every one of the 310 loop runs below found its operating point without the transient fallback.
 In each run.log: no "Transient op", no source stepping, no true gmin stepping, no "stepping
 failed", no error; both AC analyses' operating points (661 and 482 data rows, both written) came
@@ -386,7 +386,7 @@ ends in a "singular matrix" warning, mostly at the driver's gate filter node f; 
 logic gives the same warning and stepping at nominal). `make schematic-loop`: the same in all 300
 runs (292 with dynamic gmin stepping).
 
-**The AC sweep: 1143 points in place of 8253.** loopgain and core_loop sweep 10 MHz to 20 GHz at
+**The AC sweep: 1143 points in place of 8253 (1124 after the merge).** loopgain and core_loop sweep 10 MHz to 20 GHz at
 200 points a decade (the architecture's floor) and 1.25 to 1.56 GHz at 5000 points a decade
 (0.046% steps, finer than the former 0.092%); the fine span holds the resonance, the +-10% edges
 where the spurious bound is read and the model's admittance band. The post scripts and the
@@ -396,7 +396,7 @@ sweeps in one run (no mismatch, extracted), new against 2500 points a decade:
 tt 1.2 V 14.5004 against 14.4997 dB, 1.403864 against 1.403863 GHz, 14.3116 against 14.3112 dB;
 slow_cold 1.32 V 21.9427 against 21.9395 dB, 1.399224 against 1.399218 GHz, 5.6038 against
 5.6025 dB; fast_hot 1.08 V 5.4093 against 5.4066 dB, 1.410005 against 1.410011 GHz, 24.1485
-against 24.1475 dB. Over these, the other seven corner and supply points and 30 mismatch samples
+against 24.1475 dB. Over these, the other eight corner and supply points and 30 mismatch samples
 each at slow_cold 1.32 V and fast_hot 1.08 V: gain within 0.0041 dB, zero-phase frequency within
 0.0012%, spurious loss within 0.0014 dB of the 2500-point sweep; halving the fine step moves the
 gain by at most 0.0010 dB and the frequency by at most 0.0002%; halving the coarse step moves the
