@@ -38,7 +38,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from measure import MeasureError, column, load_sweeps, load_wrdata  # noqa: E402
 import lawsaw_model as lm  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SWEEPS = ["loopgain_coarse.dat", "loopgain_fine.dat"]    # the loopgain deck's two AC sweeps
 W0 = 2 * np.pi * lm.F_REF                 # frequency scale of the fits
 AMP_BAND, AMP_ORDER = (1.0e9, 2.0e9), (3, 5)
