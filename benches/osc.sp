@@ -28,9 +28,12 @@ cwo     xout 0 20f
 xres    xout xin 0 saw_zno
 cwi     xin 0 20f
 
-* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
-* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+* KLU, the sparse solver (design notes, the logic in the loop); the trapezoidal method in place of
+* the configuration's gear: at tt the same figures (start-up 45.95 against 46.74 ns, READY 225.22
+* against 225.49 ns, duty 48.57 against 48.58%, power 17.768 against 17.766 mW) in 19 minutes
+* against 29 (design notes, affordable benches); a 20 ps maximum step took longer than 10 ps
 .option klu
+.option method=trap
 .control
 set num_threads=1
 save xout clk ready xdut.clk_raw xdut.en_analog ibias i(vdd) i(vib)

@@ -494,3 +494,16 @@ CPU for 305 runs, 3.3 minutes on three cores. The cells' own configurations at f
 (`signoff run signoff/lawsaw_core.toml`, `signoff run signoff/lawsaw_bias.toml`): SIGNOFF PASS,
 core_loop_gain 5.53 dB at fast_hot (least of five), bias_block_settling 40.8 ns at fast_hot
 (59.8 ns at slow_cold, the slowest).
+
+**The osc bench with the logic took 29 minutes at tt, at the edge of a bench's 30.** `signoff sim`
+of osc at tt (gear, 10 ps, the logic at transistor level; scratch configuration, with up to eight
+other runs on the machine): 1735 s, against the 18.5 minutes of an earlier run on a quieter machine.
+Cause: the logic's ~400 devices at every Newton step; gear's error control takes small steps on
+the analog loop too. Fix: the trapezoidal method at the same 10 ps maximum step, as the frequency
+bench: 1154 s with the same figures (start-up 45.95 against 46.74 ns, clk_raw_ns 36.16 against
+36.19, READY 225.22 against 225.49 ns, duty 48.57 against 48.58%, amplitude 0.9430 against
+0.9429 Vpp, power 17.768 against 17.766 mW). A 20 ps maximum step was slower still (stopped
+after 22 CPU-minutes). The bench's limit is set to 45 minutes for a loaded machine. Tried on the
+runt bench and not taken: the trapezoidal method at its 5 ps step took 810 s at tt with the same
+counts (82 runts, steps -1/0/+1: 7/75/0), no faster than gear: the runts' source corners set its
+steps, not the error control.
