@@ -14,7 +14,7 @@ export SDC_FILE      = $(LAWSAW_ROOT)/flow/constraint.sdc
 # The SDC again after the clock tree (POST_CTS_TCL): SDC_FILE is unset by then.
 export LAWSAW_SDC    = $(LAWSAW_ROOT)/flow/constraint.sdc
 
-# 23 cells from synthesis (40 placed with the flow's buffers and tie): a small die. CORE_MARGIN (the platform's 17.5 um) holds the supply rings.
+# 26 cells from synthesis with the tie (42 placed with the flow's buffers): a small die. CORE_MARGIN (the platform's 17.5 um) holds the supply rings.
 export DIE_AREA  = 0 0 75 75
 export CORE_AREA = 17.5 17.5 57.5 57.5
 export PLACE_DENSITY = 0.45

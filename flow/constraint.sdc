@@ -49,7 +49,12 @@ set_false_path -hold -from [get_cells u_cnt8] -to [get_pins u_sync1/D]
 
 # en and por_n are asynchronous pins (the enable pin and the supply detector's output): they clear
 # the count (and por_n every register) at any phase, and their release reaches registers whose
-# D equals Q or a count that may start one edge late. Their paths are bounded, not timed to a clock.
+# D equals Q or a count that may start one edge late. por_n also qualifies ready (u_ready_por) and
+# the clock's gate (u_gate_por, into u_clk) after the registers, so that both are low whenever it
+# is (design review RV11, RV20): its fall may cut a CLK pulse (the supply is not valid then), and
+# its release finds the registers cleared, READY low and the gate shut, so nothing changes there.
+# Every path from the two pins, to the clears, to ready and through the gate to clk, is bounded
+# here, not timed to a clock.
 set_max_delay 1.0 -ignore_clock_latency -from [get_ports {en por_n}]
 # The same pins have no hold relation to any clock.
 set_false_path -hold -from [get_ports {en por_n}]

@@ -18,17 +18,18 @@ tools/ctrl_netlist.py) on the kit's standard-cell SPICE, with the power-on reset
  clk_raw -> u_cnt0 -> inv -> u_cnt1 -> ... -> inv -> u_cnt8 (q[8], sticky)
         |                                              |
         +--> u_sync1 <---------------------------------+   (por_n clears u_sync1, u_ready, u_gate)
-        +--> u_ready <-- u_sync1            ready ----------------------------> ready
-        +--> u_gate (latch, open while clk_raw is low) <-- ready
-        +--> NAND(clk_raw, gate) ------------------------------------------> clk
+        +--> u_ready <-- u_sync1       Q_N -- NOR(Q_N, NOT por_n) = Q AND por_n -------> ready
+        +--> u_gate (latch, open while clk_raw is low) <-- u_ready's Q
+        +--> NAND(clk_raw, gate AND por_n) ---------------------------------> clk
 ```
 
 - **Ports.** en (the enable pin), clk_raw (the squarer's clock before its output inverter), por_n
   (active-low power-on reset from the supply detector; second review, case R2.1), en_analog (to the
   bias block), clk (to the squarer's output inverter, which drives the counter), ready.
-- **Polarity of clk.** clk = NAND(clk_raw, gate): the gated clk_raw inverted, high while the gate is
-  closed. The squarer's output inverter after it (kept at the top level for the 50 fF load, RR5)
-  makes CLK = clk_raw AND gate, low while the gate is closed and while EN is low.
+- **Polarity of clk.** clk = NAND(clk_raw, gate AND por_n): the gated clk_raw inverted, high while
+  the gate is closed or por_n is low. The squarer's output driver after it (kept at the top level
+  for the 50 fF load, RR5) makes CLK = clk_raw AND gate AND por_n, low while the gate is closed,
+  while EN is low and while por_n is low.
 - **READY after 256 cycles (DR7).** After EN rises (or por_n releases with EN high) the count runs
   on clk_raw; its terminal bit q[8] sets at the 256th rising edge and stays set. It reaches READY
   through two clk_raw flops (u_sync1, u_ready), since a ripple counter's last bit settles
@@ -43,6 +44,20 @@ tools/ctrl_netlist.py) on the kit's standard-cell SPICE, with the power-on reset
 - **Power-on reset (R2.1, RR4).** por_n clears every register: the nine count flops (with en: the
   count is held cleared while EN is low), the two synchroniser flops and the gate latch. READY and
   CLK are low while por_n is low and for the 256 cycles after it releases.
+- **READY and CLK qualified by por_n (design review RV11, RV20).** During the supply ramp a flop's
+  clear wins over the state it woke in only once the supply is high enough, and until then its
+  output follows that state: READY reached 55% of the supply for under a nanosecond in the osc
+  bench's ramp. So por_n also gates both outputs after the registers, and they are low whenever
+  por_n is, whatever state the registers hold. READY is u_ready_por = NOR(Q_N, NOT por_n), a
+  nor2b on the READY flop's Q_N (Q AND por_n; one stage from the flop's earlier output, so READY
+  keeps its 0.10 ns output budget at the slow corner, which an and2 after Q missed by 0.06 ns).
+  The clock's gate is u_gate_por = gate AND por_n into the clock NAND's gate input: clk_raw's
+  path to clk stays the one nand2 for which the squarer's first output inverter is sized, where a
+  nand3 would put a third NMOS in series in clk's fall and move CLK's duty. The gate latch still
+  takes the READY flop's own Q, and en_analog the latch's output. Both gates are redundant in a
+  logic simulation (the clears act at once there), so a por_n stuck high at either is no failure
+  of ctrl_tb; the command bench's probe forces the registers high while por_n is low to check
+  them (below), and the ramp bench shows them at transistor level.
 - **Clock gate (DR7, DR8).** A latch (u_gate) transparent while clk_raw is low takes READY; clk is
   NAND(clk_raw, gate). The gate opens and closes only in a low phase of clk_raw, so CLK passes whole
   cycles only.
@@ -63,12 +78,13 @@ tools/ctrl_netlist.py) on the kit's standard-cell SPICE, with the power-on reset
   period, EN pulses high and low of 0.02 to 10 ns, runts on clk_raw during the count, por_n from time
   zero and in pulses at 14 phases. `benches/ctrl_bench.py` runs it with Icarus on the kit's cell
   models, with `benches/ctrl_probe.sv` beside it (the count's steps, the gate at en_analog's fall,
-  and each of the 4096 states of the twelve registers forced before a power-on reset), and prints
+  each of the 4096 states of the twelve registers forced before a power-on reset, and READY low
+  and CLK shut while por_n is low with the READY flop and the gate latch forced high), and prints
   `ctrl_failures`, `ctrl_checks` and `ctrl_states`.
 - `flow/` is the OpenROAD-flow-scripts configuration (platform ihp-sg13g2, clk_raw at 0.70 ns,
   repaired at the slow and fast corners); its SDC times each ripple stage by a generated clock on its
-  inverter, bounds q[8] into the synchroniser and the asynchronous en and por_n by set_max_delay, and
-  leaves no endpoint unconstrained. The flow writes its netlist with supplies (`write_cdl` against
+  inverter, bounds q[8] into the synchroniser and the asynchronous en and por_n (to the clears, to
+  ready and through the gate to clk) by set_max_delay, and leaves no endpoint unconstrained. The flow writes its netlist with supplies (`write_cdl` against
   the kit's standard-cell CDL) as `build/flow/results/ihp-sg13g2/lawsaw_ctrl/base/6_final.cdl`.
 - `signoff/lawsaw_ctrl.toml` (kind block) judges the bench (Verilator), gate simulation, mutants,
   equivalence, timing at the kit's three corners, DRC and LVS of the flow's GDS.
