@@ -10,7 +10,12 @@
 * 3035740, which ran 320 ns). Writes ramp.dat (time,
 * CLK, READY, CLK_RAW, POR_N); the post script prints por_n_start_v, ready_ns, ready_cycles (CLK_RAW
 * rising edges from POR_N's release to READY's rise), ready_before_v and clk_before_ready_v (the
-* highest READY and CLK before READY's rise).
+* highest READY and CLK from t = 0 to READY's rise), ready_ramp_v and clk_ramp_v (the highest
+* during the 10 ns ramp, as information).
+* Only the registers are forced: READY's pin (u_ready_por, Q AND POR_N, then the flow's output
+* buffer) and the clock's gate (u_gate_por, gate AND POR_N, into the clock NAND) are gates of
+* POR_N after them (design review RV11, RV20), and the operating point at t = 0 finds them low
+* with POR_N low, as a supply's slow rise would: READY and CLK are judged from t = 0.
 
 .include cells/lawsaw.sp
 .include resonator/saw_zno.sp
@@ -26,7 +31,10 @@ xres    xout xin 0 saw_zno
 cwi     xin 0 20f
 
 * every register set at 0.6 V: each flop's master (net4 high, net6 low) and slave (net5, which Q
-* follows, high; net2 low), and the gate latch's store (qint high, qint_b low: the gate open)
+* follows, high; net2 low), and the gate latch's store (qint high, qint_b low: the gate open).
+* The instances are those of the flow's netlist (build/ctrl/lawsaw_ctrl.sp): the nine count flops
+* xu_cnt0..8, the synchroniser xu_sync1, the READY flop xu_ready (whose Q_N feeds u_ready_por and
+* whose Q the gate latch) and the gate latch xu_gate (whose output feeds u_gate_por and en_analog)
 .ic v(xdut.xctrl.xu_cnt0.net5)=0.6 v(xdut.xctrl.xu_cnt0.net2)=0 v(xdut.xctrl.xu_cnt0.net4)=0.6 v(xdut.xctrl.xu_cnt0.net6)=0
 .ic v(xdut.xctrl.xu_cnt1.net5)=0.6 v(xdut.xctrl.xu_cnt1.net2)=0 v(xdut.xctrl.xu_cnt1.net4)=0.6 v(xdut.xctrl.xu_cnt1.net6)=0
 .ic v(xdut.xctrl.xu_cnt2.net5)=0.6 v(xdut.xctrl.xu_cnt2.net2)=0 v(xdut.xctrl.xu_cnt2.net4)=0.6 v(xdut.xctrl.xu_cnt2.net6)=0

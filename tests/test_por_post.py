@@ -202,19 +202,25 @@ def test_runt_post_without_its_file_fails(tmp_path):
 
 # --- ramp_post --------------------------------------------------------------------------------
 
-def ramp_dat(folder, n_cycles=256, ready_glitch=False, clk_leak=0.0, forced_until=2e-9):
-    """POR_N released at 20 ns, CLK_RAW at 1.4 GHz from 30 ns, READY at the forced 0.6 V until
-    forced_until (the clear), then rising half a period after the n_cycles-th rising edge of
-    CLK_RAW after the release, CLK passing only after READY."""
+def ramp_dat(folder, n_cycles=256, ready_glitch=False, forced_until=0.0, ready_pulse=None,
+             clk_pulse=None):
+    """POR_N released at 20 ns, CLK_RAW at 1.4 GHz from 30 ns, READY rising half a period after the
+    n_cycles-th rising edge of CLK_RAW after the release, CLK passing only after READY. READY sits
+    at 0.6 V until forced_until (0: low from t = 0); ready_pulse and clk_pulse, (start, end, volts),
+    put READY or CLK at that level over that span."""
     t = np.linspace(0, 320e-9, 320 * 200 + 1)          # 5 ps
     por = VDD * np.clip((t - 20e-9) / 1e-9 + 0.5, 0, 1)
     raw = np.where(t < 30e-9, 0.0, VDD / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * 1.4e9 * (t - 30e-9)))))
     t_ready = 30e-9 + (n_cycles - 0.5) / 1.4e9          # CLK_RAW rises through VDD / 2 at 30 ns + k / f
     ready = VDD * np.clip((t - t_ready) / 20e-12 + 0.5, 0, 1)
     ready = np.where(t < forced_until, 0.6, ready)
+    if ready_pulse:
+        ready = np.where((t >= ready_pulse[0]) & (t < ready_pulse[1]), ready_pulse[2], ready)
     if ready_glitch:
         ready = ready + VDD * ((t > 100e-9) & (t < 100.1e-9))
-    clk = np.where(t < t_ready + 0.3e-9, clk_leak, raw)
+    clk = np.where(t < t_ready + 0.3e-9, 0.0, raw)
+    if clk_pulse:
+        clk = np.where((t >= clk_pulse[0]) & (t < clk_pulse[1]), clk_pulse[2], clk)
     write_dat(folder / "ramp.dat", {"time": t, "v(clk)": clk, "v(ready)": ready,
                                     "v(xdut.clk_raw)": raw, "v(xdut.por_n)": por})
     return t_ready
@@ -227,25 +233,49 @@ def test_ramp_post_known_answers(tmp_path):
     assert fig["ready_cycles"] == 256
     assert fig["ready_ns"] == pytest.approx(t_ready * 1e9, abs=0.01)
     assert fig["por_n_start_v"] == 0
-    assert fig["ready_clear_ns"] == pytest.approx(2.0, abs=0.01)   # the forced READY cleared
-    assert fig["ready_before_v"] == 0                               # judged from the ramp's end
+    assert fig["ready_before_v"] == 0
     assert fig["clk_before_ready_v"] == 0
+    assert fig["ready_ramp_v"] == 0
+    assert fig["clk_ramp_v"] == 0
 
 
-def test_ramp_post_ready_not_cleared_by_the_ramps_end(tmp_path):
-    ramp_dat(tmp_path, forced_until=15e-9)         # the forced 0.6 V held 5 ns past the ramp
+def test_ramp_post_judges_from_t0_not_from_the_ramps_end(tmp_path):
+    # READY at 0.38 V and CLK at 0.16 V for half a nanosecond inside the 10 ns supply ramp
+    ramp_dat(tmp_path, ready_pulse=(5.0e-9, 5.5e-9, 0.38), clk_pulse=(5.5e-9, 6.0e-9, 0.16))
     run, fig = post("ramp_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
-    assert fig["ready_clear_ns"] == pytest.approx(15.0, abs=0.01)
+    assert fig["ready_before_v"] == pytest.approx(0.38)
+    assert fig["clk_before_ready_v"] == pytest.approx(0.16)
+    assert fig["ready_ramp_v"] == pytest.approx(0.38)
+    assert fig["clk_ramp_v"] == pytest.approx(0.16)
+    assert fig["ready_cycles"] == 256
+
+
+def test_ramp_post_ready_high_from_the_start(tmp_path):
+    ramp_dat(tmp_path, forced_until=2e-9)          # READY at the forced 0.6 V for the first 2 ns
+    run, fig = post("ramp_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
     assert fig["ready_before_v"] == pytest.approx(0.6)
+    assert fig["ready_ramp_v"] == pytest.approx(0.6)
 
 
-def test_ramp_post_early_ready_and_clk_leak(tmp_path):
-    ramp_dat(tmp_path, n_cycles=3, clk_leak=0.3)
+def test_ramp_post_levels_after_the_ramp(tmp_path):
+    # READY at 0.2 V at 15 ns and CLK at 0.3 V at 150 ns: judged, and no part of the ramp's figures
+    ramp_dat(tmp_path, ready_pulse=(15e-9, 16e-9, 0.2), clk_pulse=(150e-9, 152e-9, 0.3))
+    run, fig = post("ramp_post.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert fig["ready_before_v"] == pytest.approx(0.2)
+    assert fig["clk_before_ready_v"] == pytest.approx(0.3)
+    assert fig["ready_ramp_v"] == 0
+    assert fig["clk_ramp_v"] == 0
+
+
+def test_ramp_post_early_ready(tmp_path):
+    t_ready = ramp_dat(tmp_path, n_cycles=3)
     run, fig = post("ramp_post.py", tmp_path)
     assert run.returncode == 0, run.stderr
     assert fig["ready_cycles"] == 3
-    assert fig["clk_before_ready_v"] == pytest.approx(0.3)
+    assert fig["ready_ns"] == pytest.approx(t_ready * 1e9, abs=0.01)
 
 
 def test_ramp_post_ready_rising_twice_fails(tmp_path):
