@@ -94,10 +94,16 @@ reaches its final amplitude (within 10%) at 46.7 ns; at slow_hot, the slowest co
 (row: 600 ns). READY rises 256 cycles of CLK_RAW after the power-on reset releases the logic, plus
 the two synchroniser flops: 225.5 ns at tt, 214.6 (fast_cold) to 272.5 ns (slow_hot) at the
 corners; CLK stays under 0.2 mV from the supply ramp's end until then and runs in whole cycles
-after. During the 10 ns ramp itself, with every cell below its thresholds, CLK reaches 0.14 to
-0.19 V (`clk_ramp_v`, printed by the osc bench, no row), and READY rises to 0.43 to 0.49 V (about
-55% of the supply at that instant) for under 1 ns before the power-on reset takes hold: qualify
-READY with a supply-valid of your own during power-up (`ready_during_ramp` in the pending list).
+after. READY and CLK are qualified by the power-on reset inside the logic: low whenever POR_N is,
+whatever state the registers woke in (ramp bench: every register forced set at a 0.6 V supply,
+READY at most 2.1 mV and CLK 0.7 mV from t = 0 at the four corners). During the first part of a fast ramp
+from 0 V, while every cell is below its thresholds, no cell drives either pin: in the osc bench's
+power-up cut to 30 ns (scratch runs at tt and slow_cold, the logic as qualified) READY rises to
+about half the supply from the first 0.1 V on and peaks at 0.38 to 0.50 V (60 to 67% of the
+supply at that instant, 0.64 to 0.74 V), and CLK passes 0.06 V from a 0.50 to 0.54 V supply and
+peaks at 0.13 to 0.16 V, until the cells resolve at 0.65 to 0.81 V (5.4 to 7.5 ns into the
+ramp): qualify READY with a supply-valid of your own during power-up (`ready_during_ramp` in the
+pending list).
 
 ## Loop gain and phase
 

@@ -312,7 +312,9 @@ and READY to 0.6 V at t = 0 (the architecture: the flops' states forced by .ic);
 counted READY's fall and rise as two rises and failed. Fix: READY is judged from the supply ramp's
 end (10 ns), and `ready_clear_ns` prints when the forced READY first fell under 10% of VDD (tt
 2.2 ns, slow_hot 3.0 ns, both inside the ramp; a READY still high at the ramp's end is read as
-high before READY and misses ready_low_at_powerup).
+high before READY and misses ready_low_at_powerup). Since READY and the clock's gate are
+qualified by POR_N inside the logic (below), only the registers are forced, READY and CLK are
+judged from t = 0, and `ready_clear_ns` is gone.
 
 **CLK at 0.19 V during the supply ramp (osc at tt).** The first osc post read CLK before READY
 from t = 0 and missed clk_gated_before_ready (0.06 V) with 0.19 V at 6 ns, where the supply is
@@ -332,7 +334,8 @@ squarer's load (CLK_RAW drives the logic's clock buffers instead of the 10/15 um
 and the merged fingers at large amplitude (checked at tt only). Not isolated: each osc run at
 fast_cold costs 23 minutes. The row (1.5%) is met at 10 ps; the step's own error is `osc_step`.
 
-**READY pulses during the supply ramp (found in the start-up plot; not fixed).** In the osc
+**READY pulses during the supply ramp (found in the start-up plot; READY since qualified by POR_N,
+below).** In the osc
 bench's power-up (CI sign-off run of 5d4d926, osc.dat read by a scratch script) READY reaches
 0.445 V at 6.6 ns at tt, where the supply is 0.79 V, and 0.487 V at 0.92 V at slow_cold, and falls
 under 10% of VDD within 0.07 ns: until the supply is high enough for the flops' asynchronous clear
@@ -344,6 +347,56 @@ inverters, the squarer bench's duty fell from 49.8 to 47.4% at tt (scratch), osc
 slow_hot. Fix: the first output inverter's P/N moved to 0.8/1.8 um, which re-centres CLK's
 threshold after the NAND's slow fall: squarer duty 50.3% at tt, osc 48.6% at tt
 (`signoff sim ... squarer --corner tt`, `... osc --corner tt`).
+
+**READY qualified by POR_N with an and2 missed its output budget.** The first qualification was
+an sg13g2_and2_1 after the READY flop's Q: `make ctrl` ended with -0.06 ns on ready at the slow
+corner (0.10 ns output budget; Q 0.34 ns, the and2 0.14 ns, the flow's output buffer 0.13 ns),
+which the flow's repair could not recover. Cause: two stages after the flop's later output. Fix:
+READY = NOR(Q_N, NOT POR_N) in one sg13g2_nor2b_1 (Q_N comes out before Q in the kit's slow
+Liberty, and the nor2b's inverter is on POR_N's side, which is not timed): worst slack 0.00 ns,
+as before (the gate latch's borrowing), no endpoint violated. The clock's gate took an and2 of
+the latch output with POR_N before the unchanged clock NAND, so that CLK_RAW's path to CLKN keeps
+the one nand2 the squarer's first output inverter is sized for: osc at tt on the new netlist
+reads duty 48.57% (48.58% in the CI run of 5d4d926), 1.403014 GHz, startup 46.74 ns, READY at
+225.5 ns, 17.77 mW (`signoff sim signoff/lawsaw.toml osc --corner tt --samples 0`, 1608 s on a
+shared machine). The planted bug ctrl_gate_no_por
+(the gate latch not cleared) is now caught by the command bench's por run and not by its states
+run: a por_n pulse that spans a low phase of CLK_RAW lets the latch load READY's cleared 0, and
+CLK is shut by the qualification while por_n is low. signoff's mutants keep one survivor, POR_N
+stuck high at the nor2b: in a logic simulation the clears act at once, so the qualification is
+redundant there; the command bench's probe forces the registers high while por_n is low and
+fails without either gate (12339 failures on a scratch copy with both removed).
+
+**READY and CLK still rise while every cell is below threshold (osc from 0 V, with the
+qualification).** A scratch copy of the osc bench cut to 30 ns, more nodes saved (`signoff sim`
+of a scratch configuration, tt and slow_cold at once, 61 s): READY reaches 0.382 V at 5.29 ns
+(supply 0.635 V) at tt and 0.496 V at 6.86 ns (0.741 V) at slow_cold; CLK 0.163 V at 5.80 ns
+(0.696 V) and 0.130 V at 7.40 ns (0.800 V). READY is over 0.06 V from a 0.11 V supply to 0.65 V
+(tt, 0.9 to 5.4 ns) and to 0.76 V (slow_cold), CLK from 0.50 to 0.71 V (tt) and from 0.54 to
+0.81 V (slow_cold); from 6.5 ns (tt) and 8 ns (slow_cold) to 30 ns both stay under 0.4 mV. Before the qualification the osc bench's power-up read READY 0.445 V at
+0.79 V (tt) and 0.487 V at 0.92 V (slow_cold), CLK 0.19 V at 0.72 V (tt). Cause: under about 0.55 V of supply
+(tt) no cell drives any node. Every node of the logic, the flow's input buffer on POR_N among
+them, sits at 50 to 57% of the supply (its capacitance to the rising rail, PMOS drains in the
+n-well, against that to VSS): the buffer's output is at 0.28 V at a 0.50 V supply while POR_N
+itself is at 11 mV. POR_N's gates hold READY and the gate low only once that buffer resolves
+(5.0 ns at tt), and READY's pin, two cells later (the nor2b and the flow's output buffer), peaks
+just before it resolves; CLK follows up to 23% (tt) and 16% (slow_cold) of the supply through its
+driver's 15 um PMOS drain against the 50 fF load until the squarer's three inverters resolve
+after CLKN. No
+standard cell holds a node low below threshold, so no logic change reaches 0.06 V there. The
+ramp bench, whose supply starts at 0.6 V from an operating point, shows the qualification
+itself: READY at most 2.1 mV and CLK at most 0.7 mV from t = 0 at the four corners with every
+register forced set.
+Attempt (squarer's output driver, not kept): MIMs that give the output inverters their
+off-state levels on a fast edge, as the power-on reset's cell does, 24 fF from C1 to VSS and
+24 fF from C2 to VDD (scratch copies of the 30 ns osc and of the squarer bench, ngspice on the
+generated netlists): CLK 0.075 V at 4.37 ns (0.525 V) at tt and 0.100 V at 6.22 ns (0.672 V)
+at slow_cold, still over 0.06 V; at tt CLK now peaks before the cells resolve, set by the
+output stage's own PMOS drain; the squarer bench's duty moved from 50.29 to 51.93% at tt and its
+current from 0.39 to 0.47 mA. Not kept: it misses the level and moves the duty that every osc
+row reads. Stands as `ready_during_ramp` in the pending list; what would hold the pins is a
+passive element at the pins (a pull-down or a capacitor to VSS), outside the logic and the
+output driver.
 
 ## The model
 

@@ -55,3 +55,10 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
 | RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns); `ramp` at every corner (sign-off run) with forced flop states | the timing check of build/signoff/lawsaw_ctrl/report.json; ramp's post.log | handled with R2.1 |
 | RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: CI sign-off run of 5d4d926: ENA at the supply in all 31 runs of each corner (1.2 V tt, 1.08 V slow_cold and slow_hot, 1.32 V fast_cold) |
+
+## Review after the logic in the loop (RV11, RV20)
+
+| finding | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|
+| RV11 READY pulses to 55% of the supply during the ramp | READY qualified by POR_N inside the logic (u_ready_por, a nor2b on the READY flop's Q_N); the ramp bench judges READY from t = 0 with every register forced set; the command bench's probe forces the registers high while por_n is low | `signoff run signoff/lawsaw_ctrl.toml` (SIGNOFF PASS); `signoff sim signoff/lawsaw.toml ramp` at tt, slow_cold, slow_hot, fast_cold | `ready_before_v` and `ready_ramp_v` in ramp's post.log: 1.3 to 2.1 mV and 0.5 to 0.9 mV | met on the ramp bench (supply from 0.6 V); from 0 V READY still peaks at 0.38 V (tt) and 0.50 V (slow_cold) while every cell is below threshold (scratch osc cut to 30 ns): `ready_during_ramp` in `signoff/pending` |
+| RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); the ramp bench judges CLK from t = 0 and prints `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | the same ramp runs; `signoff sim signoff/lawsaw.toml osc --corner tt` | `clk_before_ready_v` and `clk_ramp_v` in ramp's post.log: 0.4 to 0.7 mV; osc's `clk_ramp_v` 0.1625 V at tt | met on the ramp bench; the osc bench still judges CLK from the ramp's end, and from 0 V CLK peaks at 0.16 V (tt) and 0.13 V (slow_cold): `ready_during_ramp` in `signoff/pending` |
