@@ -13,7 +13,8 @@ buffer (squarer). The resonator is a bench model of the published ZnO equivalent
 ```
              +-------------------------- lawsaw (cells/lawsaw.sp) ----------------------+
   VDD -------+--> lawsaw_por (supply detector) -- POR_N --> lawsaw_ctrl (flow netlist) --+--> READY
-  EN --------+------------------------------------------->  256-cycle count, latch gate |
+  EN --------+------------------------------------------->  256-cycle count, latch gate,|
+             |                                                 READY and gate AND POR_N |
              |                        ENA = EN OR gate-open <--+   ^ CLK_RAW   | CLKN     |
   IBIAS 50uA-+--> lawsaw_bias: IBIAS diode, VBN / VBP / VREF,  |   |           |          |
              |    ENA / ENAB buffers; bias lines to every block    |           |          |
@@ -28,10 +29,14 @@ buffer (squarer). The resonator is a bench model of the published ZnO equivalent
 
 Seven inverting stages (3 + 3 + 1) make the amplifier inverting; with the resonator's -108 deg the
 loop closes at zero phase near 1.402 GHz. The control logic (`rtl/lawsaw_ctrl.sv`: READY after 256
-cycles, a latch clock gate, the analog enable) runs in the top as the flow's own netlist with its
-supplies (`make ctrl`) on the kit's standard-cell SPICE, cleared by its power-on reset
-(`cells/lawsaw_por.sp`), so every loop bench simulates the oscillator with its logic at transistor
-level. The datasheet is `docs/datasheet.md`.
+cycles, a latch clock gate, the analog enable; READY and the gate qualified by POR_N) runs in the
+top as the flow's own netlist with its supplies (`make ctrl`) on the kit's standard-cell SPICE,
+cleared by its power-on reset (`cells/lawsaw_por.sp`). The benches whose rows judge the logic
+(osc, ramp, runt, off) simulate it at transistor level; the loop benches (loopgain, frequency,
+pushing, the model's) carry its input load on CLK_RAW instead (5.2 fF: the logic moves the
+converged frequency by under 0.01% and costs about 18 times the analog loop); settle runs the
+analog blocks alone. The datasheet is
+`docs/datasheet.md`.
 
 ## Results
 
