@@ -48,9 +48,12 @@ cwi     xin 0 20f
 .ic v(xdut.xctrl.xu_ready.net5)=0.6 v(xdut.xctrl.xu_ready.net2)=0 v(xdut.xctrl.xu_ready.net4)=0.6 v(xdut.xctrl.xu_ready.net6)=0
 .ic v(xdut.xctrl.xu_gate.qint)=0.6 v(xdut.xctrl.xu_gate.qint_b)=0
 
-* KLU, the sparse solver: the same figures, the loopgain AC 3.5x and a transient with the logic
-* about 10% faster than the default (scratch comparisons; design notes, the logic in the loop)
+* KLU, the sparse solver (design notes, the logic in the loop); the trapezoidal method in place of
+* the configuration's gear: the same figures at tt and fast_cold (READY after 261 and 260 cycles,
+* at 205.44 against 205.65 ns and 197.64 against 197.76 ns) in 641 s against 1217 s and 892 s
+* against 1623 s (design notes, affordable benches)
 .option klu
+.option method=trap
 .control
 set num_threads=1
 save clk ready xdut.clk_raw xdut.por_n

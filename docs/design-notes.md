@@ -560,3 +560,16 @@ after 22 CPU-minutes). The bench's limit is set to 45 minutes for a loaded machi
 runt bench and not taken: the trapezoidal method at its 5 ps step took 810 s at tt with the same
 counts (82 runts, steps -1/0/+1: 7/75/0), no faster than gear: the runts' source corners set its
 steps, not the error control.
+
+**The ramp and runt benches, with the fifth corner, passed CI's CPU budget.** With READY qualified
+by POR_N, the ramp bench (gear, 10 ps, the logic at transistor level, 280 ns) took 1217 s at tt,
+861 at slow_cold, 822 at slow_hot and 1623 at fast_cold, and the runt bench 845 s at tt
+(`signoff sim ... ramp|runt`, up to eight runs on the machine); with the osc bench at five corners
+that passes CI's 200 CPU-minutes before any analog bench. Fixes: the ramp bench with the
+trapezoidal method at its 10 ps step, the same figures at tt and fast_cold (READY after 261 and
+260 cycles, at 205.44 against 205.65 ns and 197.64 against 197.76 ns, READY and CLK at most 2.1
+and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s; the runt bench at a 10 ps maximum
+step (its runts' corners are its source's breakpoints), the same runt table as at 5 ps (tt: steps
+-1/0/+1 7/75/0; fast_cold 0/80/2; runt_max_step 0 and 1, runt_bad 0) in 470 s against 845 s
+(tt) and 546 s against 623 s (fast_cold; the 5 ps run on the netlist before the POR_N gates,
+which the runt bench's first flops do not see).
