@@ -571,5 +571,6 @@ trapezoidal method at its 10 ps step, the same figures at tt and fast_cold (READ
 and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s; the runt bench at a 10 ps maximum
 step (its runts' corners are its source's breakpoints), the same runt table as at 5 ps (tt: steps
 -1/0/+1 7/75/0; fast_cold 0/80/2; runt_max_step 0 and 1, runt_bad 0) in 470 s against 845 s
-(tt) and 546 s against 623 s (fast_cold; the 5 ps run on the netlist before the POR_N gates,
-which the runt bench's first flops do not see).
+(tt) and 546 s against 623 s (fast_cold). Of these four runt runs, the tt run at 10 ps and the
+fast_cold run at 5 ps had the netlist from before the POR_N gates, which the counter's first flops
+do not see.
