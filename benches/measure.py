@@ -71,18 +71,26 @@ def duty(t, v, level, window=100e-9):
     return high / (r[-1] - r[0])
 
 
-def first_toggle(t, v, lo, hi, t0=0.0):
-    """Time of the first full swing of v after t0: its first rise through hi that follows a fall
-    through lo (a logic signal toggling, not one that only followed its supply up)."""
-    falls = crossings(t, v, lo, "fall")
-    falls = falls[falls >= t0]
-    if len(falls) == 0:
-        raise MeasureError(f"no fall through {lo:.4g} V after {t0 * 1e9:g} ns: no toggle")
-    rises = crossings(t, v, hi, "rise")
-    rises = rises[rises > falls[0]]
-    if len(rises) == 0:
-        raise MeasureError(f"no rise through {hi:.4g} V after the first fall: no toggle")
-    return rises[0]
+def toggling_from(t, v, lo, hi, slack=1.5):
+    """Time from which v toggles without a break to the end of the data: the first of its
+    full-swing rises (a rise through hi after a fall through lo) after which no period between
+    full-swing rises exceeds slack times the median of the last twenty. A swing during the supply
+    ramp or the bias's settling, followed by a pause, does not count."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    falls, rises = crossings(t, v, lo, "fall"), crossings(t, v, hi, "rise")
+    full, last_fall_used = [], -np.inf
+    for r in rises:                        # each rise counts once a fall lies between it and the last
+        before = falls[(falls < r) & (falls > last_fall_used)]
+        if len(before):
+            full.append(r)
+            last_fall_used = before[-1]
+    full = np.array(full)
+    if len(full) < 21:
+        raise MeasureError(f"{len(full)} full swings between {lo:.4g} and {hi:.4g} V: no toggle")
+    gaps = np.diff(full)
+    limit = slack * np.median(gaps[-20:])
+    broken = np.flatnonzero(gaps > limit)
+    return full[broken[-1] + 1] if len(broken) else full[0]
 
 
 def cycle_pp(t, v, level):

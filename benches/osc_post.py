@@ -5,8 +5,9 @@ v(ready), v(xdut.clk_raw), v(xdut.en_analog), i(vdd), i(vib), v(ibias). The supp
 t = 0 and ends at RAMP_END (the deck's 10 ns). READY and CLK are judged from t = 0 (design review
 RV11, RV20): ready_before_v and clk_before_ready_v are their highest values from t = 0 to 1 ns
 before READY's rise; clk_ramp_v, CLK's highest value during the ramp itself, is printed beside them
-(the cells are below threshold for part of it). clk_raw_ns is CLK_RAW's first full toggle (a fall
-through 10% and then a rise through 90% of VDD) from the ramp's start (design review RV14).
+(the cells are below threshold for part of it). clk_raw_ns is when CLK_RAW starts toggling without
+a break to the end of the run (full swings, through 10% and 90% of VDD; a swing while the supply and
+the bias settle, followed by a pause, does not count), from the ramp's start (design review RV14).
 en_analog_v is the logic's analog enable at its lowest from the ramp's end (RR5). CLK is gated
 until READY (the architecture, Logic; DR7): duty and power are read on the whole CLK cycles from
 5 ns after READY's rise to the end of the run. The frequency row is the frequency bench's (its
@@ -14,7 +15,7 @@ converged step); this bench's 10 ps step prints none. Set LAWSAW_PLOT for startu
 """
 import os
 
-from measure import (MeasureError, column, crossings, duty, final_amplitude, first_toggle,
+from measure import (MeasureError, column, crossings, duty, final_amplitude, toggling_from,
                      load_wrdata, mean_over, report, startup_time)
 
 WINDOW = 100e-9
@@ -56,7 +57,7 @@ def main():
     p_bias = abs(mean_over(t, column(d, "v(ibias)", path) * column(d, "i(vib)", path), r[0], r[-1]))
 
     print(f"startup_ns = {startup_time(t, xout, mid, 0.0, 0.10, WINDOW) * 1e9:.2f}")
-    print(f"clk_raw_ns = {first_toggle(t, clk_raw, 0.1 * vdd, 0.9 * vdd) * 1e9:.2f}")
+    print(f"clk_raw_ns = {toggling_from(t, clk_raw, 0.1 * vdd, 0.9 * vdd) * 1e9:.2f}")
     print(f"ready_ns = {t_ready * 1e9:.2f}")
     print(f"ready_before_v = {ready[before].max():.4f}")
     print(f"clk_ramp_v = {clk[t < RAMP_END].max():.4f}")

@@ -529,19 +529,18 @@ def test_osc_post_without_oscillation_fails(tmp_path):
     assert run.returncode != 0 and "measure error" in run.stderr
 
 
-def test_first_toggle():
-    t = np.linspace(0, 100e-9, 100001)
-    # follows a 10 ns ramp up to 1.2 V, holds, then toggles at 1 GHz from 40 ns
-    v = np.where(t < 40e-9, np.minimum(t / 10e-9, 1) * 1.2,
-                 0.6 + 0.6 * np.cos(2 * np.pi * 1e9 * (t - 40e-9)))
-    # the first fall through 0.12 V is at 40.4 ns (cos at 0.1 of its swing), the rise through
-    # 1.08 V after it at 40.9 ns
-    lo = 40e-9 + np.arccos(-0.8) / (2 * np.pi * 1e9)
+def test_toggling_from():
+    t = np.linspace(0, 100e-9, 200001)
+    # follows a 10 ns ramp up to 1.2 V, one swing down and up at 15 to 20 ns (the bias settling),
+    # holds high, then toggles at 1 GHz from 40 ns to the end
+    ramp = np.minimum(t / 10e-9, 1) * 1.2
+    dip = np.where((t > 15e-9) & (t < 20e-9), 0.0, ramp)
+    v = np.where(t < 40e-9, dip, 0.6 + 0.6 * np.cos(2 * np.pi * 1e9 * (t - 40e-9)))
+    # the first full-swing rise of the toggling: the rise through 1.08 V after the fall at 40.4 ns
     hi = 40e-9 + (2 * np.pi - np.arccos(0.8)) / (2 * np.pi * 1e9)
-    assert m.first_toggle(t, v, 0.12, 1.08) == pytest.approx(hi, abs=2e-12)
-    assert lo < hi
+    assert m.toggling_from(t, v, 0.12, 1.08) == pytest.approx(hi, abs=2e-12)
     with pytest.raises(m.MeasureError):
-        m.first_toggle(t, np.minimum(t / 10e-9, 1) * 1.2, 0.12, 1.08)
+        m.toggling_from(t, dip, 0.12, 1.08)
 
 
 def test_post_without_its_file_fails(tmp_path):
