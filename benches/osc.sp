@@ -28,12 +28,13 @@ cwo     xout 0 20f
 xres    xout xin 0 saw_zno
 cwi     xin 0 20f
 
-* KLU, the sparse solver (design notes, the logic in the loop); the trapezoidal method in place of
-* the configuration's gear: at tt the same figures (start-up 45.95 against 46.74 ns, READY 225.22
-* against 225.49 ns, duty 48.57 against 48.58%, power 17.768 against 17.766 mW) in 19 minutes
-* against 29 (design notes, affordable benches); a 20 ps maximum step took longer than 10 ps
+* KLU, the sparse solver (design notes, the logic in the loop); the trapezoidal method and a
+* relative tolerance of 1e-3 in place of the configuration's gear and 1e-4: the same figures at
+* every corner (at fast_cold: start-up 39.22 ns both, READY 213.80 against 213.78 ns, duty 48.37
+* against 48.35%, power 28.952 against 28.950 mW) in 12 to 13 minutes a corner against 19 to 29
+* (design notes, affordable benches). This bench reads no frequency (the frequency bench does).
 .option klu
-.option method=trap
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 save xout clk ready xdut.clk_raw xdut.en_analog ibias i(vdd) i(vib)

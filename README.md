@@ -141,16 +141,19 @@ Tools the project needs (on the machine, not installed by it): the sign-off comm
 `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with venv, and make. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-    make sim     # the oscillator at typical on the drawn, extracted core: figures, build/startup.png
+    make sim     # the oscillator at typical on the drawn, extracted core: converged frequency, build/startup.png
     make test    # installs the Python packages (build/venv), runs the tests and the sign-off
 
-Both draw the layout first (`make layout`); signoff extracts it. `make sim` takes about 20 minutes
-(400 ns of transient on the extracted core with the logic at transistor level: 18.5 minutes at tt),
-`make test` about 33 minutes on 8 cores (`.ci/run` on a clean clone of commit 5d4d926 with an
-empty HOME: 1943 s, green, every configuration SIGNOFF PASS).
+Both draw the layout first (`make layout`); signoff extracts it. `make sim` runs the frequency
+bench at tt (the analog loop from the 10 ns supply ramp, 250 ns, trapezoidal method at its
+converged 5 ps step, the logic's input load on CLK_RAW) and prints `freq_ghz` and `freq_err_pct`;
+on a fresh clone it took 3 minutes 38 s on 8 cores (1 min 9 s of set-up: the Python packages, the
+layout and its extraction; 2 min 29 s of simulation, 2026-12-25). `make osc` runs the whole IP
+with its logic at transistor level from the same ramp at tt (400 ns; 12 to 20 minutes), with
+READY, CLK and the plot of both. MAKE_TEST_TIME
 
 `make loopgain` prints the broken-loop gain and the per-stage table at tt; `make schematic-loop`
-runs the loop rows on the schematic netlists (30 samples a corner); `make results` rewrites the
+runs the loop rows on the schematic netlists (30 samples at each corner and supply); `make results` rewrites the
 table above from the last sign-off run, with the schematic's loop figures beside. `.ci/run` installs what CI uses (apt and pip), runs
 `make test` and prints `signoff/pending`.
 
@@ -161,7 +164,7 @@ table above from the last sign-off run, with the schematic's loop figures beside
 | `cells/` | the five blocks (`lawsaw_preamp`, `lawsaw_gain`, `lawsaw_driver`, `lawsaw_bias`, `lawsaw_squarer`), `lawsaw_core`, the top `lawsaw` and the power-on reset `lawsaw_por` |
 | `layout/` | the drawn cells: `draw.py` (`make layout` writes `build/layout/lawsaw_core.gds` and `lawsaw_bias.gds`, never committed), one script a block (`preamp.py`, `gain.py`, `driver.py`, `bias.py`) on shared pieces in `common.py`, and `render.py` (`make layout-png` writes the two PNGs in `docs/`) |
 | `resonator/saw_zno.sp` | the resonator bench model (not part of the IP) |
-| `benches/` | ngspice decks (`loopgain`, `osc`, `ramp`, `pushing`, `settle`, `auxloop`, `squarer`, `off`, `por`, `runt`, and the model's), the resonator and model command benches, the logic's function bench (`ctrl_bench.py`, Icarus), post scripts and `measure.py` |
+| `benches/` | ngspice decks (`loopgain`, `frequency`, `osc`, `ramp`, `pushing`, `settle`, `auxloop`, `squarer`, `off`, `por`, `runt`, and the model's), the resonator and model command benches, the logic's function bench (`ctrl_bench.py`, Icarus), post scripts and `measure.py` |
 | `tests/` | tests of the measurements on synthetic data with known answers; `tests/faults/` the planted test bugs |
 | `signoff/` | `lawsaw.limits.toml` (the specification's rows, locked), `lawsaw.toml` (benches, cells, own rows, faults), `lawsaw_core.toml` and `lawsaw_bias.toml` (each drawn cell alone: DRC, LVS, extraction and one row on it), `pending` (open items) |
 | `docs/` | `review.md` (each review finding and the run that shows it handled), `design-notes.md` (design failures: cause and fix), the start-up plot and the two layout PNGs |

@@ -31,7 +31,7 @@ placed it, on the kit's standard-cell SPICE).
 | bias current | 50 uA into IBIAS |
 | XIN load | at most 50 fF of the IP's own; the benches add 20 fF of wiring at XIN and at XOUT |
 | CLK load | 50 fF |
-| corners signed off | tt 1.2 V 27 C; slow_cold ss 1.08 V -40 C; slow_hot ss 1.08 V 85 C; fast_cold ff 1.32 V -40 C (resistors, MIM and HBT at wcs at the slow corners, bcs at fast_cold) |
+| corners signed off | tt 1.2 V 27 C; slow_cold ss 1.08 V -40 C; slow_hot ss 1.08 V 85 C; fast_cold ff 1.32 V -40 C; fast_hot ff 1.08 V 85 C (resistors, MIM and HBT at wcs at the slow corners, bcs at the fast); the loop rows at 1.08 and 1.32 V at every corner |
 
 ## Results at every corner
 

@@ -574,3 +574,17 @@ step (its runts' corners are its source's breakpoints), the same runt table as a
 (tt) and 546 s against 623 s (fast_cold). Of these four runt runs, the tt run at 10 ps and the
 fast_cold run at 5 ps had the netlist from before the POR_N gates, which the counter's first flops
 do not see.
+
+**The osc bench at five corners still cost about 100 CPU-minutes with the trapezoidal method.**
+`signoff sim` of osc, trapezoidal at 10 ps: 1154 s at tt (before the POR_N gates), 1260 s at
+fast_cold. The osc bench reads no frequency now, and its rows (start-up, duty, power, the logic's
+levels and enable) need no 1e-4 tolerance. Fix: a relative tolerance of 1e-3 (ngspice's default)
+in this deck alone, with the trapezoidal method. The same figures at all five corners against the
+runs at 1e-4 (CI run of 5d4d926 for slow_cold and slow_hot, the trapezoidal runs above for tt and
+fast_cold): tt start-up 45.95 ns both, READY 225.24 against 225.22 ns, duty 48.54 against 48.57%,
+power 17.767 against 17.768 mW; slow_cold 73.54 against 73.67 ns, READY 255.22 against 255.7,
+duty 48.83 against 48.84%; slow_hot 104.40 against 105.3 ns, READY 271.30 against 272.5, duty
+49.83 against 49.84%; fast_cold 39.22 ns both, READY 213.80 against 213.78, duty 48.37 against
+48.35%, power 28.952 against 28.950 mW. Times: 732 s (tt), 723 (slow_cold), 699 (slow_hot), 799
+(fast_cold), 767 (fast_hot), five runs at once. fast_hot, new: start-up 108.33 ns, CLK_RAW
+toggling from 73.24 ns, READY 242.19 ns, duty 49.29%, power 15.30 mW.
