@@ -568,12 +568,15 @@ by POR_N, the ramp bench (gear, 10 ps, the logic at transistor level, 280 ns) to
 that passes CI's 200 CPU-minutes before any analog bench. Fixes: the ramp bench with the
 trapezoidal method at its 10 ps step, the same figures at tt and fast_cold (READY after 261 and
 260 cycles, at 205.44 against 205.65 ns and 197.64 against 197.76 ns, READY and CLK at most 2.1
-and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s; the runt bench at a 10 ps maximum
-step (its runts' corners are its source's breakpoints), the same runt table as at 5 ps (tt: steps
+and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s. Tried on the runt bench and not
+kept: a 10 ps maximum step gave the same runt table as 5 ps at tt and fast_cold (tt: steps
 -1/0/+1 7/75/0; fast_cold 0/80/2; runt_max_step 0 and 1, runt_bad 0) in 470 s against 845 s
-(tt) and 546 s against 623 s (fast_cold). Of these four runt runs, the tt run at 10 ps and the
-fast_cold run at 5 ps had the netlist from before the POR_N gates, which the counter's first flops
-do not see.
+(tt) and 546 s against 623 s (fast_cold; of these, the tt run at 10 ps and the fast_cold run at
+5 ps had the netlist from before the POR_N gates, which the counter's first flops do not see),
+but in the CI run on a clean clone of 4670fbf it read runt_bad 1 at slow_hot (group 70 at
+212.0 ns: count 6 to 6, step -2, ripple broken), where the 5 ps step read 0 in every earlier
+sign-off run. Cause: the step, not the logic (the 5 ps run of the same netlist at slow_hot: see
+the next note). Fix: back to 5 ps.
 
 **The osc bench at five corners still cost about 100 CPU-minutes with the trapezoidal method.**
 `signoff sim` of osc, trapezoidal at 10 ps: 1154 s at tt (before the POR_N gates), 1260 s at
