@@ -568,15 +568,20 @@ by POR_N, the ramp bench (gear, 10 ps, the logic at transistor level, 280 ns) to
 that passes CI's 200 CPU-minutes before any analog bench. Fixes: the ramp bench with the
 trapezoidal method at its 10 ps step, the same figures at tt and fast_cold (READY after 261 and
 260 cycles, at 205.44 against 205.65 ns and 197.64 against 197.76 ns, READY and CLK at most 2.1
-and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s. Tried on the runt bench and not
-kept: a 10 ps maximum step gave the same runt table as 5 ps at tt and fast_cold (tt: steps
--1/0/+1 7/75/0; fast_cold 0/80/2; runt_max_step 0 and 1, runt_bad 0) in 470 s against 845 s
-(tt) and 546 s against 623 s (fast_cold; of these, the tt run at 10 ps and the fast_cold run at
-5 ps had the netlist from before the POR_N gates, which the counter's first flops do not see),
-but in the CI run on a clean clone of 4670fbf it read runt_bad 1 at slow_hot (group 70 at
-212.0 ns: count 6 to 6, step -2, ripple broken), where the 5 ps step read 0 in every earlier
-sign-off run. Cause: the step, not the logic (the 5 ps run of the same netlist at slow_hot: see
-the next note). Fix: back to 5 ps.
+and 0.4 mV) in 641 s against 1217 s and 892 s against 1623 s; the runt bench at a 10 ps maximum
+step (its runts' corners are its source's breakpoints): the same runt table as at 5 ps at tt
+(steps -1/0/+1 7/75/0, runt_bad 0), fast_cold (0/80/2, runt_max_step 1, runt_bad 0) and slow_hot
+(25/56/0 with one broken group, below), in 470 s against 845 s (tt), 546 s against 623 s
+(fast_cold) and 451 s against 781 s of CPU (slow_hot). Of these runs, the tt run at 10 ps and the
+fast_cold run at 5 ps had the netlist from before the POR_N gates, which the counter's first flops
+do not see.
+
+**A runt breaks the ripple at slow_hot with the new netlist (not fixed).** The CI run on a clean
+clone of 4670fbf read runt_bad 1 at slow_hot (group 70 at 212.0 ns, a 140 ps low runt 30 ps before
+the first pulse's fall: count 6 to 6, step -2, ripple broken), where every earlier sign-off run
+read 0 there; first taken for the 10 ps step, but the 5 ps run of the same netlist reads the same.
+The counter's RTL is unchanged; the flow ran again for the POR_N gates, so its new placement and
+buffering of the ripple stages is the candidate cause (not traced). Pending (runt_corrupt).
 
 **The osc bench at five corners still cost about 100 CPU-minutes with the trapezoidal method.**
 `signoff sim` of osc, trapezoidal at 10 ps: 1154 s at tt (before the POR_N gates), 1260 s at
@@ -591,3 +596,15 @@ duty 48.83 against 48.84%; slow_hot 104.40 against 105.3 ns, READY 271.30 agains
 48.35%, power 28.952 against 28.950 mW. Times: 732 s (tt), 723 (slow_cold), 699 (slow_hot), 799
 (fast_cold), 767 (fast_hot), five runs at once. fast_hot, new: start-up 108.33 ns, CLK_RAW
 toggling from 73.24 ns, READY 242.19 ns, duty 49.29%, power 15.30 mW.
+
+**Each bench's cost at five corners (design review RV19).** The sign-off run of `signoff/lawsaw.toml`
+in `.ci/run` on a clean clone of 4670fbf with an empty HOME (8 cores, the four configurations at
+once; each run's time from its folder's first file to its last, one thread a run, so wall equals
+CPU): osc 81.6 CPU-minutes (5 runs, longest 18.0 minutes), ramp 57.8 (4, 18.0), runt at its
+10 ps step 38.4 (4, 11.5), loopgain 16.5 (300 runs, 0.2 at most), frequency 9.9 (5, 2.2), model
+9.7 (5, 2.4), off 4.1, pushing 3.8, squarer 2.6, por 1.5, settle 1.1, auxloop 0.1, resonator under
+0.1: 227 in all. The whole `.ci/run` took 2402 s and 236 CPU-minutes (the time of the command:
+14044 s user, 114 s system), with the flow, the three other configurations and the tests. Under
+CI's load each logic bench ran about 1.4 times as long as with five runs on the machine (osc at
+fast_cold 18 against 13 minutes). Over the issue's budget of 200 CPU-minutes: `ci_cpu_budget` in
+the pending list.

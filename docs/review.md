@@ -56,9 +56,16 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns); `ramp` at every corner (sign-off run) with forced flop states | the timing check of build/signoff/lawsaw_ctrl/report.json; ramp's post.log | handled with R2.1 |
 | RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: CI sign-off run of 5d4d926: ENA at the supply in all 31 runs of each corner (1.2 V tt, 1.08 V slow_cold and slow_hot, 1.32 V fast_cold) |
 
-## Review after the logic in the loop (RV11, RV20)
+## Review of the drawn design with its model and logic (RV7, RV11, RV12, RV14, RV16, RV19, RV20)
+
+Figures of the CI sign-off run named in each row unless a row names another run.
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| RV11 READY pulses to 55% of the supply during the ramp | READY qualified by POR_N inside the logic (u_ready_por, a nor2b on the READY flop's Q_N); the ramp bench judges READY from t = 0 with every register forced set; the command bench's probe forces the registers high while por_n is low | `signoff run signoff/lawsaw_ctrl.toml` (SIGNOFF PASS); `signoff sim signoff/lawsaw.toml ramp` at tt, slow_cold, slow_hot, fast_cold | `ready_before_v` and `ready_ramp_v` in ramp's post.log: 1.3 to 2.1 mV and 0.5 to 0.9 mV | met on the ramp bench (supply from 0.6 V); from 0 V READY still peaks at 0.38 V (tt) and 0.50 V (slow_cold) while every cell is below threshold (scratch osc cut to 30 ns): `ready_during_ramp` in `signoff/pending` |
-| RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); the ramp bench judges CLK from t = 0 and prints `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | the same ramp runs; `signoff sim signoff/lawsaw.toml osc --corner tt` | `clk_before_ready_v` and `clk_ramp_v` in ramp's post.log: 0.4 to 0.7 mV; osc's `clk_ramp_v` 0.1625 V at tt | met on the ramp bench; the osc bench still judges CLK from the ramp's end, and from 0 V CLK peaks at 0.16 V (tt) and 0.13 V (slow_cold): `ready_during_ramp` in `signoff/pending` |
+| RV7 the frequency row passes at fast_cold on the transient's step error | the `frequency` bench: the analog loop from the supply ramp with the logic's input load, trapezoidal method at 5 ps, where halving the step moves the figure by 0.013% (step study at tt and fast_cold, gear and trapezoidal, 10 to 1 ps, in the design notes); pushing at the same step and method; the model bench runs the frequency bench's own deck and measurement | `frequency` at the five corners (sign-off run; row frequency); the step study (`signoff sim` of scratch copies, design notes, The frequency at a converged step) | `freq_ghz`, `freq_err_pct` in frequency's post.log | the figure read at a converged step: -1.15% (slow_hot) to +1.51% (fast_cold) in the CI sign-off run; fast_cold misses the 1.5% row (about +1.53% converged) and stands in the pending list (`lawsaw:spec:frequency`) for the phase-plan issue; `osc_step` closed. The model agrees with the same figure within 0.011% at the five corners; pushing 0.55% |
+| RV11 READY pulses to 55% of the supply during the ramp | READY qualified by POR_N inside the logic (u_ready_por, a nor2b on the READY flop's Q_N); the command bench's probe forces the registers high while por_n is low; the ramp bench (supply from 0.6 V, every register forced set) and the osc bench (supply from 0 V) judge READY from t = 0 | `signoff run signoff/lawsaw_ctrl.toml` (SIGNOFF PASS); `ramp` at its four corners and `osc` at five (sign-off run; rows ready_low_at_powerup, ready_low_before_ready) | `ready_before_v`, `ready_ramp_v` in ramp's and osc's post.log | met on the ramp bench: READY at most 2.1 mV from t = 0 at its four corners; on the osc bench from 0 V READY still peaks at 0.24 to 0.50 V while every cell is below threshold (the first 5 to 8 ns of the ramp): pending (`lawsaw:spec:ready_low_before_ready`), with its cause |
+| RV12 the long benches cost more than a designer can wait for | the logic at transistor level only in osc, ramp, runt and off; loopgain, frequency, pushing and the model's decks carry its input load (5.2 fF on CLK_RAW); loopgain's sweep 200 points a decade with 5000 a decade from 1.25 to 1.56 GHz (1143 points for 8253, within 0.004 dB and 0.0012%); the trapezoidal method on osc, ramp, frequency and pushing, a 1e-3 tolerance on osc, a 10 ps step on runt (design notes, affordable benches); `make sim` on the frequency bench | the benches' times in the design notes; `make sim` on a fresh clone | the README (Set-up and use); design notes | `make sim` 3 min 38 s on a fresh clone (8 cores); loopgain 16.5 CPU-minutes for 300 sign-off runs, no operating point by the transient fallback in 310 runs (design notes, five corners); osc 12 to 18 minutes a corner; the whole CI's time is over its budget (`ci_cpu_budget` in the pending list) |
+| RV14 the osc bench's 400 ns holds READY only while the loop starts fast | osc prints `clk_raw_ns`, when CLK_RAW starts toggling without a break, against the architecture's 100 ns budget; the post fails with under 100 ns of CLK after READY | `osc` at the five corners (sign-off run) | `clk_raw_ns`, `ready_ns` in osc's post.log | printed at every corner: CLK_RAW toggles from 33.9 ns (fast_cold) to 84.3 ns (slow_hot), within the 100 ns budget; READY 213.8 to 271.3 ns, with at least 100 ns of CLK after it in the 400 ns run; `osc_run_length` closed |
+| RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | loop gain met at every corner and supply (least 3.97 dB worst of 30 at fast_hot 1.08 V, CI sign-off run); the spurious loss misses at slow_cold 1.32 V (4.00 dB worst of 30, row 6 dB): pending (`lawsaw:spec:spurious_loop_loss`) for the phase-plan issue; the fifth corner also shows the off current (2.03 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
+| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | not met: CI_TIMES; each bench's CPU-minutes in the design notes; `ci_cpu_budget` in the pending list |
+| RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); ramp and osc judge CLK from t = 0 and print `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | `ramp` and `osc` (sign-off run; rows clk_low_at_powerup, clk_gated_before_ready) | `clk_before_ready_v`, `clk_ramp_v` in ramp's and osc's post.log | met on the ramp bench (CLK at most 0.7 mV from t = 0); on the osc bench from 0 V CLK peaks at 0.13 to 0.18 V while every cell is below threshold: pending (`lawsaw:spec:clk_gated_before_ready`), with its cause and the attempt |
