@@ -42,10 +42,10 @@ analog blocks alone. The datasheet is
 
 Figures of the sign-off run in `.ci/run` (`make test`: `signoff run` of `signoff/lawsaw_core.toml`,
 `signoff/lawsaw_bias.toml`, `signoff/lawsaw_ctrl.toml` and `signoff/lawsaw.toml`) on a clean
-clone of commit CI_COMMIT with an empty HOME, 2026-12-25: the core and the bias network drawn, DRC
+clone of commit f1d98ea with an empty HOME, 2026-12-25: the core and the bias network drawn, DRC
 and LVS clean, C-only extraction (fingers merged); the squarer and the power-on reset schematics;
 the control logic as its flow's netlist, at transistor level in the benches that judge it.
-CI_VERDICTS Each cell is the worst per corner over that corner's runs; the two loop rows run at
+The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0). Each cell is the worst per corner over that corner's runs; the two loop rows run at
 1.08 and 1.32 V at every corner, each cell the worst of that supply's 30 mismatch samples, with
 the schematic's worst of 30 beside it (`make schematic-loop` on the same loop deck and cells).
 Corners: tt 1.2 V 27 C; slow_cold ss 1.08 V -40 C; slow_hot ss 1.08 V 85 C; fast_cold ff 1.32 V
@@ -90,14 +90,15 @@ that measured nothing, with its first error. The verdicts are signoff's; what is
 | analog_enabled | osc.en_analog_v | min 0.97 | V | 1.198 | 1.079 | 1.078 | 1.319 | 1.079 |
 <!-- results: end -->
 
-The drawn cells (`make layout`; areas and rows from the sign-off run `make signoff` of
-2026-12-24 on the same cells and layout, each cell's own configuration; the CI run above gave the
-same verdicts):
+The drawn cells (`make layout`; areas from the sign-off run `make signoff` of 2026-12-24 on the
+same cells and layout; each cell's own row at five corners from the CI run on a clean clone of
+4670fbf, its configuration `signoff/lawsaw_core.toml` or `signoff/lawsaw_bias.toml`, each SIGNOFF
+PASS, the same cells and layout as the run above):
 
-| cell | size | area | own row (limit) | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|---|---|
-| `lawsaw_core` (preamp, gain, driver) | 280.8 x 52.5 um | 14,732 um2 | core_loop_gain: broken-loop gain into the resonator and a replica of its input (at least 3 dB) | 14.67 dB at 1.4044 GHz | 12.11 dB at 1.3887 GHz | 6.97 dB at 1.3858 GHz | 13.59 dB at 1.4227 GHz |
-| `lawsaw_bias` | 62.5 x 57.2 um | 3,575 um2 | bias_block_settling: VBN, VBP, VREF after a 10 ns supply edge (at most 100 ns) | 48.4 ns | 59.8 ns | 58.1 ns | 40.2 ns |
+| cell | size | area | own row (limit) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| `lawsaw_core` (preamp, gain, driver) | 280.8 x 52.5 um | 14,732 um2 | core_loop_gain: broken-loop gain into the resonator and a replica of its input (at least 3 dB) | 14.67 dB at 1.4044 GHz | 12.11 dB at 1.3887 GHz | 6.97 dB at 1.3858 GHz | 13.59 dB at 1.4227 GHz | 5.53 dB at 1.4105 GHz |
+| `lawsaw_bias` | 62.5 x 57.2 um | 3,575 um2 | bias_block_settling: VBN, VBP, VREF after a 10 ns supply edge (at most 100 ns) | 48.4 ns | 59.8 ns | 58.1 ns | 40.2 ns | 40.8 ns |
 
 ![lawsaw_core, drawn](docs/layout_lawsaw_core.png)
 
@@ -158,7 +159,7 @@ converged 5 ps step, the logic's input load on CLK_RAW) and prints `freq_ghz` an
 on a fresh clone it took 3 minutes 38 s on 8 cores (1 min 9 s of set-up: the Python packages, the
 layout and its extraction; 2 min 29 s of simulation, 2026-12-25). `make osc` runs the whole IP
 with its logic at transistor level from the same ramp at tt (400 ns; 12 to 20 minutes), with
-READY, CLK and the plot of both. MAKE_TEST_TIME
+READY, CLK and the plot of both. `make test` took 42.0 minutes on 8 cores and 247 CPU-minutes (`.ci/run` on a clean clone of commit f1d98ea with an empty HOME, 2026-12-25: 2518 s, green), over the issue's budget of 200 CPU-minutes (`ci_cpu_budget` in the pending list; on a 2-core machine about two hours).
 
 `make loopgain` prints the broken-loop gain and the per-stage table at tt; `make schematic-loop`
 runs the loop rows on the schematic netlists (30 samples at each corner and supply); `make results` rewrites the

@@ -35,7 +35,7 @@ placed it, on the kit's standard-cell SPICE).
 
 ## Results at every corner
 
-From the sign-off run in `.ci/run` on a clean clone of commit CI_COMMIT (2026-12-25, CI_VERDICT):
+From the sign-off run in `.ci/run` on a clean clone of commit f1d98ea (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
 worst per corner over that corner's runs; the two loop rows at 1.08 and 1.32 V at every corner,
 each the worst of its 30 mismatch samples, with the schematic's figure beside (`make
 schematic-loop`, 30 samples at each corner and supply, on the same loop deck and cells). Generated

@@ -16,7 +16,7 @@ pass yet says so and stands in `signoff/pending`.
 | DR4 the phase and settling budgets did not close | lead from the coupling high-passes (0.4 to 0.9 GHz) instead of more stages; bias time constants of a few ns | `loopgain` at all four corners printing `f0_ghz`; `settle` at slow_cold | `f0_ghz` in loopgain's post.log; `settle_ns` | settling met; the phase is not centred within +-20 deg across corners (the zero-phase frequency spreads from about -1.2% to +1.3%), because most of the lead comes from several coupling networks rather than one: open, `phase_spread` in signoff/pending |
 | DR5 the spurious-mode mask was relative | the absolute rule in `spur_loss` (measure.py): every other zero-phase crossing from 10 MHz to 20 GHz, else the Re T bound outside +-10% | `loopgain` at fast_cold with 30 mismatch samples (`spurious_loop_loss` row); tests on synthetic T(f) with a known spurious crossing and with none | `spur_loss_db` and the `# spur_loss_db rule` line in loopgain's post.log; `tests/test_measure.py` (pytest in `make test`) | see the README's table |
 | DR6 a one-stage PMOS-input auxiliary amplifier cannot drive the cascode gate | folded auxiliary amplifier (PMOS pair, NMOS and PMOS mirrors): its output holds the cascode gate at 0.90 V at slow_cold (auxloop operating point) | `auxloop` at every corner, the project's row `aux_phase_margin` (at least 45 deg) | `aux_pm_deg` in auxloop's post.log | met at every corner (sign-off run) |
-| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv) in the top at transistor level (the flow's netlist); osc runs 400 ns and reads frequency and duty on CLK from 5 ns after READY to the end (at least 100 ns), and CLK's highest value between the supply ramp's end and READY | `osc` at every corner (sign-off run), rows frequency, duty_cycle, clk_gated_before_ready | `ready_ns`, `freq_err_pct`, `duty_pct`, `clk_before_ready_v` in osc's post.log | handled: CI sign-off run of 5d4d926: READY at 225.5 ns (tt), 255.7 (slow_cold), 272.5 (slow_hot), 214.6 (fast_cold); duty 48.4 to 49.8%; CLK at most 0.2 mV from the supply ramp's end to READY; frequency +0.07% to +1.45% (README's table). The architecture's 1.2 us run is not made (`osc_run_length` in signoff/pending) |
+| DR7 with the clock gate, CLK stays gated for the whole osc run | the control logic's READY and latch gate (rtl/lawsaw_ctrl.sv) in the top at transistor level (the flow's netlist); osc runs 400 ns and reads frequency and duty on CLK from 5 ns after READY to the end (at least 100 ns), and CLK's highest value between the supply ramp's end and READY | `osc` at every corner (sign-off run), rows frequency, duty_cycle, clk_gated_before_ready | `ready_ns`, `freq_err_pct`, `duty_pct`, `clk_before_ready_v` in osc's post.log | handled: CI sign-off run of 5d4d926: READY at 225.5 ns (tt), 255.7 (slow_cold), 272.5 (slow_hot), 214.6 (fast_cold); duty 48.4 to 49.8%; CLK at most 0.2 mV from the supply ramp's end to READY; frequency +0.07% to +1.45% (README's table). The architecture's 1.2 us run is not made (`osc_run_length` in signoff/pending); since then osc reads no frequency (the `frequency` bench does, RV7), its 400 ns is the architecture's, and CLK before READY is judged from t = 0 (RV20) |
 | DR8 EN falling cuts CLK into a runt | READY falls on a CLK_RAW edge through the two-flop synchroniser, the gate latch is transparent only while CLK_RAW is low, en_analog = EN OR gate-open: the analog turns off only once the gate has closed | the logic's function bench (benches/ctrl_bench.py: EN falling at 70 phases of CLK_RAW, EN pulses of 0.02 to 10 ns, runts) in `signoff run signoff/lawsaw_ctrl.toml` (`make signoff`), with three planted bugs it catches; in the loop, `off` at every corner (CLK held low with EN low, the logic at transistor level) | `ctrl_failures` in that run's bench log under build/signoff/lawsaw_ctrl/; the planted bugs under its faults check; `clk_off_v` in off's run.log | handled: 0 failures of 3.75 million checks, SIGNOFF PASS; off at every corner with the logic (CI sign-off run of 5d4d926): CLK at most 87 nV, supply 0.004 to 0.048 uA. EN falling during oscillation is checked at the logic's level only, not at transistor level |
 | DR9 the model solves Barkhausen on a bare resonator | model/lawsaw_model.py: the resonator from its element values, loaded by XIN's input admittance fitted from the loopgain runs (about 120 fF with 0.75 kohm at tt; left out, the frequency moves 0.33%) | the model bench at every corner (sign-off run), on the fit of `make model` | `freq_err_pct` in the model bench's command.log under build/signoff/lawsaw/spec/model/CORNER/ | handled: model_agreement met at every corner in the CI sign-off run of 5d4d926 (the logic in the loop), 0.080 to 0.252% (row 0.5%) |
 
@@ -54,7 +54,7 @@ corner, schematic netlists) of the same commit. Both print their figures in the 
 | RR2 a self-biased inverter has no poly load to set its pole | split rppd loads to a decoupled copy of the bias point (attempt 2): about 30 deg less lag, not enough gain-bandwidth, not kept | the lead and lag table at slow_cold and fast_cold (`stage1..3_lag_deg`) | loopgain's post.log at slow_cold and fast_cold | open with RR1 (`phase_spread`) |
 | RR3 the extracted re-run loses the driver's own bench | `auxloop` instantiates the top's core and bias (drawn, extracted) and reads nets the drawn core labels; the core's schematic list holds `lawsaw_core.sp` and its three parts | `signoff extract`, then `auxloop` at the four corners (sign-off run) | `aux_pm_deg` in auxloop's post.log | handled: phase margin 86.4 deg tt, 90.1 slow_cold, 91.8 slow_hot, 83.0 fast_cold (the row, at least 45 deg, met) |
 | RR4 the power-on reset has no source; READY reaches the gate at any phase | cells/lawsaw_por.sp drives POR_N; the terminal count reaches READY and the gate through two CLK_RAW flops; ripple clocks as generated clocks in the flow's SDC | por bench at every corner; `signoff run signoff/lawsaw_ctrl.toml` (timing: zero unconstrained endpoints, setup slack 0.000 ns at the slow corner, hold 0.101 ns); `ramp` at every corner (sign-off run) with forced flop states | the timing check of build/signoff/lawsaw_ctrl/report.json; ramp's post.log | handled with R2.1 |
-| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: CI sign-off run of 5d4d926: ENA at the supply in all 31 runs of each corner (1.2 V tt, 1.08 V slow_cold and slow_hot, 1.32 V fast_cold) |
+| RR5 the logic in the loop would run without supplies and could hold the bias off | the flow writes its netlist with supplies (write_cdl against the kit's standard-cell CDL, `make ctrl`; tools/ctrl_netlist.py makes it readable for ngspice), the top `lawsaw` instantiates it; en_analog = EN OR gate-open in the RTL | `loopgain` at every corner (sign-off run), row analog_enabled: ENA at the operating point, at least 90% of the lowest supply | `en_analog_v` in loopgain's post.log | handled: CI sign-off run of 5d4d926: ENA at the supply in all 31 runs of each corner (1.2 V tt, 1.08 V slow_cold and slow_hot, 1.32 V fast_cold); since then the row is read on `osc`, where the logic runs (`en_analog_v`, its lowest from the ramp's end): 1.078 to 1.319 V at the five corners (CI run of f1d98ea), the loop benches carrying the logic's input load instead (RV12) |
 
 ## Review of the drawn design with its model and logic (RV7, RV11, RV12, RV14, RV16, RV19, RV20)
 
@@ -67,5 +67,5 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 | RV12 the long benches cost more than a designer can wait for | the logic at transistor level only in osc, ramp, runt and off; loopgain, frequency, pushing and the model's decks carry its input load (5.2 fF on CLK_RAW); loopgain's sweep 200 points a decade with 5000 a decade from 1.25 to 1.56 GHz (1143 points for 8253, within 0.004 dB and 0.0012%); the trapezoidal method on osc, ramp, frequency and pushing, a 1e-3 tolerance on osc, a 10 ps step on runt (design notes, affordable benches); `make sim` on the frequency bench | the benches' times in the design notes; `make sim` on a fresh clone | the README (Set-up and use); design notes | `make sim` 3 min 38 s on a fresh clone (8 cores); loopgain 16.5 CPU-minutes for 300 sign-off runs, no operating point by the transient fallback in 310 runs (design notes, five corners); osc 12 to 18 minutes a corner; the whole CI's time is over its budget (`ci_cpu_budget` in the pending list) |
 | RV14 the osc bench's 400 ns holds READY only while the loop starts fast | osc prints `clk_raw_ns`, when CLK_RAW starts toggling without a break, against the architecture's 100 ns budget; the post fails with under 100 ns of CLK after READY | `osc` at the five corners (sign-off run) | `clk_raw_ns`, `ready_ns` in osc's post.log | printed at every corner: CLK_RAW toggles from 33.9 ns (fast_cold) to 84.3 ns (slow_hot), within the 100 ns budget; READY 213.8 to 271.3 ns, with at least 100 ns of CLK after it in the 400 ns run; `osc_run_length` closed |
 | RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | loop gain met at every corner and supply (least 3.97 dB worst of 30 at fast_hot 1.08 V, CI sign-off run); the spurious loss misses at slow_cold 1.32 V (4.00 dB worst of 30, row 6 dB): pending (`lawsaw:spec:spurious_loop_loss`) for the phase-plan issue; the fifth corner also shows the off current (2.03 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
-| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | not met: CI_TIMES; each bench's CPU-minutes in the design notes; `ci_cpu_budget` in the pending list |
+| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | not met: `.ci/run` on a clean clone of f1d98ea took 2518 s (42.0 minutes) on 8 cores and 247 CPU-minutes; each bench's CPU-minutes in the design notes; `ci_cpu_budget` in the pending list |
 | RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); ramp and osc judge CLK from t = 0 and print `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | `ramp` and `osc` (sign-off run; rows clk_low_at_powerup, clk_gated_before_ready) | `clk_before_ready_v`, `clk_ramp_v` in ramp's and osc's post.log | met on the ramp bench (CLK at most 0.7 mV from t = 0); on the osc bench from 0 V CLK peaks at 0.13 to 0.18 V while every cell is below threshold: pending (`lawsaw:spec:clk_gated_before_ready`), with its cause and the attempt |
