@@ -6,7 +6,8 @@
 *   IBIAS  50 uA bias current from outside
 *   XIN    resonator output (amplifier input), held at VSS inside
 *   XOUT   amplifier output to the resonator's input
-*   CLK    CMOS clock to the counter (drives 50 fF): low until READY, then whole cycles of CLK_RAW
+*   CLK    CMOS clock to the counter (drives 50 fF): low until READY; its first pulse after READY is cut
+*          short at some corners, every later cycle is whole
 *   READY  high once 256 cycles of CLK_RAW have passed since EN rose (or the supply came up)
 *
 * lawsaw_ctrl is the flow's own netlist of rtl/lawsaw_ctrl.sv with its supplies (write_cdl of

@@ -81,8 +81,8 @@ module lawsaw_ctrl (
   // slow corner; an and2 after Q (two stages after the later output) missed it by 0.06 ns.
   sg13g2_nor2b_1 u_ready_por (.A(ready_qn), .B_N(por_n), .Y(ready));
 
-  // Clock gate (DR7, DR8): a latch transparent while clk_raw is low, so it opens and closes only
-  // in a low phase and CLK passes whole cycles; por_n alone clears it. It takes the READY flop's
+  // Clock gate (DR7, DR8): a latch open while clk_raw is low; it closes in a low phase, opens late
+  // at some corners (the control logic, Clock gate); por_n alone clears it. D is the READY flop's
   // own output: the pin's gate u_ready_por is no part of the gate's path.
   sg13g2_dllrq_1 u_gate (.GATE_N(clk_raw), .D(ready_q), .RESET_B(por_n), .Q(gate));
   // The gate qualified by por_n (RV20) before the clock NAND, so the clock is shut whenever por_n

@@ -19,7 +19,7 @@ placed it, on the kit's standard-cell SPICE).
 | IBIAS | input | 50 uA into the pin | bench bias current into an NMOS diode (about 0.64 V at tt); with EN low the pin is held at VSS by a triode switch and the 50 uA flows there |
 | XIN | input | held at VSS inside (rhigh, about 300 kohm) | the resonator's output (its receiving transducer); AC-coupled inside |
 | XOUT | output | swings about 0.1 to 1.05 V at tt | the amplifier's output into the resonator's input transducer |
-| CLK | output | CMOS, drives 50 fF | the clock to the counter: low until READY, then whole cycles of the oscillation |
+| CLK | output | CMOS, drives 50 fF | the clock to the counter: low until READY; its first pulse after READY is cut short at some corners, and every later cycle is whole |
 | READY | output | CMOS | high once 256 cycles of the oscillation have passed since EN rose or the supply became valid |
 
 ## Operating conditions
@@ -100,8 +100,8 @@ reaches its final amplitude (within 10%) at 45.9 ns; at fast_hot, the slowest co
 (row: 600 ns). CLK_RAW toggles without a break from 41.1 ns at tt, 33.9 (fast_cold) to 84.3 ns
 (slow_hot) at the corners (`clk_raw_ns`; the architecture's budget is 100 ns). READY rises 256
 cycles of CLK_RAW after the power-on reset releases the logic, plus the two synchroniser flops:
-225.2 ns at tt, 213.8 (fast_cold) to 271.3 ns (slow_hot) at the corners, and CLK runs in whole
-cycles after it. READY and CLK are qualified by the power-on reset inside the logic: low whenever
+225.2 ns at tt, 213.8 (fast_cold) to 271.3 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
+CLK's second rising edge after READY. READY and CLK are qualified by the power-on reset inside the logic: low whenever
 POR_N is, whatever state the registers woke in (ramp bench: every register forced set at a 0.6 V
 supply, READY at most 2.1 mV and CLK 0.7 mV from t = 0 at its four corners). During the first
 nanoseconds of a fast ramp from 0 V, while every cell is below its thresholds, no cell drives
@@ -147,7 +147,7 @@ flicker corner, 21 to 35 MHz, costs about 14 dB.
 ## Control logic
 
 `rtl/lawsaw_ctrl.sv`: after EN rises, 256 cycles of CLK_RAW (about 185 ns) set READY through a ripple
-counter and two synchroniser flops, and a latch gate passes CLK in whole cycles; EN falling closes
+counter and two synchroniser flops, and a latch gate passes CLK (its first pulse after READY is cut short at some corners); EN falling closes
 the gate in a low phase before the analog turns off; a supply detector (`cells/lawsaw_por.sp`,
 releasing at 0.72 to 0.96 V at the five corners) clears every register, and READY and the clock's
 gate are also qualified by POR_N after the registers (a nor2b and an and2), so both are low
@@ -187,7 +187,7 @@ resonators" (Hamzah, Karim, Md Ralib, Nordin; Microsystem Technologies, 2017), S
 |---|---|---|
 | One 1.2 V rail (1.08 to 1.32 V) in place of the 1.0 V and 1.4 V rails | 1.4 V exceeds the rating of the sg13_lv devices | every bench runs on the one rail at the five corners; the results above |
 | The regulated cascode's auxiliary amplifier has a PMOS input and is folded (PMOS pair, NMOS and PMOS mirrors) | a PMOS input lets the input device's drain sit near 0.2 V (VREF), which keeps the cascode's headroom at 1.08 V, slow and cold; a one-stage PMOS-input amplifier whose output is its input device's drain saturates only up to about 0.6 V, below the cascode gate's 0.88 V (design review DR6) | auxloop's operating point (sign-off run): at slow_cold the input device's drain sits at 0.180 V with VREF 0.202 V and the cascode gate at 0.882 V; at tt 0.222 V, 0.229 V and 0.840 V; the local loop's phase margin is 86.4 deg at tt and at least 83.0 deg at every corner |
-| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 10 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run): 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate at every corner |
+| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 10 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run), with the loop open (XOUT into a second resonator), each node within 1% of its final value; with the loop closed, VREF and the driver's nodes follow the growing amplitude and settle later than 100 ns at some corners: 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate at every corner |
 | Split-gate inverters in the preamp: each gate AC-coupled from the previous stage and biased by its own feedback divider, with a triode footer | a plain self-biased inverter sits at its trip point, and at slow_cold the two thresholds add up to about 1.0 V of the 1.08 V supply: the first cut's plain inverters gave -1.5 to 2 dB each there (design review DR2) | loopgain's per-stage table at slow_cold: stage1..stage3 gains |
 | XIN AC-coupled (200 fF to each gate of the first inverter) and held at VSS by rhigh | a DC-coupled first inverter would charge the resonator's 32.3 pF at its receiving node through its feedback resistor (design review DR1) | settle at every corner; osc start-up |
 | A load resistor to VDD beside each common-source stage's PMOS current-source load, and the gate bias from the drain (a drain-to-gate resistor) | the load resistor sets each stage's output pole at 3 GHz or above (a PMOS source alone makes the stage an integrator at 1.4 GHz); the drain-to-gate resistor sets the DC point whatever the process | loopgain's per-stage table (stage4..stage6) |

@@ -59,8 +59,9 @@ tools/ctrl_netlist.py) on the kit's standard-cell SPICE, with the power-on reset
   of ctrl_tb; the command bench's probe forces the registers high while por_n is low to check
   them (below), and the ramp bench shows them at transistor level.
 - **Clock gate (DR7, DR8).** A latch (u_gate) transparent while clk_raw is low takes READY; clk is
-  NAND(clk_raw, gate). The gate opens and closes only in a low phase of clk_raw, so CLK passes whole
-  cycles only.
+  NAND(clk_raw, gate). The gate closes in a low phase of clk_raw. It opens after clk_raw has risen at
+  some corners, because the latch and the and2 after it take longer than the low phase, so the
+  first CLK pulse after READY is cut short there.
 - **EN falling (DR8).** EN low clears the count; q[8] falls, and READY falls two clk_raw edges later
   through the same synchroniser, on an edge and never in mid-phase. The gate then closes in the next
   low phase, and only then is the analog disabled: en_analog = en OR gate, combinational (RR5), so
