@@ -86,7 +86,7 @@ signoff-%:
 
 test: pytest signoff
 
-# The loop rows on the schematic netlists, as the rows run them: the lock's five corners, each at
+# The loop rows on the schematic netlists, as the rows run them: the rows' seven corners, each at
 # the rows' two supplies (their at, 1.08 and 1.32 V), 30 samples each; kept beside the sign-off
 # run's extracted figures in the README's table. The runs are kept even when a row is missed (the
 # table shows each figure, the verdicts are signoff's), and the target then fails with signoff's status.
@@ -101,7 +101,7 @@ model: deps layout extracted ctrl
 	$(PY) model/fit.py
 
 # The datasheet's loop-gain plot from one loopgain run a corner and supply (extracted, no
-# mismatch): the five corners at the loop rows' two supplies, in one signoff run. The plot is
+# mismatch): the loop rows' seven corners at their two supplies, in one signoff run. The plot is
 # drawn from whatever runs measured (a missing one is plot_loop's error), then signoff's status.
 plots: deps layout extracted ctrl
 	signoff sim $(CONFIG) loopgain --samples 0 --at vdd=1.08,1.32 $(SIM_J); status=$$?; \

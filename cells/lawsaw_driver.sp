@@ -2,40 +2,36 @@
 *
 * IN   drain of the last gain stage (AC-coupled here); XOUT drives the resonator's IN port.
 * ENA/ENAB analog enable and its complement; VBN, VBP, VREF from the bias block (VSS, VDD, VSS
-* when disabled). Figures below are tt, 1.2 V, 27 C, into 518 ohm + 2.58 pF in series plus 20 fF.
+* when disabled). Load: the resonator (518 ohm + 2.58 pF in series at 1.402 GHz) plus 20 fF.
 *
 * Signal path: IN -> Cc -> M1 (common source) -> M2 (cascode, gate regulated) -> XOUT.
-*   M1: 110 um at the density of the VBN diode (2 um for 50 uA); its drain is held at VREF (about
-*       0.2 V), where it carries 73% of its saturated copy: 110/2 x 50 uA x 0.73 = 2.0 mA (2.08 mA
-*       simulated with the bench's VREF of 0.24 V). gm = gm/Id x Id = 10 /V x 2.08 mA = 20.9 mS.
-*   Input: Cg of M1 (1.7 fF/um with its cascoded Cgd, at Vds = 0.2 V) is about 190 fF;
-*       Cc = 0.86 pF in series gives 156 fF, plus the MIM bottom plate (about 43 fF, from extraction) on the IN
-*       side: 200 fF at IN (206 fF simulated; over the 150 fF target, see below).
-*       Gate divider Cc/(Cc + Cg) = 0.82 (-1.7 dB).
-*   XOUT, simulated at 1.402 GHz with IN grounded and no load: 2.59 mS and 140 fF (RL 1.07 kohm
-*       is 0.94 mS of it; the rest is the PMOS source's gds and Cgd, and the cascode). With the
-*       resonator (1.93 mS, -j44 ohm) and 20 fF of wiring: 4.5 + j1.6 mS, |Z| = 210 ohm at -19 deg;
-*       output pole 4.5 mS / (2 pi x 160 fF) = 4.5 GHz.
-*   Gain = gm x 0.82 x |Z| x 0.91 (M1's current lost to the D1 node's capacitance against
-*       gm2 = 21 mS) = 20.9 mS x 0.82 x 210 ohm x 0.91 = 3.3: 10.3 dB simulated from IN with the
-*       RC stand-in, lag 24 deg (output node 19 deg, D1 node and M1's Cgd the rest); in the loop
-*       the loopgain bench's stage7 (from M1's gate into the resonator) reads 11.5 dB, 27 deg at tt.
-*   Why not 15 dB: at |Z| of about 250 ohm it takes gm x divider of 23 mS, that is gm near 28 mS and
-*       about 280 fF at IN; a higher-impedance load (longer PMOS source, larger RL) adds capacitance:
-*       PMOS 200/0.2 um with RL 2.6 kohm gave 11.1 dB with 33 deg of lag; RL alone (no PMOS
-*       source) gave 7.5 dB with 14 deg.
+*   M1: 80 um, 20 x the bias block's reference (4 um at 100 uA with its drain at VREF), its drain
+*       held at VREF too, so it carries 20 x 100 uA = 2.0 mA by a ratio of widths, whatever VREF's
+*       value, rppd's corner or the mirrors' mismatch (the bias block says why; design notes,
+*       passives against transistors). Operating point on the extraction, tt, 1.08 V: 1.87 mA
+*       (D1 14 mV under VREF, the auxiliary amplifier's offset), gm 16.9 mS, gate 244 fF.
+*   Cc = 0.86 pF in series with the gate, plus the MIM bottom plate (about 43 fF, from
+*       extraction) on the IN side; the divider into the gate is the loopgain bench's coupling7:
+*       -1.7 dB at tt 1.08 V (the same scratch runs as the gain below).
+*   XOUT: RL 1.07 kohm in parallel with the PMOS source's gds and Cgd and the cascode, loaded by
+*       the resonator (1.93 mS, -j44 ohm) and 20 fF of wiring.
+*   Gain: the loopgain bench's stage7 (from M1's gate into the resonator): 9.5 dB at tt 1.08 V,
+*       8.6 dB at slow_hot_bcs 1.08 V, 10.8 dB at fast_cold_wcs 1.32 V (scratch runs of the
+*       extraction with this M1 and bias; the sign-off run's table has the drawn figures).
+*   Why not more current: XOUT's DC is VDD - (I(M1) - I(PMOS source)) x RL; at 88 um XOUT sat at
+*       0.40 V at slow_cold 1.08 V, and the spurious loss at slow_cold 1.32 V fell under 6 dB.
 .subckt lawsaw_driver VDD VSS ENA ENAB VBN VBP VREF IN XOUT
 *
 * --- input coupling and gate bias of M1 ---
 * MIM terminal order is (top, bottom): the second terminal is taken as the bottom plate.
-* Cc 24 x 24 um MIM = 0.86 pF, 4.5 x Cg: the divider loses 1.7 dB. Bottom plate on IN (low
+* Cc 24 x 24 um MIM = 0.86 pF, 3.5 x M1's gate. Bottom plate on IN (low
 * impedance, the previous stage's drain): the extraction of the drawn cell supplies its parasitic
 * (review RV4: no ideal capacitor in a drawn cell).
 xcc g1 IN cap_cmim w=24u l=24u
 * VBN reaches the gate through two rhigh resistors with a MIM to VSS between them: M1's gate carries
 * about 0.1 V of 1.4 GHz (XOUT's swing over the gain); the filter node (232 ohm at 1.4 GHz behind
 * about 2.1k) passes 1/9 of it, and the 1.8k into VBN (1 pF there) divides it again.
-* Gate bias time constant: 3.9k x (0.86 pF + 0.19 pF) = 4.1 ns (high-pass corner 39 MHz), short
+* Gate bias time constant: 3.9k x (0.86 pF + 0.24 pF) = 4.3 ns (high-pass corner 37 MHz), short
 * because the previous stage's output kicks this gate by about 0.5 V as the supply ramps, and the
 * kick drains into VBN (design notes: settling); filter node 1.8k x 0.49 pF = 0.9 ns.
 * rhigh 0.5 um wide: 0.5 um long (the kit's shortest, Rhi.f) about 1.8 kohm, 0.6 um long about
@@ -45,15 +41,15 @@ xcf f VSS cap_cmim w=18u l=18u
 xrg f g1 VSS rhigh w=0.5u l=0.6u
 *
 * --- input device and cascode ---
-* M1: 55 x the VBN diode (1 um fingers like the diode), 2.0 mA at Vds = VREF.
-xm1 d1 g1 VSS VSS sg13_lv_nmos w=110u l=0.13u ng=110
+* M1: 20 x the bias block's reference xn0 (1 um fingers like it), 2.0 mA at Vds = VREF.
+xm1 d1 g1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=80
 * M2: 100 um in 25 fingers of 4 um (few strips: less capacitance from D1 to XOUT once drawn),
 * 21 uA/um: Vgs about 0.64 V (with Vsb = 0.22 V), its gate at 0.86 V at tt and
 * 0.90 V at slow_cold (auxloop operating point); wider would load XOUT and D1 with more capacitance.
 xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=25
 *
 * --- load ---
-* PMOS source from VBP, 124 um in 31 fingers of 4 um (12.5 uA/um): 1.54 mA of the 2.08 mA at tt.
+* PMOS source from VBP, 124 um in 31 fingers of 4 um (12.5 uA/um): 1.54 mA of M1's 2.0 mA.
 * Its gate is filtered
 * locally (4.2k rhigh, 1.2 pF MIM to VDD; 4.2k x 1.4 pF = 6 ns with the gates): in a first cut
 * without it, XOUT reached VBP through Cgd, VBP moved 6 dB below IN, and the gain at 1.402 GHz was
@@ -62,8 +58,8 @@ xm2 XOUT vg2 d1 VSS sg13_lv_nmos w=100u l=0.13u ng=25
 xrp VBP gp VSS rhigh w=0.5u l=1.2u
 xcp gp VDD cap_cmim w=28u l=28u
 xpl XOUT gp VDD VDD sg13_lv_pmos w=124u l=0.13u ng=31
-* RL: rppd 2 x 8 um (about 1.1 kohm) carries the remaining 0.55 mA so XOUT sits at 0.62 V at tt
-* (0.46 V at ss 1.08 V -40 C, 0.75 V at ff 1.32 V -40 C).
+* RL: rppd 2 x 8 um (about 1.1 kohm) carries the rest of M1's current: XOUT sits at 0.57 V at tt
+* 1.08 V, 0.50 V at slow_cold, 0.86 V at fast_cold (operating point on the extraction).
 xrl VDD XOUT VSS rppd w=2u l=8u
 *
 * --- auxiliary amplifier: PMOS input pair, currents folded through NMOS mirrors to the output ---

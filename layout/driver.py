@@ -8,8 +8,8 @@ How it is laid out:
 - Signal stack along the bottom, IN at the left, XOUT at the right, each device one kit PCell wired
   by comb() with a single gate strap and no Metal2 along its channel (one net's strips cross the
   strap in Metal2 from a via pad at their end, the other net's strips run on in Metal1), so the
-  two nets of a device face each other only in the PCell's Metal1 strips. M1 is one row of 110
-  fingers of 1 um (vertical like the bias block's VBN diode), x 11.3..67.7: sources down in Metal1
+  two nets of a device face each other only in the PCell's Metal1 strips. M1 is one row of 80
+  fingers of 1 um (vertical like the bias block's reference xn0), x 11.3..52.1: sources down in Metal1
   onto a substrate-tie row (VSS bar in Metal2, seven 1.6 um drops to the VSS strap), G1 strap on
   top 0.4 um off the strip ends, drains over it in Metal2 to the D1 bar (Metal2, y 11.25..11.7).
   The cascode M2 (25 fingers of 4 um) sits on the D1 bar at the right end (x 60..73.2), its VG2
@@ -36,10 +36,9 @@ How it is laid out:
   strap, VG2 onto the mirror's VG2 line.
 
 Run as a KLayout script it writes build/layout/lawsaw_driver.gds with pin labels. Run on this
-drawing (block alone, build/scratch/drv/drv.toml): signoff DRC and LVS, clean (LVS matches total
-widths, not finger counts: the extracted netlist shows M2 and the load in 4 um fingers); signoff
-extract and build/scratch/netcaps.py, wiring fF: XOUT 30.9 (VDD 14.5, D1 11.2), D1 47.4, G1 32.0,
-IN 21.4. Not run on this drawing: the core's signoff (signoff/lawsaw_core.toml).
+drawing, inside lawsaw_core: `signoff run signoff/lawsaw_core.toml --only drc,lvs` (the kit's DRC,
+no violation; LVS matches, which compares total widths, not finger counts), `signoff extract
+signoff/lawsaw_core.toml lawsaw_core`, and the loop benches on that extraction.
 """
 import os
 import sys
@@ -224,10 +223,10 @@ def draw(ly, labels=True):
     R(top, "Metal3", pin_out.left, pin_out.bottom, pin_out.right, pin_out.top)
 
     # ------------------------------------------------------------------ signal stack
-    # M1: 110 fingers of 1 um in one row, channel y 9.45..10.45; gate strap on top (G1, 0.4 um off the strip ends), drains
+    # M1: 80 fingers of 1 um in one row (x 11.3..52.1), channel y 9.45..10.45; gate strap on top (G1, 0.4 um off the strip ends), drains
     # (D1) over it in Metal2 to the D1 bar, sources (VSS) down in Metal1 onto the substrate tie.
     X1, Y1 = 11.3, 9.45
-    comb(top, "nmos", 1.0, 110, X1, Y1, "top", "d", 8.6, 11.7, gap=0.2)
+    comb(top, "nmos", 1.0, 80, X1, Y1, "top", "d", 8.6, 11.7, gap=0.2)
     c.ptap(top, 10.9, 8.2, 68.2, 8.95)
     R(top, "Metal2", 10.9, 8.3, 68.2, 8.9)                   # VSS bar on the tie, eight drops
     c.via1_row(top, 11.1, 68.0, 8.5, 8.7)

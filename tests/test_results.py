@@ -69,13 +69,23 @@ def test_schematic_beside_each_supply(tmp_path):
     assert cell.endswith("; schematic 18")
 
 
-def test_table_is_five_corners_wide(tmp_path):
+def test_table_is_seven_corners_wide(tmp_path):
     synthetic(tmp_path)
     out = subprocess.run([sys.executable, "tools/results.py", "--runs", str(tmp_path)], cwd=ROOT,
                          capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
     lines = out.stdout.splitlines()
     assert lines[0] == ("| row | bench.figure | limit | unit | tt | slow_cold | slow_hot | fast_cold "
-                        "| fast_hot |")
+                        "| fast_hot | slow_hot_bcs | fast_cold_wcs |")
     loop = next(line for line in lines if line.startswith("| loop_gain |"))
-    assert loop.count("|") == 10 and "1.08 V: 9.5 (worst of 3)" in loop
+    assert loop.count("|") == 12 and "1.08 V: 9.5 (worst of 3)" in loop
+
+
+def test_corner_whose_name_starts_another(tmp_path):
+    # slow_hot's runs are not slow_hot_bcs's, and the other way round
+    run(tmp_path, "slow_hot_vdd_1.08", text="gain_db = 6.0\n")
+    run(tmp_path, "slow_hot_vdd_1.08_sample_1", text="gain_db = 5.0\n")
+    run(tmp_path, "slow_hot_bcs_vdd_1.08", text="gain_db = 2.0\n")
+    run(tmp_path, "slow_hot_bcs_vdd_1.08_sample_1", text="gain_db = 1.0\n")
+    assert results.row_cell(tmp_path, None, LOOP_GAIN, "slow_hot").startswith("1.08 V: 5 (worst of 2)")
+    assert results.row_cell(tmp_path, None, LOOP_GAIN, "slow_hot_bcs").startswith("1.08 V: 1 (worst of 2)")

@@ -1,4 +1,5 @@
-"""Plots the broken-loop gain T(f) at the five corners and the loop rows' two supplies for the
+"""Plots the broken-loop gain T(f) at the loop rows' seven corners (the five signed-off ones and the
+two with the passives against the transistors) and their two supplies for the
 datasheet (generator of docs/loopgain_corners.png; `make plots`).
 
     python3 tools/plot_loop.py RUNS PNG
@@ -19,7 +20,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import column, load_sweeps, zero_phase_crossings  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs"]
 SUPPLIES = [(1.08, "-"), (1.32, "--")]        # the loop rows' supplies (the lock's at), line style
 F0 = 1.402e9
 
@@ -46,7 +47,7 @@ def main(runs, png):
     ax_g.set_ylabel("|T| (dB)")
     ax_p.set_ylabel("phase of T (deg)")
     ax_p.set_xlabel("frequency (GHz)")
-    ax_g.legend(loc="lower center", ncol=5, fontsize=6)
+    ax_g.legend(loc="lower center", ncol=7, fontsize=5)
     ax_g.set_title("broken-loop gain, extracted core and bias, no mismatch; "
                    "1.08 V solid, 1.32 V dashed", fontsize=9)
     fig.tight_layout()

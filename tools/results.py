@@ -32,7 +32,9 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # default of --runs DIR
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+# the five signed-off corners, then the two where the loop rows set the passives against the
+# transistors (every other row holds at the five: its cells there read "-")
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 

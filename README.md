@@ -16,7 +16,7 @@ buffer (squarer). The resonator is a bench model of the published ZnO equivalent
   EN --------+------------------------------------------->  256-cycle count, latch gate,|
              |                                                 READY and gate AND POR_N |
              |                        ENA = EN OR gate-open <--+   ^ CLK_RAW   | CLKN     |
-  IBIAS 50uA-+--> lawsaw_bias: IBIAS diode, VBN / VBP / VREF,  |   |           |          |
+  IBIAS 50uA-+--> lawsaw_bias: self-cascode ref, VBN/VBP/VREF, |   |           |          |
              |    ENA / ENAB buffers; bias lines to every block    |           |          |
   XIN <------+-- lawsaw_core: lawsaw_preamp (3 split-gate R-feedback inverters)           |
    ^         |     -> lawsaw_gain (3 CS, PMOS sources, RL, RF) -> lawsaw_driver ----------+--> XOUT
@@ -108,8 +108,9 @@ their coupling MIMs, the three common-source stages with their PMOS sources, the
 
 ![lawsaw_bias, drawn](docs/layout_lawsaw_bias.png)
 
-`lawsaw_bias`: the three 1 pF filter MIMs (left and bottom), the PMOS and NMOS mirror rows with the
-enable switches, the ports labelled at the right edge. Both PNGs are written by `make layout-png`
+`lawsaw_bias`: the three 1 pF filter MIMs (left and bottom), the PMOS and NMOS rows with the
+enable switches, the self-cascode (xmc, xmc1) standing along the right edge beside VREF's MIM, the
+ports labelled at the right edge. Both PNGs are written by `make layout-png`
 (`layout/render.py`) from the GDS of `make layout`.
 
 The frequency row is read by the `frequency` bench at a converged step (trapezoidal method, 5 ps:

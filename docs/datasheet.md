@@ -16,7 +16,7 @@ placed it, on the kit's standard-cell SPICE).
 | VDD | supply | 1.08 to 1.32 V (1.2 V nominal) | the one rail of every block |
 | VSS | supply | 0 V | ground; substrate |
 | EN | input | CMOS, VDD = on | enable; low turns every current off and holds CLK low |
-| IBIAS | input | 50 uA into the pin | bench bias current into an NMOS diode (about 0.64 V at tt); with EN low the pin is held at VSS by a triode switch and the 50 uA flows there |
+| IBIAS | input | 50 uA into the pin | bench bias current into the NMOS self-cascode reference, whose drain sets VREF; with EN low the pin is held at VSS by a triode switch and the 50 uA flows there |
 | XIN | input | held at VSS inside (rhigh, about 300 kohm) | the resonator's output (its receiving transducer); AC-coupled inside |
 | XOUT | output | swings about 0.1 to 1.05 V at tt | the amplifier's output into the resonator's input transducer |
 | CLK | output | CMOS, drives 50 fF | the clock to the counter: low until READY; its first pulse after READY is cut short at some corners, and every later cycle is whole |
@@ -192,4 +192,5 @@ resonators" (Hamzah, Karim, Md Ralib, Nordin; Microsystem Technologies, 2017), S
 | XIN AC-coupled (200 fF to each gate of the first inverter) and held at VSS by rhigh | a DC-coupled first inverter would charge the resonator's 32.3 pF at its receiving node through its feedback resistor (design review DR1) | settle at every corner; osc start-up |
 | A load resistor to VDD beside each common-source stage's PMOS current-source load, and the gate bias from the drain (a drain-to-gate resistor) | the load resistor sets each stage's output pole at 3 GHz or above (a PMOS source alone makes the stage an integrator at 1.4 GHz); the drain-to-gate resistor sets the DC point whatever the process | loopgain's per-stage table (stage4..stage6) |
 | Wider, faster stages: 17.8 mW at tt (the logic in it) against the original's reported 1.52 mW (its Section 4) | every stage's lag moves the zero-phase frequency, and the slow corners need the gain-bandwidth that current density buys (design notes, the drawn core); the row allows 20 mW at tt | osc at every corner: the power table above |
+| The output stage's input device biased as a copy of a reference that works at its own drain voltage (VREF, set by a self-cascode in the bias block), not of a saturated diode with VREF from a resistor | the input device works at about 0.2 V of drain voltage, where its current follows VREF steeply: VREF from rppd made the loop gain follow rppd's corner and the mirrors' mismatch (design notes, passives against the transistors) | loopgain at slow_hot_bcs and fast_cold_wcs with 30 samples (sign-off run): the results above |
 | An AC-coupled, self-biased squarer after XOUT | a duty cycle of 40 to 60% at every corner whatever the N/P skew | squarer and osc benches: duty at every corner |

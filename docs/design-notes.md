@@ -608,3 +608,79 @@ CPU): osc 81.6 CPU-minutes (5 runs, longest 18.0 minutes), ramp 57.8 (4, 18.0), 
 CI's load each logic bench ran about 1.4 times as long as with five runs on the machine (osc at
 fast_cold 18 against 13 minutes). Over the issue's budget of 200 CPU-minutes: `ci_cpu_budget` in
 the pending list.
+
+## Passives against the transistors (slow_hot_bcs, fast_cold_wcs)
+
+**The loop rows missed where the passives sit at the other end from the transistors.** The lock's
+two added corners, slow_hot_bcs (ss, 1.08 V, 85 C, res, cap and hbt bcs) and fast_cold_wcs (ff,
+1.32 V, -40 C, wcs), with the loopgain bench on the drawn core and bias as they stood (extracted,
+30 mismatch samples at each supply: `signoff sim signoff/lawsaw.toml loopgain --corner
+slow_hot_bcs,fast_cold_wcs --samples 30`, 2026-12-25): loop gain at slow_hot_bcs 1.08 V 1.73 dB
+nominal and 0.02 to 3.27 dB over the samples (29 of 30 under 3 dB); spurious loss at fast_cold_wcs
+1.32 V 5.99 dB nominal, 4.61 to 7.37 dB over the samples (near 0.38 GHz). Every other corner and
+supply there met both rows.
+
+Cause, from the bench's per-stage table (nominal, 1.08 V, slow_hot against slow_hot_bcs): every
+stage and coupling loses gain when rppd and MIM go from wcs to bcs (the seven stages 4.5 dB, the
+seven couplings 2.7 dB), partly returned by the zero-phase frequency moving from 1.3848 to
+1.4017 GHz, onto the resonator's peak. The driver lost most, 1.40 dB: its input device works with
+its drain at VREF (about 0.2 V), where its current still rises steeply with VDS, and VREF was
+50 uA x 4 kohm of rppd (0.214 V at wcs, 0.178 V at bcs; operating point of the same runs). The
+same VREF carried the mirrors' mismatch: over ten samples at slow_hot_bcs 1.08 V it ran from
+0.151 to 0.208 V and the driver's gain (stage7) from 7.4 to 10.3 dB with it; the driver made
+0.64 dB of the loop gain's 0.76 dB sigma.
+
+**Attempt 1, kept: the driver's input device copies a reference that works at its own drain
+voltage.** The bias block's NMOS reference (xn0, 4 x 1 um) now has its drain at VREF, set by a
+self-cascode (xmc, diode-connected, and its twin xmc1 for the PMOS reference's 50 uA), so
+VREF = V(IBIAS) - VGS(xmc), and the driver's M1 (80 um, 20 x xn0) carries 2.0 mA by a ratio of
+widths whatever VREF's value; the VREF resistor and the PMOS VREF copy are gone. Scratch runs on
+the extracted netlists edited by hand, before drawing: with the cascodes at l = 0.13 um their
+drains (the IBIAS node against VBP) split the two currents by corner and VBP moved 25 mV at
+slow_cold; at l = 0.5 um (8 x 1 um) VBP stays within 5 mV of the saturated copy and VREF reads
+0.205 to 0.217 V at eleven corner and supply points. M1 at 80 um matches the 2.0 mA that the old
+110 um copy carried at 73% of saturation; at 88 um XOUT fell to 0.40 V at slow_cold 1.08 V. The
+bias block and the driver were redrawn (DRC and LVS clean; `signoff run signoff/lawsaw_bias.toml`
+SIGNOFF PASS, its settling row 44.9 ns at worst). On the new extraction, 30 samples at each corner
+and supply (`signoff sim signoff/lawsaw.toml loopgain --samples 30`, 2026-12-25), worst of 30,
+before (the CI run of f1d98ea; the two new corners from the run above) and after:
+
+| corner | loop gain 1.08 V | loop gain 1.32 V | spurious loss 1.08 V | spurious loss 1.32 V |
+|---|---|---|---|---|
+| tt | 9.24 -> 9.07 | 14.93 -> 14.07 | 16.21 -> 17.34 | 11.14 -> 13.06 |
+| slow_cold | 9.70 -> 10.13 | 20.56 -> 19.88 | 11.73 -> 12.91 | 4.00 -> 6.07 |
+| slow_hot | 4.84 -> 5.11 | 13.59 -> 12.88 | 16.58 -> 17.73 | 10.69 -> 12.79 |
+| fast_cold | 9.49 -> 9.14 | 12.37 -> 11.21 | 16.81 -> 17.94 | 12.59 -> 14.30 |
+| fast_hot | 3.97 -> 3.07 | 6.03 -> 4.54 | 23.16 -> 24.36 | 19.94 -> 21.94 |
+| slow_hot_bcs | 0.02 -> 0.76 | 6.95 -> 6.56 | 25.48 -> 26.20 | 19.39 -> 20.94 |
+| fast_cold_wcs | 16.28 -> 16.01 | 21.42 -> 20.19 | 8.28 -> 9.87 | 4.61 -> 6.55 |
+
+The loop gain's sigma over the samples fell from 0.76 to 0.36 dB at slow_hot_bcs 1.08 V (0.36 to
+0.46 dB at every corner and supply); the driver's gain now spans 8.6 dB (slow_hot_bcs 1.08 V) to
+10.8 dB (fast_cold_wcs 1.32 V) nominal, against 9.1 to 12.7 before. The spurious loss meets its
+row at every corner and supply, the listed slow_cold 1.32 V miss included (4.00 -> 6.07 dB). The
+loop gain at slow_hot_bcs 1.08 V is still under 3 dB (1.91 dB nominal), and fast_hot 1.08 V keeps
+only 0.07 dB over the row. The frequency bench (the converged step; `signoff sim ... frequency
+--corner tt,fast_cold,slow_hot --samples 0`): tt +0.19 -> +0.26%, slow_hot -1.15 -> -1.01%,
+fast_cold +1.51 -> +1.64%: the whole spread moved up by about 0.1%, and fast_cold stays over
+the 1.5% row.
+
+**Attempt 2, not kept: more current in the driver.** With the same reference, M1 at 84 and 88 um
+(scratch runs of the edited extraction): at 88 um, nominal, slow_hot_bcs 1.08 V 2.23 dB and
+fast_hot 1.08 V 4.91 dB, but the spurious loss at slow_cold 1.32 V 6.19 dB nominal; at 84 um over
+30 samples its worst is 5.74 dB (fast_cold_wcs 1.32 V 6.21). At 110 um (with the first, l = 0.13 um
+cascodes) XOUT sat at 0.16 to 0.25 V at 1.08 V, the cascode left saturation and the loop gain fell (slow_hot_bcs 1.08 V -2.1 dB).
+
+**Attempt 3, not kept: the gain stages' load.** PMOS sources 1.25 times wider, load resistors 1.3
+times longer, and both (scratch runs, nominal): slow_hot_bcs 1.08 V +0.1, +1.0 and +1.1 dB; the
+spurious loss at slow_cold 1.32 V +0.1, -1.2 and -1.1 dB. A level change trades the two rows one
+for one (design review RV21).
+
+**What is left.** The loop gain's spread between slow_hot_bcs 1.08 V and fast_cold_wcs 1.32 V is
+now almost all the transistors', the supply's and the temperature's: the seven stages give about 21 dB
+more at fast_cold_wcs 1.32 V (the self-biased inverters 3.6 and 4.2 dB each, the common-source
+stages 2.5 to 3.4 dB each, their load resistors' current following the supply, the driver 2.2 dB).
+Narrowing it is the phase-plan issue's (every current set by the mirror). The loop gain at
+slow_hot_bcs 1.08 V stays in the pending list with its best figure, 0.76 dB worst of 30 (1.91 dB
+nominal). The loopgain sweep is the one whose convergence was shown before (five corners and
+affordable benches: 1143 points within 0.004 dB and 0.0012% of 8253).

@@ -69,3 +69,10 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 | RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | loop gain met at every corner and supply (least 3.97 dB worst of 30 at fast_hot 1.08 V, CI sign-off run); the spurious loss misses at slow_cold 1.32 V (4.00 dB worst of 30, row 6 dB): pending (`lawsaw:spec:spurious_loop_loss`) for the phase-plan issue; the fifth corner also shows the off current (2.03 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
 | RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | not met: `.ci/run` on a clean clone of f1d98ea took 2518 s (42.0 minutes) on 8 cores and 247 CPU-minutes; each bench's CPU-minutes in the design notes; `ci_cpu_budget` in the pending list |
 | RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); ramp and osc judge CLK from t = 0 and print `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | `ramp` and `osc` (sign-off run; rows clk_low_at_powerup, clk_gated_before_ready) | `clk_before_ready_v`, `clk_ramp_v` in ramp's and osc's post.log | met on the ramp bench (CLK at most 0.7 mV from t = 0); on the osc bench from 0 V CLK peaks at 0.13 to 0.18 V while every cell is below threshold: pending (`lawsaw:spec:clk_gated_before_ready`), with its cause and the attempt |
+
+## Passives against the transistors; CLK's first pulse (filed issues)
+
+| finding | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|
+| PT1 loop rows miss with passives against transistors | driver's reference works at VREF (self-cascode) | `loopgain`, slow_hot_bcs and fast_cold_wcs (sign-off run) | `gain_db`, `spur_loss_db` | spurious met; loop gain at slow_hot_bcs 1.08 V pending |
+| PT2 CLK's first pulse after READY is cut short | datasheet and the control logic's Clock gate say so | none (words only) | datasheet, Pins and Start-up | handled in the documents |
