@@ -22,10 +22,10 @@
 * Self-cascode: IBIAS flows through xmc (diode-connected) into VREF, and xmc1, its twin on the
 * same gate and source, takes the PMOS reference's 50 uA from VBP; xn0 sinks both at VGS = the
 * IBIAS node. VREF = V(IBIAS) - VGS(xmc): the difference of two gate voltages of the same process,
-* 0.205 to 0.217 V over the seven corners and both supplies (extraction, operating point).
+* 0.205 to 0.217 V at eleven corner and supply points (operating points before drawing; design notes).
 * xmc and xmc1 are l = 0.5 um: their drains sit at different voltages (the IBIAS node against
 * VBP), and at 0.13 um the drain's pull (DIBL) split the two currents by corner; at 0.5 um VBP
-* stays within 5 mV of the saturated copy it replaced at every corner.
+* stayed within 5 mV of the saturated copy it replaced at those points.
 *
 * Enable: EN low pulls IBIAS (and through RBN, VBN) to VSS (the bench's 50 uA then flows into
 * that switch: the chip's bias generator is off with EN in the product; the off-current figure

@@ -35,46 +35,49 @@ placed it, on the kit's standard-cell SPICE).
 
 ## Results at every corner
 
-From the sign-off run in `.ci/run` on a clean clone of commit f1d98ea (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
+From the sign-off run in `.ci/run` on a clean clone of commit 9a3423d (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
 worst per corner over that corner's runs; the two loop rows at 1.08 and 1.32 V at every corner,
 each the worst of its 30 mismatch samples, with the schematic's figure beside (`make
 schematic-loop`, 30 samples at each corner and supply, on the same loop deck and cells). Generated
 by `tools/results.py` (`make results`). A row that misses stands in the pending list with its
-reason: the frequency at fast_cold, the spurious loss at slow_cold 1.32 V, the off and reset
-current at fast_hot, READY and CLK during the first nanoseconds of a ramp from 0 V.
+reason: the loop gain at slow_hot_bcs 1.08 V, the frequency at fast_cold, the off and reset
+current at fast_hot, a runt at slow_hot, READY and CLK during the first nanoseconds of a ramp from
+0 V. The loop rows also run at slow_hot_bcs (ss, 1.08 V, 85 C, bcs resistors, capacitors and HBTs)
+and fast_cold_wcs (ff, 1.32 V, -40 C, wcs ones), where the passives sit at the other end from the
+transistors; every other row holds at the five signed-off corners and reads "-" there.
 
 <!-- results: begin -->
-| row | bench.figure | limit | unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|---|---|
-| resonator_peak | resonator.peak_ghz | min 1.386 and max 1.414 | GHz | 1.404 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| resonator_rejection | resonator.reject_db | min 12 | dB | 15.3 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| resonator_insertion_loss | resonator.peak_s21_db | min -65 (stretch) | dB | -58.45 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.236 (worst of 30); schematic 11.15 (worst of 30) / 1.32 V: 14.93 (worst of 30); schematic 15.56 (worst of 30) | 1.08 V: 9.704 (worst of 30); schematic 13.61 (worst of 30) / 1.32 V: 20.56 (worst of 30); schematic 22.52 (worst of 30) | 1.08 V: 4.838 (worst of 30); schematic 9.302 (worst of 30) / 1.32 V: 13.59 (worst of 30); schematic 16.31 (worst of 30) | 1.08 V: 9.491 (worst of 30); schematic 9.382 (worst of 30) / 1.32 V: 12.37 (worst of 30); schematic 10.99 (worst of 30) | 1.08 V: 3.971 (worst of 30); schematic 4.003 (worst of 30) / 1.32 V: 6.032 (worst of 30); schematic 4.879 (worst of 30) |
-| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 16.21 (worst of 30); schematic 14.74 (worst of 30) / 1.32 V: 11.14 (worst of 30); schematic 9.978 (worst of 30) | 1.08 V: 11.73 (worst of 30); schematic 10.57 (worst of 30) / 1.32 V: 4 (worst of 30); schematic 2.856 (worst of 30) | 1.08 V: 16.58 (worst of 30); schematic 15.24 (worst of 30) / 1.32 V: 10.69 (worst of 30); schematic 9.377 (worst of 30) | 1.08 V: 16.81 (worst of 30); schematic 15.49 (worst of 30) / 1.32 V: 12.59 (worst of 30); schematic 11.57 (worst of 30) | 1.08 V: 23.16 (worst of 30); schematic 21.56 (worst of 30) / 1.32 V: 19.94 (worst of 30); schematic 18.68 (worst of 30) |
-| startup | osc.startup_ns | max 600 | ns | 45.95 | 73.54 | 104.4 | 39.22 | 108.3 |
-| frequency | frequency.freq_err_pct | max 1.5 | % | 0.1942 | 0.9123 | 1.149 | 1.512 | 0.6023 |
-| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 48.54 | 48.83 | 49.83 | 48.37 | 49.29 |
-| pushing | pushing.pushing_pct | max 1.0 | % | 0.5519 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| power | osc.power_mw | max 20 | mW | 17.77 | 9.805 (no limit at this corner) | 10.5 (no limit at this corner) | 28.95 (no limit at this corner) | 15.3 (no limit at this corner) |
-| bias_settling | settle.settle_ns | max 100 | ns | 66.39 | 86.31 | 81.51 | 54.26 | 56.17 |
-| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0034 | 0.0107 | 0.0007 | 0.0045 | 0.0091 |
-| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -78.6 | -73.14 | -67.9 | -72.99 | -72.08 |
-| ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 263 | 260 | - (no limit at this corner) |
-| ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0015 | 0.0015 | 0.0013 | 0.0021 | - (no limit at this corner) |
-| clk_low_at_powerup | ramp.clk_before_ready_v | max 0.06 | V | 0.0004 | 0.0007 | 0.0004 | 0.0004 | - (no limit at this corner) |
-| runt_step | runt.runt_max_step | max 1 |  | 0 | 0 | 0 | 1 | - (no limit at this corner) |
-| runt_corrupt | runt.runt_bad | max 0 |  | 0 | 0 | 1 | 0 | - (no limit at this corner) |
-| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.44 | 90.11 | 91.81 | 82.97 | 87.09 |
-| squarer_duty | squarer.duty_pct | min 40 and max 60 | % | 50.29 | 49.49 | 49.62 | 50.13 | 49.11 |
-| clk_held_low | squarer.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 |
-| off_current | off.off_ua | max 1 | uA | 0.03767 | 0.003666 | 0.04819 | 0.02951 | 2.03 |
-| clk_low_when_off | off.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 |
-| por_release | por.por_release_v | min 0.7 and max 1.0 | V | 0.8307 | 0.9551 | 0.8739 | 0.7987 | 0.7162 |
-| por_held_low | por.por_low_ok | min 1 |  | 1 | 1 | 1 | 1 | 1 |
-| por_current | por.por_iq_ua | max 0.01 | uA | 0.000495 | 1.8e-05 | 0.000414 | 0.000823 | 0.02386 |
-| clk_gated_before_ready | osc.clk_before_ready_v | max 0.06 | V | 0.1627 | 0.1303 | 0.1645 | 0.1548 | 0.1794 |
-| ready_low_before_ready | osc.ready_before_v | max 0.06 | V | 0.3828 | 0.4975 | 0.3945 | 0.384 | 0.2368 |
-| analog_enabled | osc.en_analog_v | min 0.97 | V | 1.198 | 1.079 | 1.078 | 1.319 | 1.079 |
+| row | bench.figure | limit | unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| resonator_peak | resonator.peak_ghz | min 1.386 and max 1.414 | GHz | 1.404 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| resonator_rejection | resonator.reject_db | min 12 | dB | 15.3 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| resonator_insertion_loss | resonator.peak_s21_db | min -65 (stretch) | dB | -58.45 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.072 (worst of 30); schematic 10.81 (worst of 30) / 1.32 V: 14.07 (worst of 30); schematic 14.49 (worst of 30) | 1.08 V: 10.13 (worst of 30); schematic 13.77 (worst of 30) / 1.32 V: 19.88 (worst of 30); schematic 21.5 (worst of 30) | 1.08 V: 5.106 (worst of 30); schematic 9.314 (worst of 30) / 1.32 V: 12.88 (worst of 30); schematic 15.31 (worst of 30) | 1.08 V: 9.136 (worst of 30); schematic 8.842 (worst of 30) / 1.32 V: 11.21 (worst of 30); schematic 9.513 (worst of 30) | 1.08 V: 3.072 (worst of 30); schematic 3.164 (worst of 30) / 1.32 V: 4.535 (worst of 30); schematic 3.523 (worst of 30) | 1.08 V: 0.76 (worst of 30); schematic 2.435 (worst of 30) / 1.32 V: 6.563 (worst of 30); schematic 6.853 (worst of 30) | 1.08 V: 16.01 (worst of 30); schematic 17.61 (worst of 30) / 1.32 V: 20.19 (worst of 30); schematic 20.51 (worst of 30) |
+| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.34 (worst of 30); schematic 15.74 (worst of 30) / 1.32 V: 13.06 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 12.91 (worst of 30); schematic 11.46 (worst of 30) / 1.32 V: 6.066 (worst of 30); schematic 4.481 (worst of 30) | 1.08 V: 17.73 (worst of 30); schematic 16.28 (worst of 30) / 1.32 V: 12.79 (worst of 30); schematic 11.13 (worst of 30) | 1.08 V: 17.94 (worst of 30); schematic 16.43 (worst of 30) / 1.32 V: 14.3 (worst of 30); schematic 12.85 (worst of 30) | 1.08 V: 24.36 (worst of 30); schematic 22.84 (worst of 30) / 1.32 V: 21.93 (worst of 30); schematic 20.45 (worst of 30) | 1.08 V: 26.2 (worst of 30); schematic 24.45 (worst of 30) / 1.32 V: 20.94 (worst of 30); schematic 19.05 (worst of 30) | 1.08 V: 9.866 (worst of 30); schematic 8.528 (worst of 30) / 1.32 V: 6.554 (worst of 30); schematic 5.269 (worst of 30) |
+| startup | osc.startup_ns | max 600 | ns | 58.01 | 87.05 | 122.9 | 52.5 | 146.5 | - (no limit at this corner) | - (no limit at this corner) |
+| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2628 | 0.8067 | 1.009 | 1.638 | 0.7093 | - (no limit at this corner) | - (no limit at this corner) |
+| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.85 | 49.11 | 50.53 | 50.04 | 49.61 | - (no limit at this corner) | - (no limit at this corner) |
+| pushing | pushing.pushing_pct | max 1.0 | % | 0.5361 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| power | osc.power_mw | max 20 | mW | 17.48 | 9.586 (no limit at this corner) | 10.3 (no limit at this corner) | 28.6 (no limit at this corner) | 15.05 (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| bias_settling | settle.settle_ns | max 100 | ns | 62.12 | 80.8 | 74.99 | 50.38 | 48.62 | - (no limit at this corner) | - (no limit at this corner) |
+| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0034 | 0.0043 | 0.006 | 0.0039 | 0.0073 | - (no limit at this corner) | - (no limit at this corner) |
+| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -76.69 | -72.38 | -67.1 | -70.27 | -68.44 | - (no limit at this corner) | - (no limit at this corner) |
+| ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 265 | 260 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0015 | 0.0016 | 0.0013 | 0.0021 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| clk_low_at_powerup | ramp.clk_before_ready_v | max 0.06 | V | 0.0004 | 0.0007 | 0.0004 | 0.0004 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| runt_step | runt.runt_max_step | max 1 |  | 0 | 0 | 0 | 1 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| runt_corrupt | runt.runt_bad | max 0 |  | 0 | 0 | 1 | 0 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.1 | 88.48 | 90.41 | 82.77 | 86.9 | - (no limit at this corner) | - (no limit at this corner) |
+| squarer_duty | squarer.duty_pct | min 40 and max 60 | % | 50.29 | 49.49 | 49.62 | 50.13 | 49.11 | - (no limit at this corner) | - (no limit at this corner) |
+| clk_held_low | squarer.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
+| off_current | off.off_ua | max 1 | uA | 0.04075 | 0.003628 | 0.05774 | 0.02989 | 2.178 | - (no limit at this corner) | - (no limit at this corner) |
+| clk_low_when_off | off.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
+| por_release | por.por_release_v | min 0.7 and max 1.0 | V | 0.8307 | 0.9551 | 0.8739 | 0.7987 | 0.7162 | - (no limit at this corner) | - (no limit at this corner) |
+| por_held_low | por.por_low_ok | min 1 |  | 1 | 1 | 1 | 1 | 1 | - (no limit at this corner) | - (no limit at this corner) |
+| por_current | por.por_iq_ua | max 0.01 | uA | 0.000495 | 1.8e-05 | 0.000414 | 0.000823 | 0.02386 | - (no limit at this corner) | - (no limit at this corner) |
+| clk_gated_before_ready | osc.clk_before_ready_v | max 0.06 | V | 0.1627 | 0.1303 | 0.1645 | 0.1548 | 0.1794 | - (no limit at this corner) | - (no limit at this corner) |
+| ready_low_before_ready | osc.ready_before_v | max 0.06 | V | 0.3828 | 0.4975 | 0.3945 | 0.384 | 0.2368 | - (no limit at this corner) | - (no limit at this corner) |
+| analog_enabled | osc.en_analog_v | min 0.97 | V | 1.198 | 1.079 | 1.078 | 1.319 | 1.079 | - (no limit at this corner) | - (no limit at this corner) |
 <!-- results: end -->
 
 Power and off current at every corner (the power row bounds tt only; osc and off benches of the
@@ -82,11 +85,11 @@ same run, the logic at transistor level in both):
 
 | corner | power (mW) | off current (uA) |
 |---|---|---|
-| tt | 17.77 | 0.038 |
-| slow_cold | 9.80 | 0.004 |
-| slow_hot | 10.50 | 0.048 |
-| fast_cold | 28.95 | 0.030 |
-| fast_hot | 15.30 | 2.03 (over the project's 1 uA: pending) |
+| tt | 17.48 | 0.041 |
+| slow_cold | 9.59 | 0.004 |
+| slow_hot | 10.30 | 0.058 |
+| fast_cold | 28.60 | 0.030 |
+| fast_hot | 15.05 | 2.18 (over the project's 1 uA: pending) |
 
 The current follows the process: the self-biased inverters draw about 4x more at fast_cold than at
 slow_cold (inverter 1: 0.67 against 2.83 mA, schematic operating point, the preamp's cell notes).
@@ -96,11 +99,12 @@ slow_cold (inverter 1: 0.67 against 2.83 mA, schematic operating point, the prea
 ![XOUT and CLK from the supply ramp at tt](startup_tt.png)
 
 osc bench at tt on the extraction (sign-off run): the supply ramps in 10 ns with EN high; XOUT
-reaches its final amplitude (within 10%) at 45.9 ns; at fast_hot, the slowest corner, at 108.3 ns
-(row: 600 ns). CLK_RAW toggles without a break from 41.1 ns at tt, 33.9 (fast_cold) to 84.3 ns
-(slow_hot) at the corners (`clk_raw_ns`; the architecture's budget is 100 ns). READY rises 256
+reaches its final amplitude (within 10%) at 58.0 ns; at fast_hot, the slowest corner, at 146.5 ns
+(row: 600 ns). CLK_RAW toggles without a break from 51.8 ns at tt, 42.4 (fast_cold) to 103.0 ns
+(fast_hot) at the corners (`clk_raw_ns`; the architecture's budget of 100 ns is missed by 3 ns at
+slow_hot and fast_hot: `clk_raw_budget` in the pending list). READY rises 256
 cycles of CLK_RAW after the power-on reset releases the logic, plus the two synchroniser flops:
-225.2 ns at tt, 213.8 (fast_cold) to 271.3 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
+235.0 ns at tt, 222.0 (fast_cold) to 288.9 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
 CLK's second rising edge after READY. READY and CLK are qualified by the power-on reset inside the logic: low whenever
 POR_N is, whatever state the registers woke in (ramp bench: every register forced set at a 0.6 V
 supply, READY at most 2.1 mV and CLK 0.7 mV from t = 0 at its four corners). During the first
@@ -114,10 +118,11 @@ should qualify READY with a supply-valid of its own during power-up.
 
 ## Loop gain and phase
 
-![broken-loop gain at the five corners and both supplies](loopgain_corners.png)
+![broken-loop gain at the loop rows' seven corners and both supplies](loopgain_corners.png)
 
-loopgain runs on the extraction, no mismatch, one at each corner and supply (1.08 V solid, 1.32 V
-dashed), the logic's input load on CLK_RAW: `make plots` (`signoff sim ... loopgain --samples 0
+loopgain runs on the extraction, no mismatch, one at each of the loop rows' seven corners (the five
+signed-off corners, and slow_hot_bcs and fast_cold_wcs, where the resistors and capacitors sit at
+the other end from the transistors) and both supplies (1.08 V solid, 1.32 V dashed), the logic's input load on CLK_RAW: `make plots` (`signoff sim ... loopgain --samples 0
 --at vdd=1.08,1.32`, then `tools/plot_loop.py`), 2026-12-25 on the same loop deck, cells and layout as the sign-off
 run above. The dots mark each run's zero-phase crossing.
 
@@ -132,17 +137,17 @@ sign-off run above, rows model_agreement and phase_noise):
 
 | corner | transistors (GHz) | model (GHz) | difference | model loop gain | phase noise at 1 MHz (model) |
 |---|---|---|---|---|---|
-| tt | 1.404722 | 1.404771 | 0.0034% | 14.48 dB | -78.6 dBc/Hz |
-| slow_cold | 1.389210 | 1.389061 | 0.0107% | 11.73 dB | -73.1 dBc/Hz |
-| slow_hot | 1.385893 | 1.385883 | 0.0007% | 6.57 dB | -67.9 dBc/Hz |
-| fast_cold | 1.423201 | 1.423264 | 0.0045% | 13.58 dB | -73.0 dBc/Hz |
-| fast_hot | 1.410444 | 1.410573 | 0.0091% | 5.38 dB | -72.1 dBc/Hz |
+| tt | 1.405685 | 1.405732 | 0.0034% | 13.68 dB | -76.7 dBc/Hz |
+| slow_cold | 1.390690 | 1.390630 | 0.0043% | 11.45 dB | -72.4 dBc/Hz |
+| slow_hot | 1.387856 | 1.387940 | 0.0060% | 6.36 dB | -67.1 dBc/Hz |
+| fast_cold | 1.424965 | 1.425021 | 0.0039% | 12.40 dB | -70.3 dBc/Hz |
+| fast_hot | 1.411944 | 1.411841 | 0.0073% | 4.43 dB | -68.4 dBc/Hz |
 
-At the converged step the model and the transistors agree within 0.011% (the 0.08 to 0.25% of
+At the converged step the model and the transistors agree within 0.008% (the 0.08 to 0.25% of
 the earlier 10 ps transient was the step's error: design notes, The frequency at a converged
-step). The frequency bench reads +1.51% at fast_cold (converged: about +1.53%), over the
-frequency row's 1.5%: pending. The phase noise meets the -75 dBc/Hz stretch row at tt only; the
-flicker corner, 21 to 35 MHz, costs about 14 dB.
+step). The frequency bench reads +1.64% at fast_cold, over the frequency row's 1.5%: pending. The
+phase noise meets the -75 dBc/Hz stretch row at tt only; the flicker corner, 30 to 53 MHz, costs
+15 to 17 dB.
 
 ## Control logic
 
@@ -187,10 +192,10 @@ resonators" (Hamzah, Karim, Md Ralib, Nordin; Microsystem Technologies, 2017), S
 |---|---|---|
 | One 1.2 V rail (1.08 to 1.32 V) in place of the 1.0 V and 1.4 V rails | 1.4 V exceeds the rating of the sg13_lv devices | every bench runs on the one rail at the five corners; the results above |
 | The regulated cascode's auxiliary amplifier has a PMOS input and is folded (PMOS pair, NMOS and PMOS mirrors) | a PMOS input lets the input device's drain sit near 0.2 V (VREF), which keeps the cascode's headroom at 1.08 V, slow and cold; a one-stage PMOS-input amplifier whose output is its input device's drain saturates only up to about 0.6 V, below the cascode gate's 0.88 V (design review DR6) | auxloop's operating point (sign-off run): at slow_cold the input device's drain sits at 0.180 V with VREF 0.202 V and the cascode gate at 0.882 V; at tt 0.222 V, 0.229 V and 0.840 V; the local loop's phase margin is 86.4 deg at tt and at least 83.0 deg at every corner |
-| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 10 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run), with the loop open (XOUT into a second resonator), each node within 1% of its final value; with the loop closed, VREF and the driver's nodes follow the growing amplitude and settle later than 100 ns at some corners: 66.4 ns tt, 86.3 slow_cold, 81.5 slow_hot, 54.3 fast_cold, the slowest node the driver's gate at every corner |
+| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 10 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run), with the loop open (XOUT into a second resonator), each node within 1% of its final value; with the loop closed, VREF and the driver's nodes follow the growing amplitude and settle later than 100 ns at some corners: 62.1 ns tt, 80.8 slow_cold, 75.0 slow_hot, 50.4 fast_cold, 48.6 fast_hot; the slowest node the squarer's input gate (GP) at four corners, the cascode's gate (vg2) at fast_hot |
 | Split-gate inverters in the preamp: each gate AC-coupled from the previous stage and biased by its own feedback divider, with a triode footer | a plain self-biased inverter sits at its trip point, and at slow_cold the two thresholds add up to about 1.0 V of the 1.08 V supply: the first cut's plain inverters gave -1.5 to 2 dB each there (design review DR2) | loopgain's per-stage table at slow_cold: stage1..stage3 gains |
 | XIN AC-coupled (200 fF to each gate of the first inverter) and held at VSS by rhigh | a DC-coupled first inverter would charge the resonator's 32.3 pF at its receiving node through its feedback resistor (design review DR1) | settle at every corner; osc start-up |
 | A load resistor to VDD beside each common-source stage's PMOS current-source load, and the gate bias from the drain (a drain-to-gate resistor) | the load resistor sets each stage's output pole at 3 GHz or above (a PMOS source alone makes the stage an integrator at 1.4 GHz); the drain-to-gate resistor sets the DC point whatever the process | loopgain's per-stage table (stage4..stage6) |
-| Wider, faster stages: 17.8 mW at tt (the logic in it) against the original's reported 1.52 mW (its Section 4) | every stage's lag moves the zero-phase frequency, and the slow corners need the gain-bandwidth that current density buys (design notes, the drawn core); the row allows 20 mW at tt | osc at every corner: the power table above |
+| Wider, faster stages: 17.5 mW at tt (the logic in it) against the original's reported 1.52 mW (its Section 4) | every stage's lag moves the zero-phase frequency, and the slow corners need the gain-bandwidth that current density buys (design notes, the drawn core); the row allows 20 mW at tt | osc at every corner: the power table above |
 | The output stage's input device biased as a copy of a reference that works at its own drain voltage (VREF, set by a self-cascode in the bias block), not of a saturated diode with VREF from a resistor | the input device works at about 0.2 V of drain voltage, where its current follows VREF steeply: VREF from rppd made the loop gain follow rppd's corner and the mirrors' mismatch (design notes, passives against the transistors) | loopgain at slow_hot_bcs and fast_cold_wcs with 30 samples (sign-off run): the results above |
 | An AC-coupled, self-biased squarer after XOUT | a duty cycle of 40 to 60% at every corner whatever the N/P skew | squarer and osc benches: duty at every corner |

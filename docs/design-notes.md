@@ -684,3 +684,16 @@ Narrowing it is the phase-plan issue's (every current set by the mirror). The lo
 slow_hot_bcs 1.08 V stays in the pending list with its best figure, 0.76 dB worst of 30 (1.91 dB
 nominal). The loopgain sweep is the one whose convergence was shown before (five corners and
 affordable benches: 1143 points within 0.004 dB and 0.0012% of 8253).
+
+**The sign-off run after the change (CI's time).** `.ci/run` on a clean clone of 9a3423d with an
+empty HOME (8 cores, the four configurations at once): 1605 s wall, 8966 s user and 107 s system,
+151 CPU-minutes, green; lawsaw SIGNOFF OPEN with every failure in the pending list, the other
+three SIGNOFF PASS. Each bench's time from its run folders' first file to its last (one thread a
+run): osc 54.8 CPU-minutes (5 runs, 10.1 to 11.9 minutes each), ramp 36.4 (4, longest 11.0),
+runt 24.5 (4, 7.4), loopgain 13.3 (420 runs), model 7.0, frequency 6.2, off 2.8, pushing 2.6,
+squarer 2.0, por 1.0, settle 0.6, auxloop 0.1: 151 in all. The run of f1d98ea took 247
+CPU-minutes with osc at 16 to 18 minutes a corner; the benches with the logic did not change, so
+most of the difference is the load the machine carried then (not measured), not the circuit.
+The start-up on the osc bench is slower where the loop gain fell: fast_hot 108.3 -> 146.5 ns,
+slow_hot 104.4 -> 122.9 ns, and CLK_RAW toggles from 103.0 and 102.2 ns there, 3 ns over the
+architecture's 100 ns budget (`clk_raw_budget` in the pending list).
