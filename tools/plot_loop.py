@@ -1,6 +1,6 @@
-"""Plots the broken-loop gain T(f) at the loop rows' seven corners (the five signed-off ones and the
-two with the passives against the transistors) and their two supplies for the
-datasheet (generator of docs/loopgain_corners.png; `make plots`).
+"""Plots the broken-loop gain T(f) at the lock's corners (the loop rows hold every one of them: the
+five signed-off ones and the two with the passives against the transistors) and the rows' two
+supplies for the datasheet (generator of docs/loopgain_corners.png; `make plots`).
 
     python3 tools/plot_loop.py RUNS PNG
 
@@ -19,15 +19,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 from measure import column, load_sweeps, zero_phase_crossings  # noqa: E402
+from results import corners  # noqa: E402  (tools/, the script's own folder: the lock's corners)
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs"]
 SUPPLIES = [(1.08, "-"), (1.32, "--")]        # the loop rows' supplies (the lock's at), line style
 F0 = 1.402e9
 
 
 def main(runs, png):
     fig, (ax_g, ax_p) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
-    for n, corner in enumerate(CORNERS):
+    for n, corner in enumerate(corners()):
         color = f"C{n}"
         for vdd, style in SUPPLIES:
             folder = os.path.join(runs, "loopgain", f"{corner}_vdd_{vdd:g}")

@@ -32,20 +32,27 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "signoff", "lawsaw", "spec")   # default of --runs DIR
-# the five signed-off corners, then the two where the loop rows set the passives against the
-# transistors (every other row holds at the five: its cells there read "-")
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
-def rows():
+def config():
     cfg = {}
     for name in ("lawsaw.limits.toml", "lawsaw.toml"):
         with open(os.path.join(ROOT, "signoff", name), "rb") as fh:
             part = tomllib.load(fh)
         for key, value in part.items():
             cfg[key] = cfg.get(key, []) + value if isinstance(value, list) else value
-    return cfg["spec"]
+    return cfg
+
+
+def rows():
+    return config()["spec"]
+
+
+def corners():
+    """The lock's corners in its order: the five signed-off ones, then those that only the loop
+    rows hold (every other row's cells there read "-")."""
+    return [c["name"] for c in config()["corner"]]
 
 
 def figures(folder):
@@ -131,13 +138,14 @@ def main():
         args = args[2:]
     if not os.path.isdir(runs_dir):
         sys.exit(f"no sign-off run in {runs_dir}")
-    out = ["| row | bench.figure | limit | unit | " + " | ".join(CORNERS) + " |",
-           "|---|---|---|---|" + "---|" * len(CORNERS)]
+    names = corners()
+    out = ["| row | bench.figure | limit | unit | " + " | ".join(names) + " |",
+           "|---|---|---|---|" + "---|" * len(names)]
     for row in rows():
         limit = " and ".join(f"{k} {row[k]}" for k in ("min", "max") if k in row)
         if row.get("stretch"):
             limit += " (stretch)"
-        cells = [row_cell(runs_dir, schem_dir, row, c).replace("|", "/") for c in CORNERS]
+        cells = [row_cell(runs_dir, schem_dir, row, c).replace("|", "/") for c in names]
         out.append(f"| {row['name']} | {row['figure']} | {limit} | {row.get('unit', '')} | "
                    + " | ".join(cells) + " |")
     table = "\n".join(out)
