@@ -13,12 +13,10 @@
 *   VREF   about 0.21 V: the reference's drain, set by the self-cascode (below); the driver's
 *          auxiliary amplifier holds its input device's drain there. At VSS when disabled.
 *
-* Why the reference sits at VREF (design notes, passives against transistors): the driver's input
-* device works with its drain at about 0.2 V, where its current still rises steeply with Vds. A
-* saturated diode reference with VREF = 50 uA x 4 kohm of rppd made the driver's current follow
-* rppd's absolute value (VREF 0.178 V at bcs, 0.214 V at wcs, slow_hot) and the mirrors' mismatch
-* (VREF 0.15 to 0.21 V over 30 samples): 1.4 dB of the loop gain between bcs and wcs and a
-* 0.76 dB sigma. Here the reference itself works at VREF, so the copy is a ratio of widths.
+* Why the reference sits at VREF (design notes, passives against the transistors): the driver's
+* input device works with its drain at about 0.2 V, where its current still rises steeply with
+* VDS. A reference that works at the same drain voltage makes the copy a ratio of widths, whatever
+* VREF's exact value, rppd's corner or the mirrors' mismatch.
 * Self-cascode: IBIAS flows through xmc (diode-connected) into VREF, and xmc1, its twin on the
 * same gate and source, takes the PMOS reference's 50 uA from VBP; xn0 sinks both at VGS = the
 * IBIAS node. VREF = V(IBIAS) - VGS(xmc): the difference of two gate voltages of the same process,

@@ -8,7 +8,7 @@
 *   M1: 80 um, 20 x the bias block's reference (4 um at 100 uA with its drain at VREF), its drain
 *       held at VREF too, so it carries 20 x 100 uA = 2.0 mA by a ratio of widths, whatever VREF's
 *       value, rppd's corner or the mirrors' mismatch (the bias block says why; design notes,
-*       passives against transistors). Operating point on the extraction, tt, 1.08 V: 1.87 mA
+*       passives against the transistors). Operating point on the extraction, tt, 1.08 V: 1.87 mA
 *       (D1 14 mV under VREF, the auxiliary amplifier's offset), gm 16.9 mS, gate 244 fF.
 *   Cc = 0.86 pF in series with the gate, plus the MIM bottom plate (about 43 fF, from
 *       extraction) on the IN side; the divider into the gate is the loopgain bench's coupling7:
@@ -18,8 +18,9 @@
 *   Gain: the loopgain bench's stage7 (from M1's gate into the resonator): 9.5 dB at tt 1.08 V,
 *       8.6 dB at slow_hot_bcs 1.08 V, 10.8 dB at fast_cold_wcs 1.32 V (scratch runs of the
 *       extraction with this M1 and bias; the sign-off run's table has the drawn figures).
-*   Why not more current: XOUT's DC is VDD - (I(M1) - I(PMOS source)) x RL; at 88 um XOUT sat at
-*       0.40 V at slow_cold 1.08 V, and the spurious loss at slow_cold 1.32 V fell under 6 dB.
+*   Why not more current: XOUT's DC is VDD - (I(M1) - I(PMOS source)) x RL, and the gain below f0
+*       rises with the gain at f0: at 84 um the spurious loss at slow_cold 1.32 V fell to 5.74 dB
+*       worst of 30 samples, at 88 um XOUT sat at 0.40 V at slow_cold 1.08 V (design notes).
 .subckt lawsaw_driver VDD VSS ENA ENAB VBN VBP VREF IN XOUT
 *
 * --- input coupling and gate bias of M1 ---
