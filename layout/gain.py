@@ -10,8 +10,8 @@ each drawn by `stage()` with the same plan, everything signal-carrying just abov
            previous stage's output bar; one for the bottom plate (the gate) at its lower right,
            level with the NMOS riser's Metal1 row
   RF       standing right of the MIM: its foot on the output bar, its head reached by a Metal5
-           line from the bottom plate and a via stack (RF3, 38.46 um, starts at y 8.51 so its head
-           stays under the VDD strap; its gate row passes under it at y 7.4)
+           line from the bottom plate and a via stack (RF3, 0.5 x 38.46 um, starts at y 8.51 so
+           its head stays under the VDD strap; its gate row passes under it at y 7.4)
   NMOS     right of RF, gate riser on its left, source bar under the VREF track with a ptap under
            it and Metal2 straps down to the VSS strap; gates contacted from below only
   PMOS     the current source stacked on the NMOS, mirrored so both drain bars are one Metal2
@@ -30,9 +30,11 @@ mirrored) draws the headers and the off-state pull-downs.
 No matching is needed in this block: each stage's bias is set by its own RF (the gate sits at
 its drain's DC), so the three stages share only the plan.
 
-Run on it (block alone, build/scratch/gain/gain.toml): signoff DRC and LVS, clean; signoff
-extract (C only) and build/scratch/netcaps.py: wiring capacitance IN 4.0 fF, g1 10.5, g2 10.6,
-g3 14.1, o1 o2 17.5, OUT 16.8. Nothing else was run on it.
+Run on it (block alone, build/scratch/gain/gain.toml, with RF3 1 um wide): signoff DRC and LVS,
+clean; signoff extract (C only) and build/scratch/netcaps.py: wiring capacitance IN 4.0 fF, g1
+10.5, g2 10.6, g3 14.1, o1 o2 17.5, OUT 16.8. With RF3 0.5 um wide it was run inside the core
+only (`signoff run signoff/lawsaw_core.toml --only drc,lvs`: clean; in the core's extraction g3
+and OUT each carry 0.1 fF less wiring).
 """
 import os
 import sys
@@ -147,9 +149,9 @@ def mim_lean(cell, w, x, y, yin, ygs):
     return tin, gs
 
 
-def stage(cell, X, nng, rl, rf, last=False):
+def stage(cell, X, nng, rl, rf, rfw, last=False):
     """One stage at column origin X: coupling MIM 14.14 um square, NMOS nng fingers of 2 um,
-    PMOS source 15 x 4 um, header 10 x 4 um, RL 2 x rl um, RF 1 x rf um. Returns (the MIM's input
+    PMOS source 15 x 4 um, header 10 x 4 um, RL 2 x rl um, RF rfw x rf um. Returns (the MIM's input
     stack's Metal2 pad, the output bar, the column's right edge)."""
     cw = 14.14
     # --- coupling MIM: input stack at the column's left edge level with the output bar, gate
@@ -159,7 +161,7 @@ def stage(cell, X, nng, rl, rf, last=False):
     # --- RF right of the gate stack, its foot on the output bar, its head on the gate ---
     xrf = tg.right + 0.6
     yr = YR if rf < 30 else YR3
-    rfb, rft = c.res(cell, "rppd", 1, rf, xrf, yr)
+    rfb, rft = c.res(cell, "rppd", rfw, rf, xrf, yr)
     # --- NMOS right of RF, gate riser on its left; PMOS source on top of it, drains down ---
     xn = xrf + 2.2
     wn = nng * 0.51 + 0.3
@@ -206,8 +208,9 @@ def stage(cell, X, nng, rl, rf, last=False):
     if yr == YR:
         c.via12(cell, rfb.left, rfb.bottom, rfb.right, rfb.top)
     else:
-        c.rect(cell, "Metal2", rfb.left + 0.28, rfb.bottom, rfb.right - 0.28, OY[1])
-        c.via12(cell, rfb.left + 0.28, rfb.bottom, rfb.right - 0.28, rfb.top)
+        e = 0.28 if rfw >= 1 else 0.0                    # RF3 0.5 um wide: its whole head
+        c.rect(cell, "Metal2", rfb.left + e, rfb.bottom, rfb.right - e, OY[1])
+        c.via12(cell, rfb.left + e, rfb.bottom, rfb.right - e, rfb.top)
     c.via12(cell, rlb.left, rlb.bottom, rlb.right, rlb.top)
     # pull-down's source: a Metal2 strap down to the VSS strap
     ps = pd.source
@@ -246,12 +249,12 @@ def stage(cell, X, nng, rl, rf, last=False):
 
 def draw(ly, labels=True):
     cell = ly.create_cell("lawsaw_gain")
-    # stages 1, 2: NMOS 26 um (13 x 2), RL 2 x 4.4, RF 19.2; stage 3: NMOS 42 um (21 x 2),
-    # RL 2 x 2.4, RF 38.46; each output bar runs on Metal2 to the next MIM's input stack
-    specs = [(13, 4.4, 19.2), (13, 4.4, 19.2), (21, 2.4, 38.46)]
+    # stages 1, 2: NMOS 26 um (13 x 2), RL 2 x 4.4, RF 1 x 19.2; stage 3: NMOS 42 um (21 x 2),
+    # RL 2 x 2.4, RF 0.5 x 38.46; each output bar runs on Metal2 to the next MIM's input stack
+    specs = [(13, 4.4, 19.2, 1), (13, 4.4, 19.2, 1), (21, 2.4, 38.46, 0.5)]
     X, ins = X0, []
-    for k, (nng, rl, rf) in enumerate(specs):
-        tin, _, right = stage(cell, X, nng, rl, rf, last=(k == 2))
+    for k, (nng, rl, rf, rfw) in enumerate(specs):
+        tin, _, right = stage(cell, X, nng, rl, rf, rfw, last=(k == 2))
         ins.append(tin)
         X = right + 0.4
     w = round(X - 0.4 + 0.9 + 0.5, 3)                     # last exit's right edge + 0.5

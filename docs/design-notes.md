@@ -697,3 +697,70 @@ most of the difference is the load the machine carried then (not measured), not 
 The start-up on the osc bench is slower where the loop gain fell: fast_hot 108.3 -> 146.5 ns,
 slow_hot 104.4 -> 122.9 ns, and CLK_RAW toggles from 103.0 and 102.2 ns there, 3 ns over the
 architecture's 100 ns budget (`clk_raw_budget` in the pending list).
+
+## The spurious loss at slow_cold, 1.32 V, over 100 samples
+
+**What failed.** The spurious-loss row's least margin is at slow_cold, 1.32 V. The sign-off's 30
+samples met it (6.07 dB worst), but 100 do not: `signoff sim signoff/lawsaw.toml loopgain --corner
+slow_cold --samples 100 --at vdd=1.32` on the extraction of 1b52433 (2026-12-25) gave 5.953 dB at
+worst (sample 84), 2 of 100 under 6 dB, median 6.66 dB, sigma 0.34 dB; nominal 6.70 dB, the
+crossing at 0.369 GHz. A 30-sample draw misses a tail of a few percent about four times in ten.
+The project's row spurious_loss_slow_cold now runs that draw of 100 in every sign-off.
+
+**Cause.** The bench's per-element figures at the crossing against f0 (nominal, slow_cold 1.32 V;
+scratch reading of the run's data): the seven stages give 94.9 dB at 0.369 GHz against 82.9 dB
+at 1.4006 GHz, the seven couplings -31.8 against -12.5 dB, the resonator -69.0 against -48.7 dB
+(its motional arm below resonance). The crossing sits where the seven couplings' lead brings the
+amplifier's phase to +28 deg, the resonator's -28: the less lead, the lower the crossing and the
+more the couplings attenuate there. At 1.08 V the stages are slower and the crossing sits at
+0.329 GHz (13.6 dB).
+
+**Single-element changes, not drawn.** Scratch runs of the extracted netlist edited by hand, at
+four nominal points (spurious loss at slow_cold 1.32 V; loop gain at fast_hot 1.08 V, the row's
+least margin after the listed miss, and at slow_hot_bcs 1.08 V; zero-phase frequency at fast_cold
+1.32 V). Each coupling MIM at 0.8 of its area: spurious +0.28 to +0.74 dB, fast_hot -0.40 to
+-0.61 dB, frequency +0.05 to +0.20%. The driver's coupling larger (xcc 1.6 times): -0.43 dB,
++0.63 dB, -0.08%. The gain stages' RL 1.2 times longer: -0.57 dB, +0.60 dB, -0.07%. Stage 3's RF
+twice as long: +0.50 dB, +0.34 dB, +0.12 dB at slow_hot_bcs, -0.17%. A coupling's lead is
+frequency-selective only by the ratio of the two frequencies, and its loss at f0 and the lead it
+adds there (a higher frequency at fast_cold) come with it; stage 3's RF moves the high-pass before
+that stage down, which lowers the lead at both frequencies, so the crossing falls and the main
+crossing needs less lag from the resonator.
+
+**Attempt 2 (of this row; the driver's reference change in the section above was the first), not
+kept: the preamp's third coupling smaller, the driver's larger.** xcn3 and xcp3 300 -> 240 fF, xcc
+864 -> 1536 fF, in the schematic and the extraction edited by hand: 30 samples at every corner and
+supply bettered every loop figure (spurious at slow_cold 1.32 V 6.31 dB worst of 30 and 6.19 dB
+worst of 100; loop gain at fast_hot 1.08 V 3.26 dB, at slow_hot_bcs 1.08 V 1.08 dB), but the
+frequency bench at fast_cold read +1.77% against +1.64%: it worsened the listed frequency miss by
+0.13%, over a tenth, and was left out.
+
+**Attempt 3, kept: stage 3's RF at 20 kohm.** xrf3 rppd 0.5 x 38.46 um (the kit's narrowest rppd,
+the same drawn length as the 10 kohm at 1 um); the gain block redrawn (DRC and LVS of the core
+clean) and extracted. Stage 3's input resistance doubles and the lead of the coupling before it at
+1.402 GHz falls from 10 to 7 deg (nominal, slow_cold 1.32 V); the spurious crossing moves from
+0.369 to 0.353 GHz. On the extraction with the resistor edited by hand (the redrawn cell's
+extraction differs from it only by 0.1 fF of wiring on g3 and OUT), worst of 30 at each corner
+and supply (`signoff sim signoff/lawsaw.toml loopgain --samples 30`), before (the CI run of
+9a3423d) and after:
+
+| corner | loop gain 1.08 V | loop gain 1.32 V | spurious loss 1.08 V | spurious loss 1.32 V |
+|---|---|---|---|---|
+| tt | 9.07 -> 9.24 | 14.07 -> 14.40 | 17.34 -> 17.66 | 13.06 -> 13.50 |
+| slow_cold | 10.13 -> 10.06 | 19.88 -> 20.04 | 12.91 -> 13.17 | 6.07 -> 6.48 |
+| slow_hot | 5.11 -> 5.01 | 12.88 -> 12.97 | 17.73 -> 17.98 | 12.79 -> 13.14 |
+| fast_cold | 9.14 -> 9.58 | 11.21 -> 11.89 | 17.94 -> 18.36 | 14.30 -> 14.84 |
+| fast_hot | 3.07 -> 3.47 | 4.54 -> 5.11 | 24.36 -> 24.75 | 21.93 -> 22.40 |
+| slow_hot_bcs | 0.76 -> 0.97 | 6.56 -> 6.95 | 26.20 -> 26.48 | 20.94 -> 21.32 |
+| fast_cold_wcs | 16.01 -> 16.14 | 20.19 -> 20.47 | 9.87 -> 10.25 | 6.55 -> 7.06 |
+
+Over 100 samples at slow_cold 1.32 V (`... --corner slow_cold --samples 100 --at vdd=1.32`): 6.363
+dB at worst (sample 84), none under 6 dB, median 7.08 dB, sigma 0.34 dB. The frequency bench at
+the five corners (`signoff sim signoff/lawsaw.toml frequency --samples 0`, the same netlist): tt
++0.26 -> +0.21%, slow_cold -0.81 -> -0.90%, slow_hot -1.01 -> -1.12%, fast_cold +1.64 -> +1.51%,
+fast_hot +0.71 -> +0.61%: fast_cold still misses the 1.5% row, by about the step's own error. The
+change does not narrow how the gain below f0 grows with the supply at slow, cold transistors (the
+stages' gain at the crossing is unchanged); it moves the crossing to where the couplings pass less.
+The loopgain sweep's convergence is the one shown before (five corners and affordable benches:
+within 0.004 dB of 8253 points), against a margin of 0.36 dB; the frequency bench's step study
+(0.013% at 5 ps) was made on an earlier circuit and not repeated.
