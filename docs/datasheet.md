@@ -35,7 +35,7 @@ placed it, on the kit's standard-cell SPICE).
 
 ## Results at every corner
 
-From the sign-off run in `.ci/run` on a clean clone of commit 9a3423d (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
+From the sign-off run in `.ci/run` on a clean clone of commit d4e832d (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
 worst per corner over that corner's runs; the two loop rows at 1.08 and 1.32 V at every corner,
 each the worst of its 30 mismatch samples, with the schematic's figure beside (`make
 schematic-loop`, 30 samples at each corner and supply, on the same loop deck and cells). Generated
@@ -52,25 +52,26 @@ transistors; every other row holds at the five signed-off corners and reads "-" 
 | resonator_peak | resonator.peak_ghz | min 1.386 and max 1.414 | GHz | 1.404 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_rejection | resonator.reject_db | min 12 | dB | 15.3 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_insertion_loss | resonator.peak_s21_db | min -65 (stretch) | dB | -58.45 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.072 (worst of 30); schematic 10.81 (worst of 30) / 1.32 V: 14.07 (worst of 30); schematic 14.49 (worst of 30) | 1.08 V: 10.13 (worst of 30); schematic 13.77 (worst of 30) / 1.32 V: 19.88 (worst of 30); schematic 21.5 (worst of 30) | 1.08 V: 5.106 (worst of 30); schematic 9.314 (worst of 30) / 1.32 V: 12.88 (worst of 30); schematic 15.31 (worst of 30) | 1.08 V: 9.136 (worst of 30); schematic 8.842 (worst of 30) / 1.32 V: 11.21 (worst of 30); schematic 9.513 (worst of 30) | 1.08 V: 3.072 (worst of 30); schematic 3.164 (worst of 30) / 1.32 V: 4.535 (worst of 30); schematic 3.523 (worst of 30) | 1.08 V: 0.76 (worst of 30); schematic 2.435 (worst of 30) / 1.32 V: 6.563 (worst of 30); schematic 6.853 (worst of 30) | 1.08 V: 16.01 (worst of 30); schematic 17.61 (worst of 30) / 1.32 V: 20.19 (worst of 30); schematic 20.51 (worst of 30) |
-| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.34 (worst of 30); schematic 15.74 (worst of 30) / 1.32 V: 13.06 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 12.91 (worst of 30); schematic 11.46 (worst of 30) / 1.32 V: 6.066 (worst of 30); schematic 4.481 (worst of 30) | 1.08 V: 17.73 (worst of 30); schematic 16.28 (worst of 30) / 1.32 V: 12.79 (worst of 30); schematic 11.13 (worst of 30) | 1.08 V: 17.94 (worst of 30); schematic 16.43 (worst of 30) / 1.32 V: 14.3 (worst of 30); schematic 12.85 (worst of 30) | 1.08 V: 24.36 (worst of 30); schematic 22.84 (worst of 30) / 1.32 V: 21.93 (worst of 30); schematic 20.45 (worst of 30) | 1.08 V: 26.2 (worst of 30); schematic 24.45 (worst of 30) / 1.32 V: 20.94 (worst of 30); schematic 19.05 (worst of 30) | 1.08 V: 9.866 (worst of 30); schematic 8.528 (worst of 30) / 1.32 V: 6.554 (worst of 30); schematic 5.269 (worst of 30) |
-| startup | osc.startup_ns | max 600 | ns | 58.01 | 87.05 | 122.9 | 52.5 | 146.5 | - (no limit at this corner) | - (no limit at this corner) |
-| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2628 | 0.8067 | 1.009 | 1.638 | 0.7093 | - (no limit at this corner) | - (no limit at this corner) |
-| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.85 | 49.11 | 50.53 | 50.04 | 49.61 | - (no limit at this corner) | - (no limit at this corner) |
-| pushing | pushing.pushing_pct | max 1.0 | % | 0.5361 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| power | osc.power_mw | max 20 | mW | 17.48 | 9.586 (no limit at this corner) | 10.3 (no limit at this corner) | 28.6 (no limit at this corner) | 15.05 (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| bias_settling | settle.settle_ns | max 100 | ns | 62.12 | 80.8 | 74.99 | 50.38 | 48.62 | - (no limit at this corner) | - (no limit at this corner) |
-| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0034 | 0.0043 | 0.006 | 0.0039 | 0.0073 | - (no limit at this corner) | - (no limit at this corner) |
-| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -76.69 | -72.38 | -67.1 | -70.27 | -68.44 | - (no limit at this corner) | - (no limit at this corner) |
-| ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 265 | 260 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0015 | 0.0016 | 0.0013 | 0.0021 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.244 (worst of 30); schematic 11.2 (worst of 30) / 1.32 V: 14.4 (worst of 30); schematic 15.04 (worst of 30) | 1.08 V: 10.07 (worst of 30); schematic 13.99 (worst of 30) / 1.32 V: 20.04 (worst of 100); schematic 21.88 (worst of 30) | 1.08 V: 5.022 (worst of 30); schematic 9.512 (worst of 30) / 1.32 V: 12.98 (worst of 30); schematic 15.64 (worst of 30) | 1.08 V: 9.584 (worst of 30); schematic 9.533 (worst of 30) / 1.32 V: 11.89 (worst of 30); schematic 10.5 (worst of 30) | 1.08 V: 3.477 (worst of 30); schematic 3.812 (worst of 30) / 1.32 V: 5.109 (worst of 30); schematic 4.382 (worst of 30) | 1.08 V: 0.979 (worst of 30); schematic 2.923 (worst of 30) / 1.32 V: 6.96 (worst of 30); schematic 7.533 (worst of 30) | 1.08 V: 16.14 (worst of 30); schematic 17.93 (worst of 30) / 1.32 V: 20.48 (worst of 30); schematic 20.96 (worst of 30) |
+| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.66 (worst of 30); schematic 16.04 (worst of 30) / 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) | 1.08 V: 13.16 (worst of 30); schematic 11.69 (worst of 30) / 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.08 V: 17.97 (worst of 30); schematic 16.5 (worst of 30) / 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 18.35 (worst of 30); schematic 16.84 (worst of 30) / 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) | 1.08 V: 24.74 (worst of 30); schematic 23.2 (worst of 30) / 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) | 1.08 V: 26.47 (worst of 30); schematic 24.68 (worst of 30) / 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) | 1.08 V: 10.25 (worst of 30); schematic 8.917 (worst of 30) / 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) |
+| startup | osc.startup_ns | max 600 | ns | 56.65 | 86.42 | 121.7 | 49.81 | 133.9 | - (no limit at this corner) | - (no limit at this corner) |
+| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2056 | 0.8955 | 1.117 | 1.514 | 0.6101 | - (no limit at this corner) | - (no limit at this corner) |
+| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.8 | 49.05 | 50.5 | 49.92 | 49.59 | - (no limit at this corner) | - (no limit at this corner) |
+| pushing | pushing.pushing_pct | max 1.0 | % | 0.5477 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| power | osc.power_mw | max 20 | mW | 17.47 | 9.582 (no limit at this corner) | 10.3 (no limit at this corner) | 28.59 (no limit at this corner) | 15.04 (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| bias_settling | settle.settle_ns | max 100 | ns | 62.2 | 81.03 | 75.21 | 50.39 | 48.65 | - (no limit at this corner) | - (no limit at this corner) |
+| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0042 | 0.0032 | 0.0059 | 0.0039 | 0.005 | - (no limit at this corner) | - (no limit at this corner) |
+| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -79.08 | -74.07 | -68.43 | -73.7 | -71.05 | - (no limit at this corner) | - (no limit at this corner) |
+| ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 266 | 260 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0016 | 0.0016 | 0.0013 | 0.0021 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | clk_low_at_powerup | ramp.clk_before_ready_v | max 0.06 | V | 0.0004 | 0.0007 | 0.0004 | 0.0004 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_step | runt.runt_max_step | max 1 |  | 0 | 0 | 0 | 1 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_corrupt | runt.runt_bad | max 0 |  | 0 | 0 | 1 | 0 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.1 | 88.48 | 90.41 | 82.77 | 86.9 | - (no limit at this corner) | - (no limit at this corner) |
+| spurious_loss_slow_cold | loopgain.spur_loss_db | min 6 | dB | 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) (no limit at this corner) | 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) (no limit at this corner) | 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) (no limit at this corner) | 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) (no limit at this corner) | 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) (no limit at this corner) | 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) (no limit at this corner) |
+| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.18 | 88.56 | 90.49 | 82.88 | 86.98 | - (no limit at this corner) | - (no limit at this corner) |
 | squarer_duty | squarer.duty_pct | min 40 and max 60 | % | 50.29 | 49.49 | 49.62 | 50.13 | 49.11 | - (no limit at this corner) | - (no limit at this corner) |
 | clk_held_low | squarer.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
-| off_current | off.off_ua | max 1 | uA | 0.04075 | 0.003628 | 0.05774 | 0.02989 | 2.178 | - (no limit at this corner) | - (no limit at this corner) |
+| off_current | off.off_ua | max 1 | uA | 0.04075 | 0.003629 | 0.05774 | 0.02989 | 2.178 | - (no limit at this corner) | - (no limit at this corner) |
 | clk_low_when_off | off.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
 | por_release | por.por_release_v | min 0.7 and max 1.0 | V | 0.8307 | 0.9551 | 0.8739 | 0.7987 | 0.7162 | - (no limit at this corner) | - (no limit at this corner) |
 | por_held_low | por.por_low_ok | min 1 |  | 1 | 1 | 1 | 1 | 1 | - (no limit at this corner) | - (no limit at this corner) |
@@ -98,13 +99,14 @@ slow_cold (inverter 1: 0.67 against 2.83 mA, schematic operating point, the prea
 
 ![XOUT and CLK from the supply ramp at tt](startup_tt.png)
 
-osc bench at tt on the extraction (sign-off run): the supply ramps in 10 ns with EN high; XOUT
-reaches its final amplitude (within 10%) at 58.0 ns; at fast_hot, the slowest corner, at 146.5 ns
-(row: 600 ns). CLK_RAW toggles without a break from 51.8 ns at tt, 42.4 (fast_cold) to 103.0 ns
-(fast_hot) at the corners (`clk_raw_ns`; the architecture's budget of 100 ns is missed by 3 ns at
-slow_hot and fast_hot: `clk_raw_budget` in the pending list). READY rises 256
+osc bench at tt on the extraction (sign-off run; the plot from `make osc` on the same commit, with
+the same figures at tt): the supply ramps in 10 ns with EN high; XOUT
+reaches its final amplitude (within 10%) at 56.7 ns; at fast_hot, the slowest corner, at 133.9 ns
+(row: 600 ns). CLK_RAW toggles without a break from 50.4 ns at tt, 41.0 (fast_cold) to 101.5 ns
+(slow_hot) at the corners (`clk_raw_ns`; the architecture's budget of 100 ns is missed by 1.5 ns at
+slow_hot: `clk_raw_budget` in the pending list). READY rises 256
 cycles of CLK_RAW after the power-on reset releases the logic, plus the two synchroniser flops:
-235.0 ns at tt, 222.0 (fast_cold) to 288.9 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
+234.5 ns at tt, 221.6 (fast_cold) to 287.8 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
 CLK's second rising edge after READY. READY and CLK are qualified by the power-on reset inside the logic: low whenever
 POR_N is, whatever state the registers woke in (ramp bench: every register forced set at a 0.6 V
 supply, READY at most 2.1 mV and CLK 0.7 mV from t = 0 at its four corners). During the first
@@ -137,17 +139,17 @@ sign-off run above, rows model_agreement and phase_noise):
 
 | corner | transistors (GHz) | model (GHz) | difference | model loop gain | phase noise at 1 MHz (model) |
 |---|---|---|---|---|---|
-| tt | 1.405685 | 1.405732 | 0.0034% | 13.68 dB | -76.7 dBc/Hz |
-| slow_cold | 1.390690 | 1.390630 | 0.0043% | 11.45 dB | -72.4 dBc/Hz |
-| slow_hot | 1.387856 | 1.387940 | 0.0060% | 6.36 dB | -67.1 dBc/Hz |
-| fast_cold | 1.424965 | 1.425021 | 0.0039% | 12.40 dB | -70.3 dBc/Hz |
-| fast_hot | 1.411944 | 1.411841 | 0.0073% | 4.43 dB | -68.4 dBc/Hz |
+| tt | 1.404883 | 1.404941 | 0.0042% | 13.95 dB | -79.1 dBc/Hz |
+| slow_cold | 1.389446 | 1.389401 | 0.0032% | 11.41 dB | -74.1 dBc/Hz |
+| slow_hot | 1.386338 | 1.386421 | 0.0059% | 6.29 dB | -68.4 dBc/Hz |
+| fast_cold | 1.423220 | 1.423275 | 0.0039% | 13.09 dB | -73.7 dBc/Hz |
+| fast_hot | 1.410554 | 1.410624 | 0.0050% | 4.84 dB | -71.1 dBc/Hz |
 
-At the converged step the model and the transistors agree within 0.008% (the 0.08 to 0.25% of
+At the converged step the model and the transistors agree within 0.006% (the 0.08 to 0.25% of
 the earlier 10 ps transient was the step's error: design notes, The frequency at a converged
-step). The frequency bench reads +1.64% at fast_cold, over the frequency row's 1.5%: pending. The
-phase noise meets the -75 dBc/Hz stretch row at tt only; the flicker corner, 30 to 53 MHz, costs
-15 to 17 dB.
+step). The frequency bench reads +1.51% at fast_cold, over the frequency row's 1.5%: pending. The
+phase noise meets the -75 dBc/Hz stretch row at tt only; the flicker corner, 17 to 34 MHz, costs
+12.5 to 15.4 dB.
 
 ## Control logic
 
@@ -192,7 +194,7 @@ resonators" (Hamzah, Karim, Md Ralib, Nordin; Microsystem Technologies, 2017), S
 |---|---|---|
 | One 1.2 V rail (1.08 to 1.32 V) in place of the 1.0 V and 1.4 V rails | 1.4 V exceeds the rating of the sg13_lv devices | every bench runs on the one rail at the five corners; the results above |
 | The regulated cascode's auxiliary amplifier has a PMOS input and is folded (PMOS pair, NMOS and PMOS mirrors) | a PMOS input lets the input device's drain sit near 0.2 V (VREF), which keeps the cascode's headroom at 1.08 V, slow and cold; a one-stage PMOS-input amplifier whose output is its input device's drain saturates only up to about 0.6 V, below the cascode gate's 0.88 V (design review DR6) | auxloop's operating point (sign-off run): at slow_cold the input device's drain sits at 0.180 V with VREF 0.202 V and the cascode gate at 0.882 V; at tt 0.222 V, 0.229 V and 0.840 V; the local loop's phase margin is 86.4 deg at tt and at least 83.0 deg at every corner |
-| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 10 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run), with the loop open (XOUT into a second resonator), each node within 1% of its final value; with the loop closed, VREF and the driver's nodes follow the growing amplitude and settle later than 100 ns at some corners: 62.1 ns tt, 80.8 slow_cold, 75.0 slow_hot, 50.4 fast_cold, 48.6 fast_hot; the slowest node the squarer's input gate (GP) at four corners, the cascode's gate (vg2) at fast_hot |
+| Gate bias by poly resistors of kilohms, not 5 Mohm: the preamp's split-gate dividers (rppd 6 and 4.9 kohm), the common-source stages' drain-to-gate rppd (5 and 20 kohm), the driver's rhigh network (1.2 and 2.1 kohm) | every bias node settles within 100 ns of the supply edge; the specification asks for rhigh of tens of kilohms, but the dividers and drain-to-gate resistors are also the stages' shunt feedback, which sets each stage's output pole and input resistance: with tens of kilohms there the loop found no zero-phase crossing near resonance at the slow corners (design notes, margin at the corners, attempt 1) | settle at every corner (sign-off run), with the loop open (XOUT into a second resonator), each node within 1% of its final value; with the loop closed, VREF and the driver's nodes follow the growing amplitude and settle later than 100 ns at some corners: 62.2 ns tt, 81.0 slow_cold, 75.2 slow_hot, 50.4 fast_cold, 48.7 fast_hot; the slowest node the squarer's input gate (GP) at four corners, the cascode's gate (vg2) at fast_hot |
 | Split-gate inverters in the preamp: each gate AC-coupled from the previous stage and biased by its own feedback divider, with a triode footer | a plain self-biased inverter sits at its trip point, and at slow_cold the two thresholds add up to about 1.0 V of the 1.08 V supply: the first cut's plain inverters gave -1.5 to 2 dB each there (design review DR2) | loopgain's per-stage table at slow_cold: stage1..stage3 gains |
 | XIN AC-coupled (200 fF to each gate of the first inverter) and held at VSS by rhigh | a DC-coupled first inverter would charge the resonator's 32.3 pF at its receiving node through its feedback resistor (design review DR1) | settle at every corner; osc start-up |
 | A load resistor to VDD beside each common-source stage's PMOS current-source load, and the gate bias from the drain (a drain-to-gate resistor) | the load resistor sets each stage's output pole at 3 GHz or above (a PMOS source alone makes the stage an integrator at 1.4 GHz); the drain-to-gate resistor sets the DC point whatever the process | loopgain's per-stage table (stage4..stage6) |

@@ -764,3 +764,20 @@ stages' gain at the crossing is unchanged); it moves the crossing to where the c
 The loopgain sweep's convergence is the one shown before (five corners and affordable benches:
 within 0.004 dB of 8253 points), against a margin of 0.36 dB; the frequency bench's step study
 (0.013% at 5 ps) was made on an earlier circuit and not repeated.
+
+**The sign-off run after the change.** `.ci/run` on a clean clone of d4e832d with an empty HOME
+(8 cores, the four configurations at once): 1385 s wall, 7904 s user and 100 s system, 133
+CPU-minutes, green; lawsaw SIGNOFF OPEN with every failure in the pending list, the other three
+SIGNOFF PASS. Its loop figures are those of the table above within 0.01 dB (the redrawn cell's
+extraction): loop gain at fast_hot 1.08 V 3.48 dB and at slow_hot_bcs 1.08 V 0.98 dB worst of 30;
+spurious loss at slow_cold 1.32 V 6.47 dB worst of 30 and 6.36 dB worst of 100 (sample 84, median
+7.07 dB, none under 6 dB). The frequency bench: +1.51% at fast_cold (1.42322 GHz). On the osc
+bench the start-up is faster where the loop gain rose: fast_hot 146.5 -> 133.9 ns and CLK_RAW from
+103.0 -> 94.5 ns; slow_hot 122.9 -> 121.7 ns and 102.2 -> 101.5 ns, still over the architecture's
+100 ns budget. The model's phase-noise estimate at 1 MHz moved 1.3 to 3.4 dB lower at the five
+corners (tt -76.7 -> -79.1 dBc/Hz), its flicker corner from 30 to 53 MHz to 17 to 34 MHz (the
+model bench's estimate, not traced further). Each bench's time from its run folders' first file to
+its last (one thread a run): osc 44.4 CPU-minutes (5 runs), ramp 32.8 (4), runt 22.1 (4),
+loopgain 11.9 (490 runs: the 100 samples at slow_cold 1.32 V share their first 30 with the locked
+rows), model 5.3, frequency 4.7, off 2.5, pushing 2.0, squarer 1.5, por 0.8, settle 0.6, auxloop
+0.1: 128.7 in all, the rest the flow, the extraction and signoff's own checks.
