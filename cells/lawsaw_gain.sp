@@ -14,10 +14,8 @@
 * RF also gives shunt feedback. In stages 1 and 2 it is 5 kohm: the stage's input resistance
 * (about RF/(1+A), 1.3 kohm) and the 300 fF coupling capacitor before it make a high-pass near
 * 0.4 GHz, about 16 deg of lead at 1.402 GHz, a counted lead network (the architecture, Budgets,
-* Phase). Stage 3's RF is 20 kohm, so the high-pass before it sits lower and leads less: the
-* loop's lowest zero-phase crossing (near 0.35 GHz at slow_cold, 1.32 V) then falls where the
-* earlier couplings pass less (the spurious-loss row), and the main crossing needs less lag from
-* the resonator (the frequency row at fast_cold).
+* Phase). Stage 3's RF is 20 kohm, so the high-pass before it sits lower and leads less (the
+* reason is beside xrf3).
 *
 * Operating point at tt (operating-point run of the core with the bias block, schematic, 1.2 V, 27 C):
 *   stage 1 and 2: NMOS 1.46 mA (PMOS source 0.72 mA, RL 0.74 mA), drain 0.71 V
@@ -74,8 +72,10 @@ xrl3    OUT h3 VSS rppd w=2u l=2.4u
 xh3     h3 ENAB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=10
 * RF: rppd 0.5 x 38.46 um, about 20 kohm (the drawn length of the 10 kohm it replaced; 0.5 um is
 * the kit's narrowest rppd): stage 3's input resistance doubles and xc3's lead at 1.402 GHz falls
-* from about 10 to 7 deg; at 10 kohm the spurious loss at slow_cold 1.32 V was 0.4 dB lower and
-* the zero-phase frequency at fast_cold 0.1% higher (loopgain, design notes)
+* from about 10 to 7 deg, so the loop's lowest zero-phase crossing (near 0.35 GHz at slow_cold,
+* 1.32 V) falls where the earlier couplings pass less and the main crossing needs less lag from
+* the resonator; at 10 kohm the spurious loss at slow_cold 1.32 V was 0.4 dB lower and the
+* zero-phase frequency at fast_cold 0.1% higher (loopgain, design notes)
 xrf3    OUT g3 VSS rppd w=0.5u l=38.46u
 xpd3    OUT ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
