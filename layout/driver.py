@@ -473,7 +473,7 @@ def draw(ly, labels=True):
         c.place(top, c.pcell(ly, "cmim", w=w, l=w), x, y)
     # xcc 24 x 24: bottom plate (IN) down a Metal5 strip to the IN pin, top plate (G1) down a
     # TopMetal1 strip to the gate contact
-    mim(24, 1.95, 24.05)
+    mim(24, 1.65, 24.05)                    # its plate 0.65 um from xcf's and xcl's (M5.f: 0.6)
     R(top, "Metal5", 0.65, 9.995, 1.5, 24.0)
     m5_stack(top, 1.0, 10.3, "Metal3")
     R(top, "TopMetal1", 8.0, 9.78, 9.64, 24.6)

@@ -15,7 +15,8 @@ Then the three inverters left to right, each a column drawn by `inverter()` with
            TopMetal1 by a 1.64 um bridge over the gap, and the input comes down to Metal1 at one
            via stack at the column's left edge, level with the previous stage's drain bar (the
            first column: XIN's stack on the signal band); no Metal2 strip runs along the plates
-  devices  NMOS and PMOS in the middle of the column, right of the MIMs: the NMOS drains up, the
+  devices  NMOS and PMOS in the middle of the column, right of the MIMs (the NMOS 1.1 um under
+           CN's top, at most NMOS_Y_MAX so all of its Activ is within LU.b): the NMOS drains up, the
            PMOS drains down, onto one shared Metal1 drain bar that runs right to the next
            column's input stack (the last column: OUT's Metal2 line); Metal1 only inside the
            devices, one 0.2 um gate strap on the source side, contacted at the end next to its
@@ -29,10 +30,11 @@ Then the three inverters left to right, each a column drawn by `inverter()` with
   footer   on the VSS strap under the tracks (its ptap keeps the NMOS within LU.b), gate on
            ENA; its drain bar (node s) runs in Metal2 up to the NMOS source bar; Metal4 lines
            carry s up to RDN, VDD from the ntap down to RUP, ENA up to the pull-up
-Checked: signoff DRC and LVS (build/scratch/pre/pre.toml, clean), and the C-only extraction
-(signoff extract) read with build/scratch/netcaps.py, wiring fF in the block alone: XIN 6.7,
-o1 13.0, o2 14.3, OUT 10.1, gn1 7.2, gp1 7.3, gn2 8.6, gp2 8.2, gn3 9.1, gp3 8.7. Nothing else
-was run on it.
+Checked inside lawsaw_core: `signoff run signoff/lawsaw_core.toml --only drc,lvs` (DRC and LVS
+clean), the kit's KLayout deck in full without density (run_drc.py, no violation), and the core's
+C-only extraction (`make extracted`), its Cw elements summed per net, wiring fF: XIN 6.7, o1 13.0,
+o2 14.7, gn1 7.2, gp1 7.3, gn2 8.7, gp2 8.3, gn3 9.6, gp3 9.2 (OUT, pre_out in the core, 14.0 with
+the gain block's input).
 """
 import os
 import sys
@@ -51,9 +53,13 @@ GAP = 3.5           # CN to CP: the two gate plates 2.3 um apart (their edge cou
 
 # inverter k: (MIM side, NMOS w = ng, PMOS w, ng, footer w = ng)
 INV = [(11.55, 12, 19.2, 16, 36), (13.33, 16, 25.6, 16, 48), (13.33, 20, 32.0, 20, 60)]
-# each inverter's MIM width (x); INV holds its height: inverter 3's 300 fF MIMs are 15 x 13.33 um so
-# that the column's NMOS stays within 20 um of the footer's substrate tie (LU.b)
+# each inverter's MIM width (x); INV holds its height: inverter 3's 300 fF MIMs are 15 x 13.33 um,
+# not square, so that CN's top stays low enough for the column's NMOS under it to lie within 20 um
+# of the footer's substrate tie (LU.b) with the PMOS's gate extension clear of CN's plate
 MIM_W = [11.55, 13.33, 15.0]
+# the NMOS's highest origin: its 1 um fingers' Activ top 0.3 um under 20 um (LU.b) above the top
+# of the footer's ptap (AB - 0.6)
+NMOS_Y_MAX = AB - 0.6 + 20.0 - 1.0 - 0.3
 RF, RU = 22.8, 18.5  # RFN/RFP and RUP/RDN lengths (1 um wide)
 
 
@@ -118,7 +124,10 @@ def geometry(X0):
         g = dict(X=X, cw=cw, xm=X + 2.3, cnt=CNB + cw, cpb=CNB + cw + GAP,
                  cpt=CNB + 2 * cw + GAP)
         g["xn"] = g["xm"] + MIM_W[k] + 1.9
-        g["yn"] = g["cnt"] - 1.1              # NMOS within 20 um of the footer's ptap (LU.b)
+        # the NMOS 1.1 um under CN's top, but no higher than puts every part of its Activ (1 um
+        # fingers) 0.3 um inside 20 um of the footer's ptap (LU.b); at 19.7 (inverters 2, 3) the
+        # PMOS's gate extension still clears CN's plate by 0.39 um in Metal5
+        g["yn"] = round(min(g["cnt"] - 1.1, NMOS_Y_MAX), 3)
         g["xu"] = g["xn"] + png * 0.51 + 0.3 + 0.7
         if k < 2:
             g["Xn"] = round(g["xu"] + 1.55, 2)

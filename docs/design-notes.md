@@ -212,8 +212,9 @@ about 0.85% (schematic, same sizes, no mismatch: slow_hot 1.3975 GHz, fast_cold 
 spread from slow_hot to fast_cold, 2.66%, is the schematic's.
 
 **Inverter 3's coupling 300 fF, and shorter transients (layout attempt 3).** Inverter 3's coupling
-MIMs grew from 267 to 300 fF (15 x 13.33 um, so its NMOS stays within the latch-up rule's 20 um of
-the footer's tie): on the schematic it moves the zero-phase frequency -0.15% at fast_cold and
+MIMs grew from 267 to 300 fF (15 x 13.33 um, not square, so that CN's top and the NMOS under it
+stay low for the latch-up rule's 20 um from the footer's tie; read in full, that rule needs the
+NMOS lower still: "Two layout rules read in full on the drawn core"): on the schematic it moves the zero-phase frequency -0.15% at fast_cold and
 -0.04% at slow_hot. On the extraction (no mismatch): tt 14.5 dB at 1.4038 GHz, slow_cold 11.7 dB at
 1.3879, slow_hot 6.6 dB at 1.3849 (-1.22%), fast_cold 13.6 dB at 1.4218 (+1.41%). The extracted
 core has about 630 transistor fingers against about 80 devices in the schematic, and a nanosecond of
@@ -781,3 +782,32 @@ its last (one thread a run): osc 44.4 CPU-minutes (5 runs), ramp 32.8 (4), runt 
 loopgain 11.9 (490 runs: the 100 samples at slow_cold 1.32 V share their first 30 with the locked
 rows), model 5.3, frequency 4.7, off 2.5, pushing 2.0, squarer 1.5, por 0.8, settle 0.6, auxloop
 0.1: 128.7 in all, the rest the flow, the extraction and signoff's own checks.
+
+## Two layout rules read in full on the drawn core (LU.b, M5.f)
+
+**What failed.** Two of the kit's rules, read as the kit's rule table states them, were broken in
+`lawsaw_core`, though the kit's KLayout deck (as signoff runs it, and run_drc.py in full without
+density) passed: LU.b, every part of N+ Activ outside NWell within 20 um of a substrate tie, at
+the NMOS of the preamp's inverters 2 and 3 (their 1 um fingers, Activ y 20.93 to 21.93, the top
+0.93 um past 20 um from the footer's ptap, whose top is at y 1.0); and M5.f, 0.6 um between Metal5
+lines when one is wider than 10 um over a run of more than 10 um, between the driver's xcc bottom
+plate and the joined plates of xcf and xcl (0.35 um over 25 um).
+
+**Cause.** The deck flags an N+ Activ only where none of it is within 20 um of a tie, and its
+Metal5 wide-line check did not compare the two plates with each other; the drawing was checked
+with that deck only. The preamp placed each NMOS 1.1 um under its CN plate's top, and inverters 2
+and 3 have taller CN plates (13.33 um) than inverter 1 (11.55 um). The driver's xcc was placed
+with its plate 0.35 um from its neighbours', which is enough for M5.b and M5.e only.
+
+**Fix.** The preamp's NMOS sits at most at y 19.7 (NMOS_Y_MAX: its Activ top 0.3 um inside 20 um
+of the footer's ptap; inverters 2 and 3 move down 1.23 um, with their PMOS, dividers and the next
+input stack; the PMOS's gate extension then clears CN's plate by 0.39 um in Metal5). xcc moves
+0.3 um left: its plate is 0.65 um from the others. A KLayout script run here outside the project,
+reading both rules as the kit's table states them (every part of N+ Activ against the ties grown by
+20 um; the facing edges of Metal1 to Metal5 polygons wider than 10 um against all others, over
+runs of more than 10 um), found both at the places filed on the old drawing and nothing on this
+one. signoff's DRC and LVS of the core and run_drc.py (all but density) pass on it. No check of
+these two readings runs in CI. In the core's extraction (its Cw elements summed per net, old and
+new drawing) the driver's input gain_out, which is xcc's plate, has 1.6 fF less wiring (38.1 ->
+36.5 fF), the preamp's nets 0.1 fF more or less, the rest at most 0.3 fF apart, VSS aside; what
+that does to the loop is in the sign-off run's figures (README's table).

@@ -77,3 +77,10 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 | PT1 loop rows miss with passives against transistors | driver's reference works at VREF (self-cascode) | `loopgain`, slow_hot_bcs and fast_cold_wcs (sign-off run) | `gain_db`, `spur_loss_db` | spurious met at both (fast_cold_wcs 1.32 V 7.06 dB worst of 30); loop gain at slow_hot_bcs 1.08 V 0.98 dB: pending |
 | PT2 CLK's first pulse after READY is cut short | datasheet and the control logic's Clock gate say so | none (words only) | datasheet, Pins and Start-up | handled in the documents |
 | PT3 spurious loss, slow_cold 1.32 V: 2 of 100 samples under 6 dB | stage 3's RF 10 -> 20 kohm | `loopgain`, slow_cold 1.32 V, 100 samples (sign-off run) | `spur_loss_db` (spurious_loss_slow_cold) | met: 6.36 dB worst of 100 |
+
+## Two layout rules on the drawn core (filed issue)
+
+| finding | handled by | run that shows it | where it is read | state |
+|---|---|---|---|---|
+| LR1 M5.f: xcc's bottom plate 0.35 um from the joined plates of xcf and xcl (both wider than 10 um, 25 um run; rule 0.6 um) | xcc placed 0.3 um further left: 0.65 um | a KLayout script run here outside the project, reading the rule as the kit's table states it (design notes, "Two layout rules read in full"); the kit's deck in signoff's DRC does not flag the old drawing, so it does not show the fix | that script's output (not kept) | handled on this drawing; no check of this reading runs in CI |
+| LR2 LU.b: the NMOS of the preamp's inverters 2 and 3 partly more than 20 um from a substrate tie (their Activ top 0.93 um past) | the NMOS at most at y 19.7 (preamp's NMOS_Y_MAX): every part of its Activ 0.3 um inside 20 um of the footer's ptap | the same script (every part of N+ Activ outside NWell against the ties grown by 20 um); signoff's DRC does not flag the old drawing | that script's output (not kept) | handled on this drawing; no check of this reading runs in CI |
