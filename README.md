@@ -42,7 +42,7 @@ analog blocks alone. The datasheet is
 
 Figures of the sign-off run in `.ci/run` (`make test`: `signoff run` of `signoff/lawsaw_core.toml`,
 `signoff/lawsaw_bias.toml`, `signoff/lawsaw_ctrl.toml` and `signoff/lawsaw.toml`) on a clean
-clone of commit d4e832d with an empty HOME, 2026-12-25: the core and the bias network drawn, DRC
+clone of commit dfd2d8a with an empty HOME, 2026-12-26: the core and the bias network drawn, DRC
 and LVS clean, C-only extraction (fingers merged); the squarer and the power-on reset schematics;
 the control logic as its flow's netlist, at transistor level in the benches that judge it.
 The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0). Each cell is the worst per corner over that corner's runs; the two loop rows run at
@@ -64,23 +64,23 @@ that measured nothing, with its first error. The verdicts are signoff's; what is
 | resonator_peak | resonator.peak_ghz | min 1.386 and max 1.414 | GHz | 1.404 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_rejection | resonator.reject_db | min 12 | dB | 15.3 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_insertion_loss | resonator.peak_s21_db | min -65 (stretch) | dB | -58.45 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.244 (worst of 30); schematic 11.2 (worst of 30) / 1.32 V: 14.4 (worst of 30); schematic 15.04 (worst of 30) | 1.08 V: 10.07 (worst of 30); schematic 13.99 (worst of 30) / 1.32 V: 20.04 (worst of 100); schematic 21.88 (worst of 30) | 1.08 V: 5.022 (worst of 30); schematic 9.512 (worst of 30) / 1.32 V: 12.98 (worst of 30); schematic 15.64 (worst of 30) | 1.08 V: 9.584 (worst of 30); schematic 9.533 (worst of 30) / 1.32 V: 11.89 (worst of 30); schematic 10.5 (worst of 30) | 1.08 V: 3.477 (worst of 30); schematic 3.812 (worst of 30) / 1.32 V: 5.109 (worst of 30); schematic 4.382 (worst of 30) | 1.08 V: 0.979 (worst of 30); schematic 2.923 (worst of 30) / 1.32 V: 6.96 (worst of 30); schematic 7.533 (worst of 30) | 1.08 V: 16.14 (worst of 30); schematic 17.93 (worst of 30) / 1.32 V: 20.48 (worst of 30); schematic 20.96 (worst of 30) |
-| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.66 (worst of 30); schematic 16.04 (worst of 30) / 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) | 1.08 V: 13.16 (worst of 30); schematic 11.69 (worst of 30) / 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.08 V: 17.97 (worst of 30); schematic 16.5 (worst of 30) / 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 18.35 (worst of 30); schematic 16.84 (worst of 30) / 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) | 1.08 V: 24.74 (worst of 30); schematic 23.2 (worst of 30) / 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) | 1.08 V: 26.47 (worst of 30); schematic 24.68 (worst of 30) / 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) | 1.08 V: 10.25 (worst of 30); schematic 8.917 (worst of 30) / 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) |
-| startup | osc.startup_ns | max 600 | ns | 56.65 | 86.42 | 121.7 | 49.81 | 133.9 | - (no limit at this corner) | - (no limit at this corner) |
-| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2056 | 0.8955 | 1.117 | 1.514 | 0.6101 | - (no limit at this corner) | - (no limit at this corner) |
-| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.8 | 49.05 | 50.5 | 49.92 | 49.59 | - (no limit at this corner) | - (no limit at this corner) |
-| pushing | pushing.pushing_pct | max 1.0 | % | 0.5477 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.345 (worst of 30); schematic 11.2 (worst of 30) / 1.32 V: 14.43 (worst of 30); schematic 15.04 (worst of 30) | 1.08 V: 10.27 (worst of 30); schematic 13.99 (worst of 30) / 1.32 V: 20.15 (worst of 100); schematic 21.88 (worst of 30) | 1.08 V: 5.262 (worst of 30); schematic 9.512 (worst of 30) / 1.32 V: 13.12 (worst of 30); schematic 15.64 (worst of 30) | 1.08 V: 9.584 (worst of 30); schematic 9.533 (worst of 30) / 1.32 V: 11.82 (worst of 30); schematic 10.5 (worst of 30) | 1.08 V: 3.502 (worst of 30); schematic 3.812 (worst of 30) / 1.32 V: 5.064 (worst of 30); schematic 4.382 (worst of 30) | 1.08 V: 1.128 (worst of 30); schematic 2.923 (worst of 30) / 1.32 V: 7.031 (worst of 30); schematic 7.533 (worst of 30) | 1.08 V: 16.19 (worst of 30); schematic 17.93 (worst of 30) / 1.32 V: 20.47 (worst of 30); schematic 20.96 (worst of 30) |
+| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.76 (worst of 30); schematic 16.04 (worst of 30) / 1.32 V: 13.62 (worst of 30); schematic 11.89 (worst of 30) | 1.08 V: 13.34 (worst of 30); schematic 11.69 (worst of 30) / 1.32 V: 6.366 (worst of 100); schematic 4.879 (worst of 30) | 1.08 V: 18.16 (worst of 30); schematic 16.5 (worst of 30) / 1.32 V: 13.24 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 18.46 (worst of 30); schematic 16.84 (worst of 30) / 1.32 V: 14.94 (worst of 30); schematic 13.4 (worst of 30) | 1.08 V: 24.87 (worst of 30); schematic 23.2 (worst of 30) / 1.32 V: 22.59 (worst of 30); schematic 20.91 (worst of 30) | 1.08 V: 26.67 (worst of 30); schematic 24.68 (worst of 30) / 1.32 V: 21.41 (worst of 30); schematic 19.39 (worst of 30) | 1.08 V: 10.36 (worst of 30); schematic 8.917 (worst of 30) / 1.32 V: 7.163 (worst of 30); schematic 5.8 (worst of 30) |
+| startup | osc.startup_ns | max 600 | ns | 56.65 | 86.42 | 121.7 | 49.81 | 133.2 | - (no limit at this corner) | - (no limit at this corner) |
+| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2084 | 0.8904 | 1.111 | 1.518 | 0.6133 | - (no limit at this corner) | - (no limit at this corner) |
+| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.79 | 49.05 | 50.5 | 49.93 | 49.58 | - (no limit at this corner) | - (no limit at this corner) |
+| pushing | pushing.pushing_pct | max 1.0 | % | 0.5473 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | power | osc.power_mw | max 20 | mW | 17.47 | 9.582 (no limit at this corner) | 10.3 (no limit at this corner) | 28.59 (no limit at this corner) | 15.04 (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| bias_settling | settle.settle_ns | max 100 | ns | 62.2 | 81.03 | 75.21 | 50.39 | 48.65 | - (no limit at this corner) | - (no limit at this corner) |
-| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0042 | 0.0032 | 0.0059 | 0.0039 | 0.005 | - (no limit at this corner) | - (no limit at this corner) |
-| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -79.08 | -74.07 | -68.43 | -73.7 | -71.05 | - (no limit at this corner) | - (no limit at this corner) |
+| bias_settling | settle.settle_ns | max 100 | ns | 62.19 | 80.99 | 75.2 | 50.39 | 48.65 | - (no limit at this corner) | - (no limit at this corner) |
+| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0042 | 0.0032 | 0.0058 | 0.0038 | 0.0049 | - (no limit at this corner) | - (no limit at this corner) |
+| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -79.08 | -74.11 | -68.49 | -73.67 | -71.03 | - (no limit at this corner) | - (no limit at this corner) |
 | ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 266 | 260 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0016 | 0.0016 | 0.0013 | 0.0021 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | clk_low_at_powerup | ramp.clk_before_ready_v | max 0.06 | V | 0.0004 | 0.0007 | 0.0004 | 0.0004 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_step | runt.runt_max_step | max 1 |  | 0 | 0 | 0 | 1 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_corrupt | runt.runt_bad | max 0 |  | 0 | 0 | 1 | 0 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| spurious_loss_slow_cold | loopgain.spur_loss_db | min 6 | dB | 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) (no limit at this corner) | 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) (no limit at this corner) | 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) (no limit at this corner) | 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) (no limit at this corner) | 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) (no limit at this corner) | 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) (no limit at this corner) |
-| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.18 | 88.56 | 90.49 | 82.88 | 86.98 | - (no limit at this corner) | - (no limit at this corner) |
+| spurious_loss_slow_cold | loopgain.spur_loss_db | min 6 | dB | 1.32 V: 13.62 (worst of 30); schematic 11.89 (worst of 30) (no limit at this corner) | 1.32 V: 6.366 (worst of 100); schematic 4.879 (worst of 30) | 1.32 V: 13.24 (worst of 30); schematic 11.46 (worst of 30) (no limit at this corner) | 1.32 V: 14.94 (worst of 30); schematic 13.4 (worst of 30) (no limit at this corner) | 1.32 V: 22.59 (worst of 30); schematic 20.91 (worst of 30) (no limit at this corner) | 1.32 V: 21.41 (worst of 30); schematic 19.39 (worst of 30) (no limit at this corner) | 1.32 V: 7.163 (worst of 30); schematic 5.8 (worst of 30) (no limit at this corner) |
+| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.18 | 88.56 | 90.49 | 82.87 | 86.97 | - (no limit at this corner) | - (no limit at this corner) |
 | squarer_duty | squarer.duty_pct | min 40 and max 60 | % | 50.29 | 49.49 | 49.62 | 50.13 | 49.11 | - (no limit at this corner) | - (no limit at this corner) |
 | clk_held_low | squarer.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
 | off_current | off.off_ua | max 1 | uA | 0.04075 | 0.003629 | 0.05774 | 0.02989 | 2.178 | - (no limit at this corner) | - (no limit at this corner) |
@@ -117,14 +117,14 @@ ports labelled at the right edge. Both PNGs are written by `make layout-png`
 
 The frequency row is read by the `frequency` bench at a converged step (trapezoidal method, 5 ps:
 halving the step moves the figure by 0.013%; the step study is in `docs/design-notes.md`): from
--1.12% (slow_hot) to +1.51% (fast_cold, over the 1.5% row: pending). The zero-phase frequency on
-the extraction with mismatch (loopgain, sign-off run) runs from -1.29% (slow_hot, 1.08 V) to
+-1.11% (slow_hot) to +1.52% (fast_cold, over the 1.5% row: pending). The zero-phase frequency on
+the extraction with mismatch (loopgain, sign-off run) runs from -1.28% (slow_hot, 1.08 V) to
 +1.48% (fast_cold, 1.32 V). The design budget of +-0.8% on the schematic is not met; it stands as
 `phase_spread` in `signoff/pending`, with the attempts in `docs/design-notes.md`. The loop gain
-at slow_hot_bcs, 1.08 V, 0.98 dB worst of 30, misses the 3 dB row (pending); fast_hot at 1.08 V
-keeps 3.48 dB. The spurious loss meets its row at every corner and supply in the row's 30
-samples (least: slow_cold 1.32 V, 6.47 dB), and at slow_cold 1.32 V, its least margin, over 100
-samples (row spurious_loss_slow_cold: 6.36 dB worst, median 7.07 dB, sigma 0.34 dB). Power at tt
+at slow_hot_bcs, 1.08 V, 1.13 dB worst of 30, misses the 3 dB row (pending); fast_hot at 1.08 V
+keeps 3.50 dB. The spurious loss meets its row at every corner and supply in the row's 30
+samples (least: slow_cold 1.32 V, 6.55 dB), and at slow_cold 1.32 V, its least margin, over 100
+samples (row spurious_loss_slow_cold: 6.37 dB worst, median 7.07 dB, sigma 0.32 dB). Power at tt
 is 17.5 mW, under the 20 mW row and over the 10 mW design budget; fast_cold draws 28.6 mW.
 
 The resonator check (`resonator` bench: ngspice `sp` in 50 ohm, scikit-rf) confirms the
@@ -136,17 +136,17 @@ GHz), S21 15.3 dB under the peak at -10% and 17.9 dB under it at +10% (hand figu
 State: the core and the bias network are drawn, checked and extracted, and every row runs at the
 lock's five corners, the loop rows at both supplies and also at the two corners with the passives
 against the transistors. Open, in `signoff/pending`, each with its figure and reason: the loop gain
-at slow_hot_bcs 1.08 V (0.98 dB), the frequency row at fast_cold (+1.51% at the converged step),
+at slow_hot_bcs 1.08 V (1.13 dB), the frequency row at fast_cold (+1.52% at the converged step),
 the off current (2.18 uA) and the power-on reset's current (0.024 uA) at fast_hot, READY and CLK
 judged from t = 0 on the osc bench's ramp from 0 V (0.24 to 0.50 V and 0.13 to 0.18 V while every
 cell is below threshold), the slow_hot runt that breaks the ripple counter, the phase-noise
 stretch row at four corners, the frequency budget of the corners (`phase_spread`), and the
-start-up budget of CLK_RAW within 100 ns (`clk_raw_budget`, 101.5 ns at slow_hot). The phase-plan
+start-up budget of CLK_RAW within 100 ns (`clk_raw_budget`, 100.8 ns at slow_hot). The phase-plan
 issue redesigns the amplifier for the first two.
 
 ![XOUT and CLK from the supply ramp at tt](docs/startup_tt.png)
 
-The start-up at tt, on the extracted core and bias (`make osc` on commit d4e832d, the sign-off
+The start-up at tt, on the extracted core and bias (`make osc` on commit dfd2d8a, the sign-off
 run's osc deck at tt with the same figures; the plot is generated by `benches/osc_post.py` with
 LAWSAW_PLOT set, which `make osc` does, writing `build/osc_startup.png`): XOUT from the 10 ns supply ramp, and XOUT with CLK over the last 5 ns.
 
@@ -163,9 +163,9 @@ means that everything that failed is on the pending list.
 Both draw the layout first (`make layout`); signoff extracts it. `make sim` runs the frequency
 bench at tt (the analog loop from the 10 ns supply ramp, 250 ns, trapezoidal method at its
 converged 5 ps step, the logic's input load on CLK_RAW) and prints `freq_ghz` and `freq_err_pct`;
-on a fresh clone of d4e832d with an empty HOME it took 91 s wall and 92 CPU-seconds on 8 cores (the Python packages, the layout and its extraction, then the simulation), 2026-12-25. `make osc` runs the whole IP
-with its logic at transistor level from the same ramp at tt (400 ns; 11.5 minutes here), with
-READY, CLK and the plot of both. `.ci/run` (with `make test`) took 23.1 minutes on 8 cores and 133 CPU-minutes (on a clean clone of commit d4e832d with an empty HOME, 2026-12-25: 1385 s wall, 7904 s user and 100 s system, green), under CI's budget of 200 CPU-minutes; on a 2-core machine that is about 67 minutes of CPU a core, an estimate from those figures, not a run. Each bench's share is in `docs/design-notes.md` (the spurious loss at slow_cold, 1.32 V, over 100 samples).
+on a fresh clone of dfd2d8a with an empty HOME it took 99 s wall and 100 CPU-seconds on 8 cores (the Python packages, the layout and its extraction, then the simulation), 2026-12-26. `make osc` runs the whole IP
+with its logic at transistor level from the same ramp at tt (400 ns; 11.5 to 15 minutes here), with
+READY, CLK and the plot of both. `.ci/run` (with `make test`) took 23.9 minutes on 8 cores and 130 CPU-minutes (on a clean clone of commit dfd2d8a with an empty HOME, 2026-12-26, nothing else running: 1432 s wall, 7696 s user and 109 s system, green), under CI's budget of 200 CPU-minutes; on a 2-core machine that is about 65 minutes of CPU a core, an estimate from those figures, not a run. A run on the same commit with another osc run and loopgain runs beside it took 196 CPU-minutes (2079 s wall): CPU time here grows when the 8 cores are shared. Each bench's share is in `docs/design-notes.md` (two layout rules read in full on the drawn core).
 
 `make loopgain` prints the broken-loop gain and the per-stage table at tt; `make schematic-loop`
 runs the loop rows on the schematic netlists (30 samples at each corner and supply); `make results` rewrites the

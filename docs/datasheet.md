@@ -35,7 +35,7 @@ placed it, on the kit's standard-cell SPICE).
 
 ## Results at every corner
 
-From the sign-off run in `.ci/run` on a clean clone of commit d4e832d (2026-12-25, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
+From the sign-off run in `.ci/run` on a clean clone of commit dfd2d8a (2026-12-26, The configurations lawsaw_core, lawsaw_bias and lawsaw_ctrl ended SIGNOFF PASS and lawsaw SIGNOFF OPEN (every row that failed is on the pending list; .ci/run exited 0)):
 worst per corner over that corner's runs; the two loop rows at 1.08 and 1.32 V at every corner,
 each the worst of its 30 mismatch samples, with the schematic's figure beside (`make
 schematic-loop`, 30 samples at each corner and supply, on the same loop deck and cells). Generated
@@ -52,23 +52,23 @@ transistors; every other row holds at the five signed-off corners and reads "-" 
 | resonator_peak | resonator.peak_ghz | min 1.386 and max 1.414 | GHz | 1.404 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_rejection | resonator.reject_db | min 12 | dB | 15.3 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | resonator_insertion_loss | resonator.peak_s21_db | min -65 (stretch) | dB | -58.45 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.244 (worst of 30); schematic 11.2 (worst of 30) / 1.32 V: 14.4 (worst of 30); schematic 15.04 (worst of 30) | 1.08 V: 10.07 (worst of 30); schematic 13.99 (worst of 30) / 1.32 V: 20.04 (worst of 100); schematic 21.88 (worst of 30) | 1.08 V: 5.022 (worst of 30); schematic 9.512 (worst of 30) / 1.32 V: 12.98 (worst of 30); schematic 15.64 (worst of 30) | 1.08 V: 9.584 (worst of 30); schematic 9.533 (worst of 30) / 1.32 V: 11.89 (worst of 30); schematic 10.5 (worst of 30) | 1.08 V: 3.477 (worst of 30); schematic 3.812 (worst of 30) / 1.32 V: 5.109 (worst of 30); schematic 4.382 (worst of 30) | 1.08 V: 0.979 (worst of 30); schematic 2.923 (worst of 30) / 1.32 V: 6.96 (worst of 30); schematic 7.533 (worst of 30) | 1.08 V: 16.14 (worst of 30); schematic 17.93 (worst of 30) / 1.32 V: 20.48 (worst of 30); schematic 20.96 (worst of 30) |
-| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.66 (worst of 30); schematic 16.04 (worst of 30) / 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) | 1.08 V: 13.16 (worst of 30); schematic 11.69 (worst of 30) / 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.08 V: 17.97 (worst of 30); schematic 16.5 (worst of 30) / 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 18.35 (worst of 30); schematic 16.84 (worst of 30) / 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) | 1.08 V: 24.74 (worst of 30); schematic 23.2 (worst of 30) / 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) | 1.08 V: 26.47 (worst of 30); schematic 24.68 (worst of 30) / 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) | 1.08 V: 10.25 (worst of 30); schematic 8.917 (worst of 30) / 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) |
-| startup | osc.startup_ns | max 600 | ns | 56.65 | 86.42 | 121.7 | 49.81 | 133.9 | - (no limit at this corner) | - (no limit at this corner) |
-| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2056 | 0.8955 | 1.117 | 1.514 | 0.6101 | - (no limit at this corner) | - (no limit at this corner) |
-| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.8 | 49.05 | 50.5 | 49.92 | 49.59 | - (no limit at this corner) | - (no limit at this corner) |
-| pushing | pushing.pushing_pct | max 1.0 | % | 0.5477 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
+| loop_gain | loopgain.gain_db | min 3 | dB | 1.08 V: 9.345 (worst of 30); schematic 11.2 (worst of 30) / 1.32 V: 14.43 (worst of 30); schematic 15.04 (worst of 30) | 1.08 V: 10.27 (worst of 30); schematic 13.99 (worst of 30) / 1.32 V: 20.15 (worst of 100); schematic 21.88 (worst of 30) | 1.08 V: 5.262 (worst of 30); schematic 9.512 (worst of 30) / 1.32 V: 13.12 (worst of 30); schematic 15.64 (worst of 30) | 1.08 V: 9.584 (worst of 30); schematic 9.533 (worst of 30) / 1.32 V: 11.82 (worst of 30); schematic 10.5 (worst of 30) | 1.08 V: 3.502 (worst of 30); schematic 3.812 (worst of 30) / 1.32 V: 5.064 (worst of 30); schematic 4.382 (worst of 30) | 1.08 V: 1.128 (worst of 30); schematic 2.923 (worst of 30) / 1.32 V: 7.031 (worst of 30); schematic 7.533 (worst of 30) | 1.08 V: 16.19 (worst of 30); schematic 17.93 (worst of 30) / 1.32 V: 20.47 (worst of 30); schematic 20.96 (worst of 30) |
+| spurious_loop_loss | loopgain.spur_loss_db | min 6 | dB | 1.08 V: 17.76 (worst of 30); schematic 16.04 (worst of 30) / 1.32 V: 13.62 (worst of 30); schematic 11.89 (worst of 30) | 1.08 V: 13.34 (worst of 30); schematic 11.69 (worst of 30) / 1.32 V: 6.366 (worst of 100); schematic 4.879 (worst of 30) | 1.08 V: 18.16 (worst of 30); schematic 16.5 (worst of 30) / 1.32 V: 13.24 (worst of 30); schematic 11.46 (worst of 30) | 1.08 V: 18.46 (worst of 30); schematic 16.84 (worst of 30) / 1.32 V: 14.94 (worst of 30); schematic 13.4 (worst of 30) | 1.08 V: 24.87 (worst of 30); schematic 23.2 (worst of 30) / 1.32 V: 22.59 (worst of 30); schematic 20.91 (worst of 30) | 1.08 V: 26.67 (worst of 30); schematic 24.68 (worst of 30) / 1.32 V: 21.41 (worst of 30); schematic 19.39 (worst of 30) | 1.08 V: 10.36 (worst of 30); schematic 8.917 (worst of 30) / 1.32 V: 7.163 (worst of 30); schematic 5.8 (worst of 30) |
+| startup | osc.startup_ns | max 600 | ns | 56.65 | 86.42 | 121.7 | 49.81 | 133.2 | - (no limit at this corner) | - (no limit at this corner) |
+| frequency | frequency.freq_err_pct | max 1.5 | % | 0.2084 | 0.8904 | 1.111 | 1.518 | 0.6133 | - (no limit at this corner) | - (no limit at this corner) |
+| duty_cycle | osc.duty_pct | min 40 and max 60 | % | 49.79 | 49.05 | 50.5 | 49.93 | 49.58 | - (no limit at this corner) | - (no limit at this corner) |
+| pushing | pushing.pushing_pct | max 1.0 | % | 0.5473 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | power | osc.power_mw | max 20 | mW | 17.47 | 9.582 (no limit at this corner) | 10.3 (no limit at this corner) | 28.59 (no limit at this corner) | 15.04 (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| bias_settling | settle.settle_ns | max 100 | ns | 62.2 | 81.03 | 75.21 | 50.39 | 48.65 | - (no limit at this corner) | - (no limit at this corner) |
-| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0042 | 0.0032 | 0.0059 | 0.0039 | 0.005 | - (no limit at this corner) | - (no limit at this corner) |
-| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -79.08 | -74.07 | -68.43 | -73.7 | -71.05 | - (no limit at this corner) | - (no limit at this corner) |
+| bias_settling | settle.settle_ns | max 100 | ns | 62.19 | 80.99 | 75.2 | 50.39 | 48.65 | - (no limit at this corner) | - (no limit at this corner) |
+| model_agreement | model.freq_err_pct | max 0.5 | % | 0.0042 | 0.0032 | 0.0058 | 0.0038 | 0.0049 | - (no limit at this corner) | - (no limit at this corner) |
+| phase_noise | model.pn_1mhz_dbc | max -75 (stretch) | dBc/Hz | -79.08 | -74.11 | -68.49 | -73.67 | -71.03 | - (no limit at this corner) | - (no limit at this corner) |
 | ready_wait | ramp.ready_cycles | min 256 |  | 261 | 264 | 266 | 260 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | ready_low_at_powerup | ramp.ready_before_v | max 0.06 | V | 0.0016 | 0.0016 | 0.0013 | 0.0021 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | clk_low_at_powerup | ramp.clk_before_ready_v | max 0.06 | V | 0.0004 | 0.0007 | 0.0004 | 0.0004 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_step | runt.runt_max_step | max 1 |  | 0 | 0 | 0 | 1 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
 | runt_corrupt | runt.runt_bad | max 0 |  | 0 | 0 | 1 | 0 | - (no limit at this corner) | - (no limit at this corner) | - (no limit at this corner) |
-| spurious_loss_slow_cold | loopgain.spur_loss_db | min 6 | dB | 1.32 V: 13.49 (worst of 30); schematic 11.89 (worst of 30) (no limit at this corner) | 1.32 V: 6.357 (worst of 100); schematic 4.879 (worst of 30) | 1.32 V: 13.14 (worst of 30); schematic 11.46 (worst of 30) (no limit at this corner) | 1.32 V: 14.83 (worst of 30); schematic 13.4 (worst of 30) (no limit at this corner) | 1.32 V: 22.39 (worst of 30); schematic 20.91 (worst of 30) (no limit at this corner) | 1.32 V: 21.31 (worst of 30); schematic 19.39 (worst of 30) (no limit at this corner) | 1.32 V: 7.057 (worst of 30); schematic 5.8 (worst of 30) (no limit at this corner) |
-| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.18 | 88.56 | 90.49 | 82.88 | 86.98 | - (no limit at this corner) | - (no limit at this corner) |
+| spurious_loss_slow_cold | loopgain.spur_loss_db | min 6 | dB | 1.32 V: 13.62 (worst of 30); schematic 11.89 (worst of 30) (no limit at this corner) | 1.32 V: 6.366 (worst of 100); schematic 4.879 (worst of 30) | 1.32 V: 13.24 (worst of 30); schematic 11.46 (worst of 30) (no limit at this corner) | 1.32 V: 14.94 (worst of 30); schematic 13.4 (worst of 30) (no limit at this corner) | 1.32 V: 22.59 (worst of 30); schematic 20.91 (worst of 30) (no limit at this corner) | 1.32 V: 21.41 (worst of 30); schematic 19.39 (worst of 30) (no limit at this corner) | 1.32 V: 7.163 (worst of 30); schematic 5.8 (worst of 30) (no limit at this corner) |
+| aux_phase_margin | auxloop.aux_pm_deg | min 45 | deg | 86.18 | 88.56 | 90.49 | 82.87 | 86.97 | - (no limit at this corner) | - (no limit at this corner) |
 | squarer_duty | squarer.duty_pct | min 40 and max 60 | % | 50.29 | 49.49 | 49.62 | 50.13 | 49.11 | - (no limit at this corner) | - (no limit at this corner) |
 | clk_held_low | squarer.clk_off_v | max 0.06 | V | 5.916e-08 | 1.2e-09 | 8.651e-08 | 5.674e-08 | 4.674e-06 | - (no limit at this corner) | - (no limit at this corner) |
 | off_current | off.off_ua | max 1 | uA | 0.04075 | 0.003629 | 0.05774 | 0.02989 | 2.178 | - (no limit at this corner) | - (no limit at this corner) |
@@ -101,9 +101,9 @@ slow_cold (inverter 1: 0.67 against 2.83 mA, schematic operating point, the prea
 
 osc bench at tt on the extraction (sign-off run; the plot from `make osc` on the same commit, with
 the same figures at tt): the supply ramps in 10 ns with EN high; XOUT
-reaches its final amplitude (within 10%) at 56.7 ns; at fast_hot, the slowest corner, at 133.9 ns
-(row: 600 ns). CLK_RAW toggles without a break from 50.4 ns at tt, 41.0 (fast_cold) to 101.5 ns
-(slow_hot) at the corners (`clk_raw_ns`; the architecture's budget of 100 ns is missed by 1.5 ns at
+reaches its final amplitude (within 10%) at 56.7 ns; at fast_hot, the slowest corner, at 133.2 ns
+(row: 600 ns). CLK_RAW toggles without a break from 50.4 ns at tt, 41.0 (fast_cold) to 100.8 ns
+(slow_hot) at the corners (`clk_raw_ns`; the architecture's budget of 100 ns is missed by 0.8 ns at
 slow_hot: `clk_raw_budget` in the pending list). READY rises 256
 cycles of CLK_RAW after the power-on reset releases the logic, plus the two synchroniser flops:
 234.5 ns at tt, 221.6 (fast_cold) to 287.8 ns (slow_hot) at the corners, and CLK runs after it; its first pulse is cut short at some corners, so a counter starts on
@@ -125,7 +125,7 @@ should qualify READY with a supply-valid of its own during power-up.
 loopgain runs on the extraction, no mismatch, one at each of the loop rows' seven corners (the five
 signed-off corners, and slow_hot_bcs and fast_cold_wcs, where the resistors and capacitors sit at
 the other end from the transistors) and both supplies (1.08 V solid, 1.32 V dashed), the logic's input load on CLK_RAW: `make plots` (`signoff sim ... loopgain --samples 0
---at vdd=1.08,1.32`, then `tools/plot_loop.py`), 2026-12-25 on the same loop deck, cells and layout as the sign-off
+--at vdd=1.08,1.32`, then `tools/plot_loop.py`), 2026-12-26 on the same loop deck, cells and layout as the sign-off
 run above. The dots mark each run's zero-phase crossing.
 
 ## Model against the transistors
@@ -133,21 +133,21 @@ run above. The dots mark each run's zero-phase crossing.
 `model/lawsaw_model.py` (the amplifier's A(s) fitted at each corner to the extracted loopgain
 runs, the resonator from its element values loaded by XIN's fitted input admittance, a
 large-signal phase term from a drive at the oscillation's amplitude, Barkhausen, Leeson; the fit
-of `make model` at the five corners, 2026-12-25), against a fresh run of the frequency bench's
+of `make model` at the five corners, 2026-12-26), against a fresh run of the frequency bench's
 own deck (the analog loop at its converged step, 250 ns) on the extraction (model bench of the
 sign-off run above, rows model_agreement and phase_noise):
 
 | corner | transistors (GHz) | model (GHz) | difference | model loop gain | phase noise at 1 MHz (model) |
 |---|---|---|---|---|---|
-| tt | 1.404883 | 1.404941 | 0.0042% | 13.95 dB | -79.1 dBc/Hz |
-| slow_cold | 1.389446 | 1.389401 | 0.0032% | 11.41 dB | -74.1 dBc/Hz |
-| slow_hot | 1.386338 | 1.386421 | 0.0059% | 6.29 dB | -68.4 dBc/Hz |
-| fast_cold | 1.423220 | 1.423275 | 0.0039% | 13.09 dB | -73.7 dBc/Hz |
-| fast_hot | 1.410554 | 1.410624 | 0.0050% | 4.84 dB | -71.1 dBc/Hz |
+| tt | 1.404922 | 1.404980 | 0.0042% | 13.96 dB | -79.1 dBc/Hz |
+| slow_cold | 1.389517 | 1.389473 | 0.0032% | 11.43 dB | -74.1 dBc/Hz |
+| slow_hot | 1.386424 | 1.386505 | 0.0058% | 6.32 dB | -68.5 dBc/Hz |
+| fast_cold | 1.423281 | 1.423335 | 0.0038% | 13.08 dB | -73.7 dBc/Hz |
+| fast_hot | 1.410599 | 1.410669 | 0.0049% | 4.84 dB | -71.0 dBc/Hz |
 
 At the converged step the model and the transistors agree within 0.006% (the 0.08 to 0.25% of
 the earlier 10 ps transient was the step's error: design notes, The frequency at a converged
-step). The frequency bench reads +1.51% at fast_cold, over the frequency row's 1.5%: pending. The
+step). The frequency bench reads +1.52% at fast_cold, over the frequency row's 1.5%: pending. The
 phase noise meets the -75 dBc/Hz stretch row at tt only; the flicker corner, 17 to 34 MHz, costs
 12.5 to 15.4 dB.
 

@@ -811,3 +811,17 @@ these two readings runs in CI. In the core's extraction (its Cw elements summed 
 new drawing) the driver's input gain_out, which is xcc's plate, has 1.6 fF less wiring (38.1 ->
 36.5 fF), the preamp's nets 0.1 fF more or less, the rest at most 0.3 fF apart, VSS aside; what
 that does to the loop is in the sign-off run's figures (README's table).
+
+**The sign-off run after the change.** `.ci/run` on a clean clone of dfd2d8a with an empty HOME
+(8 cores, nothing else running): 1432 s wall, 7696 s user and 109 s system, 130 CPU-minutes,
+green; lawsaw SIGNOFF OPEN with every failure in the pending list, the other three SIGNOFF PASS. A
+first run of the same commit with `make osc` and `make plots` beside it gave the same figures in
+2079 s and 196 CPU-minutes: every bench's CPU time rose by about half when the cores were shared.
+Against the run of d4e832d: loop gain at slow_hot_bcs 1.08 V 0.98 -> 1.13 dB worst of 30 (still
+under 3 dB), fast_hot 1.08 V 3.48 -> 3.50 dB; spurious loss at slow_cold 1.32 V 6.36 -> 6.37 dB
+worst of 100; the frequency bench at fast_cold +1.51 -> +1.52% (still over 1.5%), the other
+corners within 0.01%; CLK_RAW at slow_hot 101.5 -> 100.8 ns (still over 100 ns). Each bench's
+time from its run folders' first file to its last (one thread a run): osc 41.7 CPU-minutes (5
+runs), ramp 31.4 (4), runt 20.8 (4), loopgain 13.7 (490), model 4.6, frequency 4.5, off 2.1,
+pushing 1.9, squarer 1.6, por 0.7, settle 0.5, auxloop 0.1: 123.4 in all, the rest the flow, the
+extraction and signoff's own checks.

@@ -62,21 +62,21 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| RV7 the frequency row passes at fast_cold on the transient's step error | the `frequency` bench: the analog loop from the supply ramp with the logic's input load, trapezoidal method at 5 ps, where halving the step moves the figure by 0.013% (step study at tt and fast_cold, gear and trapezoidal, 10 to 1 ps, in the design notes); pushing at the same step and method; the model bench runs the frequency bench's own deck and measurement | `frequency` at the five corners (sign-off run; row frequency); the step study (`signoff sim` of scratch copies, design notes, The frequency at a converged step) | `freq_ghz`, `freq_err_pct` in frequency's post.log | the figure read at a converged step: -1.12% (slow_hot) to +1.51% (fast_cold) in the CI sign-off run of d4e832d; fast_cold misses the 1.5% row and stands in the pending list (`lawsaw:spec:frequency`) for the phase-plan issue; `osc_step` closed. The model agrees with the same figure within 0.006% at the five corners; pushing 0.55% |
+| RV7 the frequency row passes at fast_cold on the transient's step error | the `frequency` bench: the analog loop from the supply ramp with the logic's input load, trapezoidal method at 5 ps, where halving the step moves the figure by 0.013% (step study at tt and fast_cold, gear and trapezoidal, 10 to 1 ps, in the design notes); pushing at the same step and method; the model bench runs the frequency bench's own deck and measurement | `frequency` at the five corners (sign-off run; row frequency); the step study (`signoff sim` of scratch copies, design notes, The frequency at a converged step) | `freq_ghz`, `freq_err_pct` in frequency's post.log | the figure read at a converged step: -1.11% (slow_hot) to +1.52% (fast_cold) in the CI sign-off run of dfd2d8a; fast_cold misses the 1.5% row and stands in the pending list (`lawsaw:spec:frequency`) for the phase-plan issue; `osc_step` closed. The model agrees with the same figure within 0.006% at the five corners; pushing 0.55% |
 | RV11 READY pulses to 55% of the supply during the ramp | READY qualified by POR_N inside the logic (u_ready_por, a nor2b on the READY flop's Q_N); the command bench's probe forces the registers high while por_n is low; the ramp bench (supply from 0.6 V, every register forced set) and the osc bench (supply from 0 V) judge READY from t = 0 | `signoff run signoff/lawsaw_ctrl.toml` (SIGNOFF PASS); `ramp` at its four corners and `osc` at five (sign-off run; rows ready_low_at_powerup, ready_low_before_ready) | `ready_before_v`, `ready_ramp_v` in ramp's and osc's post.log | met on the ramp bench: READY at most 2.1 mV from t = 0 at its four corners; on the osc bench from 0 V READY still peaks at 0.24 to 0.50 V while every cell is below threshold (the first 5 to 8 ns of the ramp): pending (`lawsaw:spec:ready_low_before_ready`), with its cause |
-| RV12 the long benches cost more than a designer can wait for | the logic at transistor level only in osc, ramp, runt and off; loopgain, frequency, pushing and the model's decks carry its input load (5.2 fF on CLK_RAW); loopgain's sweep 200 points a decade with 5000 a decade from 1.25 to 1.56 GHz (1143 points for 8253, within 0.004 dB and 0.0012%); the trapezoidal method on osc, ramp, frequency and pushing, a 1e-3 tolerance on osc, a 10 ps step on runt (design notes, affordable benches); `make sim` on the frequency bench | the benches' times in the design notes; `make sim` on a fresh clone | the README (Set-up and use); design notes | `make sim` on a fresh clone (8 cores; README, Set-up and use); loopgain 11.9 CPU-minutes for 490 sign-off runs (CI run of d4e832d), no operating point by the transient fallback; osc 8 to 10 minutes a corner; the whole CI run 133 CPU-minutes, under its budget |
-| RV14 the osc bench's 400 ns holds READY only while the loop starts fast | osc prints `clk_raw_ns`, when CLK_RAW starts toggling without a break, against the architecture's 100 ns budget; the post fails with under 100 ns of CLK after READY | `osc` at the five corners (sign-off run) | `clk_raw_ns`, `ready_ns` in osc's post.log | printed at every corner (CI run of d4e832d): CLK_RAW toggles from 41.0 ns (fast_cold) to 101.5 ns (slow_hot), over the 100 ns budget at slow_hot by 1.5 ns (`clk_raw_budget` in the pending list); READY 221.6 to 287.8 ns, with at least 112 ns of CLK after it in the 400 ns run; `osc_run_length` closed |
-| RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | the loop rows at five corners and both supplies (CI run of d4e832d): loop gain met (least 3.48 dB worst of 30 at fast_hot 1.08 V); spurious loss met in the row's 30 samples (least 6.47 dB at slow_cold 1.32 V) and there over 100 samples (6.36 dB worst, row spurious_loss_slow_cold; PT3); the off current (2.18 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
-| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | met: `.ci/run` on a clean clone of d4e832d took 1385 s (23.1 minutes) on 8 cores and 133 CPU-minutes; each bench's CPU-minutes in the design notes |
+| RV12 the long benches cost more than a designer can wait for | the logic at transistor level only in osc, ramp, runt and off; loopgain, frequency, pushing and the model's decks carry its input load (5.2 fF on CLK_RAW); loopgain's sweep 200 points a decade with 5000 a decade from 1.25 to 1.56 GHz (1143 points for 8253, within 0.004 dB and 0.0012%); the trapezoidal method on osc, ramp, frequency and pushing, a 1e-3 tolerance on osc, a 10 ps step on runt (design notes, affordable benches); `make sim` on the frequency bench | the benches' times in the design notes; `make sim` on a fresh clone | the README (Set-up and use); design notes | `make sim` on a fresh clone (8 cores; README, Set-up and use); loopgain 13.7 CPU-minutes for 490 sign-off runs (CI run of dfd2d8a), no operating point by the transient fallback; osc 8 to 10 minutes a corner; the whole CI run 130 CPU-minutes, under its budget |
+| RV14 the osc bench's 400 ns holds READY only while the loop starts fast | osc prints `clk_raw_ns`, when CLK_RAW starts toggling without a break, against the architecture's 100 ns budget; the post fails with under 100 ns of CLK after READY | `osc` at the five corners (sign-off run) | `clk_raw_ns`, `ready_ns` in osc's post.log | printed at every corner (CI run of dfd2d8a): CLK_RAW toggles from 41.0 ns (fast_cold) to 100.8 ns (slow_hot), over the 100 ns budget at slow_hot by 0.8 ns (`clk_raw_budget` in the pending list); READY 221.6 to 287.8 ns, with at least 112 ns of CLK after it in the 400 ns run; `osc_run_length` closed |
+| RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | the loop rows at five corners and both supplies (CI run of dfd2d8a): loop gain met (least 3.50 dB worst of 30 at fast_hot 1.08 V); spurious loss met in the row's 30 samples (least 6.55 dB at slow_cold 1.32 V) and there over 100 samples (6.37 dB worst, row spurious_loss_slow_cold; PT3); the off current (2.18 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
+| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | met: `.ci/run` on a clean clone of dfd2d8a took 1432 s (23.9 minutes) on 8 cores and 130 CPU-minutes with nothing else running (196 with other runs beside it); each bench's CPU-minutes in the design notes |
 | RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); ramp and osc judge CLK from t = 0 and print `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | `ramp` and `osc` (sign-off run; rows clk_low_at_powerup, clk_gated_before_ready) | `clk_before_ready_v`, `clk_ramp_v` in ramp's and osc's post.log | met on the ramp bench (CLK at most 0.7 mV from t = 0); on the osc bench from 0 V CLK peaks at 0.13 to 0.18 V while every cell is below threshold: pending (`lawsaw:spec:clk_gated_before_ready`), with its cause and the attempt |
 
 ## Passives against the transistors; CLK's first pulse; the spurious loss over 100 samples (filed issues)
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| PT1 loop rows miss with passives against transistors | driver's reference works at VREF (self-cascode) | `loopgain`, slow_hot_bcs and fast_cold_wcs (sign-off run) | `gain_db`, `spur_loss_db` | spurious met at both (fast_cold_wcs 1.32 V 7.06 dB worst of 30); loop gain at slow_hot_bcs 1.08 V 0.98 dB: pending |
+| PT1 loop rows miss with passives against transistors | driver's reference works at VREF (self-cascode) | `loopgain`, slow_hot_bcs and fast_cold_wcs (sign-off run) | `gain_db`, `spur_loss_db` | spurious met at both (fast_cold_wcs 1.32 V 7.16 dB worst of 30); loop gain at slow_hot_bcs 1.08 V 1.13 dB: pending |
 | PT2 CLK's first pulse after READY is cut short | datasheet and the control logic's Clock gate say so | none (words only) | datasheet, Pins and Start-up | handled in the documents |
-| PT3 spurious loss, slow_cold 1.32 V: 2 of 100 samples under 6 dB | stage 3's RF 10 -> 20 kohm | `loopgain`, slow_cold 1.32 V, 100 samples (sign-off run) | `spur_loss_db` (spurious_loss_slow_cold) | met: 6.36 dB worst of 100 |
+| PT3 spurious loss, slow_cold 1.32 V: 2 of 100 samples under 6 dB | stage 3's RF 10 -> 20 kohm | `loopgain`, slow_cold 1.32 V, 100 samples (sign-off run) | `spur_loss_db` (spurious_loss_slow_cold) | met: 6.37 dB worst of 100 |
 
 ## Two layout rules on the drawn core (filed issue)
 
