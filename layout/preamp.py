@@ -46,6 +46,7 @@ H = c.FRAME_H
 TRACKS = c.FRAME_TRACKS
 SIG = c.FRAME_SIGNAL
 AB = 1.6            # footer Activ bottom: its source bar (AB-1.12..AB-0.70) lies on the VSS strap
+PTAP_TOP = AB - 0.6  # the footer's ptap (AB-1.2..AB-0.6) under the strap: LU.b's tie for the column
 RH_X = 0.7          # RHOLD's first segment (its implant 0.5 um inside the left edge)
 RH_Y = 10.9         # RHOLD's bodies start: their feet just above the signal band
 CNB = 8.7           # CN's lower edge in every column: its plate clear of the VREF track
@@ -57,9 +58,9 @@ INV = [(11.55, 12, 19.2, 16, 36), (13.33, 16, 25.6, 16, 48), (13.33, 20, 32.0, 2
 # not square, so that CN's top stays low enough for the column's NMOS under it to lie within 20 um
 # of the footer's substrate tie (LU.b) with the PMOS's gate extension clear of CN's plate
 MIM_W = [11.55, 13.33, 15.0]
-# the NMOS's highest origin: its 1 um fingers' Activ top 0.3 um under 20 um (LU.b) above the top
-# of the footer's ptap (AB - 0.6)
-NMOS_Y_MAX = AB - 0.6 + 20.0 - 1.0 - 0.3
+# the NMOS's highest origin: its 1 um fingers' (INV: w = ng) Activ top 0.3 um under 20 um (LU.b)
+# above the footer's ptap
+NMOS_Y_MAX = PTAP_TOP + 20.0 - 1.0 - 0.3
 RF, RU = 22.8, 18.5  # RFN/RFP and RUP/RDN lengths (1 um wide)
 
 
@@ -124,9 +125,8 @@ def geometry(X0):
         g = dict(X=X, cw=cw, xm=X + 2.3, cnt=CNB + cw, cpb=CNB + cw + GAP,
                  cpt=CNB + 2 * cw + GAP)
         g["xn"] = g["xm"] + MIM_W[k] + 1.9
-        # the NMOS 1.1 um under CN's top, but no higher than puts every part of its Activ (1 um
-        # fingers) 0.3 um inside 20 um of the footer's ptap (LU.b); at 19.7 (inverters 2, 3) the
-        # PMOS's gate extension still clears CN's plate by 0.39 um in Metal5
+        # the NMOS 1.1 um under CN's top, at most NMOS_Y_MAX; there (inverters 2, 3) the PMOS's
+        # gate extension still clears CN's plate by 0.39 um in Metal5
         g["yn"] = round(min(g["cnt"] - 1.1, NMOS_Y_MAX), 3)
         g["xu"] = g["xn"] + png * 0.51 + 0.3 + 0.7
         if k < 2:
@@ -219,7 +219,7 @@ def inverter(cell, k, cols):
     fx = X + 0.7
     f = c.mos(cell, "nmos", sw, sw, fx, AB)
     wsw = sw * 0.51 + 0.3
-    c.ptap(cell, fx, AB - 1.2, fx + wsw, AB - 0.6)
+    c.ptap(cell, fx, PTAP_TOP - 0.6, fx + wsw, PTAP_TOP)
     sb = f.source
     c.via(cell, "Metal1", sb.left, sb.bottom, sb.right, sb.top)
     c.via(cell, "Metal2", sb.left, sb.bottom, sb.right, sb.top)

@@ -165,7 +165,7 @@ bench at tt (the analog loop from the 10 ns supply ramp, 250 ns, trapezoidal met
 converged 5 ps step, the logic's input load on CLK_RAW) and prints `freq_ghz` and `freq_err_pct`;
 on a fresh clone of dfd2d8a with an empty HOME it took 99 s wall and 100 CPU-seconds on 8 cores (the Python packages, the layout and its extraction, then the simulation), 2026-12-26. `make osc` runs the whole IP
 with its logic at transistor level from the same ramp at tt (400 ns; 11.5 to 15 minutes here), with
-READY, CLK and the plot of both. `.ci/run` (with `make test`) took 23.9 minutes on 8 cores and 130 CPU-minutes (on a clean clone of commit dfd2d8a with an empty HOME, 2026-12-26, nothing else running: 1432 s wall, 7696 s user and 109 s system, green), under CI's budget of 200 CPU-minutes; on a 2-core machine that is about 65 minutes of CPU a core, an estimate from those figures, not a run. A run on the same commit with another osc run and loopgain runs beside it took 196 CPU-minutes (2079 s wall): CPU time here grows when the 8 cores are shared. Each bench's share is in `docs/design-notes.md` (two layout rules read in full on the drawn core).
+READY, CLK and the plot of both. `.ci/run` (with `make test`) took 23.9 minutes on 8 cores and 130 CPU-minutes (on a clean clone of commit dfd2d8a with an empty HOME, 2026-12-26, nothing else running: 1432 s wall, 7696 s user and 109 s system, green), under CI's budget of 200 CPU-minutes; on a 2-core machine that is about 65 minutes of CPU a core, an estimate from those figures, not a run. A first run on the same commit, with `make osc` (one ngspice run) beside it for its first 11 minutes, took 196 CPU-minutes (2079 s wall) for the same figures; why every bench took about half as long again there was not traced. Each bench's share is in the design notes (Two layout rules read in full on the drawn core).
 
 `make loopgain` prints the broken-loop gain and the per-stage table at tt; `make schematic-loop`
 runs the loop rows on the schematic netlists (30 samples at each corner and supply); `make results` rewrites the

@@ -815,8 +815,9 @@ that does to the loop is in the sign-off run's figures (README's table).
 **The sign-off run after the change.** `.ci/run` on a clean clone of dfd2d8a with an empty HOME
 (8 cores, nothing else running): 1432 s wall, 7696 s user and 109 s system, 130 CPU-minutes,
 green; lawsaw SIGNOFF OPEN with every failure in the pending list, the other three SIGNOFF PASS. A
-first run of the same commit with `make osc` and `make plots` beside it gave the same figures in
-2079 s and 196 CPU-minutes: every bench's CPU time rose by about half when the cores were shared.
+first run of the same commit, with `make osc` (one ngspice run) beside it for its first 11
+minutes, gave the same figures in 2079 s and 196 CPU-minutes: every bench took about half as long
+again, not traced further.
 Against the run of d4e832d: loop gain at slow_hot_bcs 1.08 V 0.98 -> 1.13 dB worst of 30 (still
 under 3 dB), fast_hot 1.08 V 3.48 -> 3.50 dB; spurious loss at slow_cold 1.32 V 6.36 -> 6.37 dB
 worst of 100; the frequency bench at fast_cold +1.51 -> +1.52% (still over 1.5%), the other

@@ -67,7 +67,7 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 | RV12 the long benches cost more than a designer can wait for | the logic at transistor level only in osc, ramp, runt and off; loopgain, frequency, pushing and the model's decks carry its input load (5.2 fF on CLK_RAW); loopgain's sweep 200 points a decade with 5000 a decade from 1.25 to 1.56 GHz (1143 points for 8253, within 0.004 dB and 0.0012%); the trapezoidal method on osc, ramp, frequency and pushing, a 1e-3 tolerance on osc, a 10 ps step on runt (design notes, affordable benches); `make sim` on the frequency bench | the benches' times in the design notes; `make sim` on a fresh clone | the README (Set-up and use); design notes | `make sim` on a fresh clone (8 cores; README, Set-up and use); loopgain 13.7 CPU-minutes for 490 sign-off runs (CI run of dfd2d8a), no operating point by the transient fallback; osc 8 to 10 minutes a corner; the whole CI run 130 CPU-minutes, under its budget |
 | RV14 the osc bench's 400 ns holds READY only while the loop starts fast | osc prints `clk_raw_ns`, when CLK_RAW starts toggling without a break, against the architecture's 100 ns budget; the post fails with under 100 ns of CLK after READY | `osc` at the five corners (sign-off run) | `clk_raw_ns`, `ready_ns` in osc's post.log | printed at every corner (CI run of dfd2d8a): CLK_RAW toggles from 41.0 ns (fast_cold) to 100.8 ns (slow_hot), over the 100 ns budget at slow_hot by 0.8 ns (`clk_raw_budget` in the pending list); READY 221.6 to 287.8 ns, with at least 112 ns of CLK after it in the 400 ns run; `osc_run_length` closed |
 | RV16 the four corners do not bound the loop rows | the lock's fifth corner fast_hot and the loop rows at 1.08 and 1.32 V at every corner (30 samples each) in every configuration and table; `lawsaw_core.toml` and `lawsaw_bias.toml` with fast_hot; no loop run needs the transient operating point (the logic's transistors out of loopgain) | `loopgain` at five corners and two supplies (sign-off run; rows loop_gain, spurious_loop_loss) | `gain_db`, `spur_loss_db` in loopgain's post.log under CORNER_vdd_V_sample_N | the loop rows at five corners and both supplies (CI run of dfd2d8a): loop gain met (least 3.50 dB worst of 30 at fast_hot 1.08 V); spurious loss met in the row's 30 samples (least 6.55 dB at slow_cold 1.32 V) and there over 100 samples (6.37 dB worst, row spurious_loss_slow_cold; PT3); the off current (2.18 uA) and the power-on reset's current (0.024 uA) over the project's rows at fast_hot: pending |
-| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | met: `.ci/run` on a clean clone of dfd2d8a took 1432 s (23.9 minutes) on 8 cores and 130 CPU-minutes with nothing else running (196 with other runs beside it); each bench's CPU-minutes in the design notes |
+| RV19 the fifth corner breaks CI's CPU budget | the frequency bench without the logic's transistors; the logic's own rows (ramp, runt) at the four corners with that reason in the configuration; the benches made cheaper (RV12) | CI on a clean clone: its wall and CPU time; each bench's CPU-minutes at five corners in the design notes | the README (Set-up and use); design notes, affordable benches | met: `.ci/run` on a clean clone of dfd2d8a took 1432 s (23.9 minutes) on 8 cores and 130 CPU-minutes with nothing else running (196 in a first run with `make osc` beside it); each bench's CPU-minutes in the design notes |
 | RV20 CLK judged from t = 0 fails while the cells are below threshold | the clock's gate qualified by POR_N (u_gate_por, gate AND POR_N, before the unchanged clock NAND); ramp and osc judge CLK from t = 0 and print `clk_ramp_v`; one attempt in the squarer's output driver recorded and not kept (design notes, the logic's section) | `ramp` and `osc` (sign-off run; rows clk_low_at_powerup, clk_gated_before_ready) | `clk_before_ready_v`, `clk_ramp_v` in ramp's and osc's post.log | met on the ramp bench (CLK at most 0.7 mV from t = 0); on the osc bench from 0 V CLK peaks at 0.13 to 0.18 V while every cell is below threshold: pending (`lawsaw:spec:clk_gated_before_ready`), with its cause and the attempt |
 
 ## Passives against the transistors; CLK's first pulse; the spurious loss over 100 samples (filed issues)
@@ -82,5 +82,5 @@ Figures of the CI sign-off run named in each row unless a row names another run.
 
 | finding | handled by | run that shows it | where it is read | state |
 |---|---|---|---|---|
-| LR1 M5.f: xcc's bottom plate 0.35 um from the joined plates of xcf and xcl (both wider than 10 um, 25 um run; rule 0.6 um) | xcc placed 0.3 um further left: 0.65 um | a KLayout script run here outside the project, reading the rule as the kit's table states it (design notes, "Two layout rules read in full"); the kit's deck in signoff's DRC does not flag the old drawing, so it does not show the fix | that script's output (not kept) | handled on this drawing; no check of this reading runs in CI |
+| LR1 M5.f: xcc's bottom plate 0.35 um from the joined plates of xcf and xcl (both wider than 10 um, 25 um run; rule 0.6 um) | xcc placed 0.3 um further left: 0.65 um | a KLayout script run here outside the project, reading the rule as the kit's table states it (design notes, "Two layout rules read in full on the drawn core"); the kit's deck in signoff's DRC does not flag the old drawing, so it does not show the fix | that script's output (not kept) | handled on this drawing; no check of this reading runs in CI |
 | LR2 LU.b: the NMOS of the preamp's inverters 2 and 3 partly more than 20 um from a substrate tie (their Activ top 0.93 um past) | the NMOS at most at y 19.7 (preamp's NMOS_Y_MAX): every part of its Activ 0.3 um inside 20 um of the footer's ptap | the same script (every part of N+ Activ outside NWell against the ties grown by 20 um); signoff's DRC does not flag the old drawing | that script's output (not kept) | handled on this drawing; no check of this reading runs in CI |
